@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any circuit was drawn, against the
+specification alone. Each finding below was a failing case worked by hand on the
+plan's own equations. The fix went into the first circuit, and the last column
+names the run that covers it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Rectifier output resistance taken at 2.1 V instead of on the load line. At
+       4.5 V peak the 64 uA load holds VRECT near 3.5 V, where R_eff is about
+       10 kOhm, and the gain reaches 23.2 to 23.8 dB.
+     - serious
+     - k/R_tri lowered to 110 uA/V, R_eff taken on the load line, and the load
+       budget kept as part of the gain budget.
+     - gain and function rows at 3.2 and 4.5 V peak
+   * - R2
+     - Super source followers of pfet_01v8 put their sources near 1.8 V at 0.9 V
+       input, leaving their current sources no headroom.
+     - serious
+     - pfet_01v8_lvt followers, triode terminals near 1.45 V, replica-driven
+       triode gates between 0 and 0.4 V.
+     - ssf_loop bench, staircase at the slow corner
+   * - R3
+     - A chop edge 8 cycles after a staircase step puts a read window on the step,
+       and 2.0 to 2.4% of full scale of settling enters the fit.
+     - serious
+     - Chop edges fall 12 to 16 cycles after each level change, the POR release
+       level holds within 0.1 V, the wakeup bench prints the release cycle, and
+       the envelope measurement is tested on a lagging step.
+     - nonlinearity rows, wakeup bench, tests of the envelope measurement
+   * - R4
+     - The OTA reset stores the chopped input, so the output swings from 0 to
+       2 G vin on one side and the modulator clips.
+     - serious
+     - Both chopper paths open and a zero switch grounds the electrode side of
+       Cin while phi1 or phi2 is high.
+     - staircase (first level held from arrival), sequencer bench in Icarus
+   * - R5
+     - A rail discharge gated from VRECT itself stalls near 0.7 V, and the next
+       pulse releases one cycle early.
+     - serious
+     - The missing-carrier detector and discharge gate run from a hold
+       capacitor charged through a diode from pzp.
+     - chopper_phase row, wakeup bench (VRECT and VDD at the second arrival)
+   * - R6
+     - About 45 pulse runs with faults on staircase rows exceed 120 minutes on
+       two cores once a pulse takes more than 5.3 minutes.
+     - minor
+     - Circuit faults aim at single-corner rows; one pulse must simulate in at
+       most 4 minutes on one core at the slowest corner.
+     - the pulse time recorded in the README
+   * - R7
+     - The noise budget left out the 2 x 10 kOhm electrode source.
+     - minor
+     - The budget counts the source and is taken at 70 C (96 nV/rtHz).
+     - noise row at the fast corner
+
+Second review
+-------------
+
+A second reading of the plan and the specification found five more cases.
+They were checked against the circuit as built, and each that held for the plan
+is kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A comparator that turns off early lets pz jump above VRECT when the
+       current stops, fires again and gives the clock a second edge. The
+       subcarrier slips, and gain and nonlinearity still pass because the
+       measurement follows the chip's own chop nodes. Mismatch samples of the
+       first circuit showed it (a 24-cycle subcarrier period).
+     - serious
+     - One turn-on per carrier cycle: a blanking node in each comparator,
+       charged while the pass device conducts and cleared while pz is low. The
+       envelope measurement counts chop edges that are not 16 cycles apart.
+     - chop_slips row (staircase, every corner and amplitude)
+   * - S2
+     - At a fast VRECT edge the LDO's pass gate starts at 0 V, so VDD follows
+       VRECT past the 1.8 V device rating before the amplifier regulates.
+     - serious
+     - A PMOS holds the pass gate at VRECT for about 1 us after a fast VRECT
+       edge, through an RC-delayed gate.
+     - vdd_overshoot row (highest VDD from arrival, staircase)
+   * - S3
+     - A gap just long enough to assert the reset leaves VRECT near 1.4 V at
+       the next pulse if the discharge waits 5 us, and the release comes one
+       cycle early.
+     - serious
+     - The carrier detector fires about 0.6 us after the carrier stops and
+       discharges VRECT and VDD below 0.1 V within 1.2 us (scratch runs of the
+       POR block at three corners with a 2.5 us gap).
+     - no bench of the whole channel yet; listed as pending
+   * - S4
+     - The release follows the VRECT level, so a pulse at 4.5 V peak after one
+       at 3.2 V releases one or two cycles earlier and shifts the chopper phase.
+     - serious
+     - Not fixed yet: the release is to be timed by counting carrier cycles from
+       pulse arrival, with the VRECT level only as a permit.
+     - listed as pending
+   * - S5
+     - The replica loop that sets the triode gates, and so the gain, had no
+       stability check.
+     - minor
+     - The ssf_loop bench breaks the replica loop too, with the real triode
+       gates as its load, and reports the lower margin.
+     - ssf_stability row

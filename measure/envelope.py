@@ -1,0 +1,499 @@
+#!/usr/bin/env python3
+# Piezo envelope measurement
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+COLUMNS = ("time", "pz", "vrect", "vdd", "chopa", "chopb", "porn", "ipz", "vin")
+BENCHES = ("staircase", "record", "wakeup", "ramp")
+CARRIER_HZ = 1.78e6
+FIRST_ARRIVAL = 2e-6
+PULSE_CYCLES = 400
+PHASE_CYCLES = 16
+EDGE_TOLERANCE = 0.25
+SETTLE_SHARE = 0.02
+GAP_AFTER_PULSE = 20e-6
+
+# A chop node counts as high only once the rail is up, so that noise on a
+# dead rail is not read as a phase.
+RAIL_VALID = 0.9
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass
+class Phase:
+    sign: int
+    t_on: float
+    t_off: float
+
+
+@dataclass
+class Window:
+    phase: Phase
+    first: int
+    last: int
+    value: float
+    vin: float
+    centre: float
+
+
+# Read a wrdata file
+def read_wrdata(path):
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+    lines = [line for line in lines if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    names = [alias(name) for name in lines[0].split()]
+    if names.count("time") != 1 or names[0] != "time":
+        raise MeasureError(f"{path}: header must start with a single time column "
+                           "(write it with wr_singlescale and wr_vecnames)")
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: missing column(s) {' '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: non-numeric line: {line.strip()[:60]}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: non-finite value")
+        rows.append(values)
+
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: too short, {len(rows)} data lines")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasureError(f"{path}: time is not increasing (more than one plot written?)")
+    return {name: table[:, names.index(name)] for name in COLUMNS}
+
+
+# Accept v(node) for node
+def alias(name):
+    name = name.strip().lower()
+    if name.startswith("v(") and name.endswith(")") and "," not in name:
+        return name[2:-1]
+    return name
+
+
+# Find threshold crossings
+def crossings(time, level, rising):
+    above = level > 0
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    edges = []
+    for i in index:
+        if above[i + 1] != rising:
+            continue
+        step = level[i + 1] - level[i]
+        share = -level[i] / step if step != 0 else 0.0
+        edges.append(time[i] + share * (time[i + 1] - time[i]))
+    return np.array(edges)
+
+
+def logic_level(data, name):
+    vdd = data["vdd"]
+    level = data[name] - 0.5 * vdd
+    return np.where(vdd > RAIL_VALID, level, -1.0)
+
+
+# Sample a column at a time
+def sample(data, name, when):
+    return float(np.interp(when, data["time"], data[name]))
+
+
+# Take the peak of each carrier cycle
+def cycle_peaks(time, pz, arrival, period, cycles):
+    bounds = np.searchsorted(time, arrival + period * np.arange(cycles + 1))
+    peaks = np.full(cycles, np.nan)
+    for n in range(cycles):
+        start, stop = bounds[n], bounds[n + 1]
+        if stop - start < 3 or arrival + (n + 1) * period > time[-1]:
+            continue
+        i = start + int(np.argmax(pz[start:stop]))
+        peaks[n] = pz[i]
+
+        # Refine with a parabola through the three samples around the peak
+        if start < i < stop - 1:
+            t0, t1, t2 = time[i - 1], time[i], time[i + 1]
+            y0, y1, y2 = pz[i - 1], pz[i], pz[i + 1]
+            matrix = np.array([[t0 - t1, 1.0], [t2 - t1, 1.0]])
+            slopes = np.array([(y0 - y1) / (t0 - t1), (y2 - y1) / (t2 - t1)])
+            curvature, linear = np.linalg.solve(matrix, slopes)
+            if curvature < 0:
+                peaks[n] = y1 - linear**2 / (4 * curvature)
+    return peaks
+
+
+# Find chop phases
+def chop_phases(data):
+    time = data["time"]
+    phases = []
+    for name, sign in (("chopa", 1), ("chopb", -1)):
+        level = logic_level(data, name)
+        ons = crossings(time, level, True)
+        offs = crossings(time, level, False)
+        for t_on in ons:
+            later = offs[offs > t_on]
+            if later.size:
+                phases.append(Phase(sign, float(t_on), float(later[0])))
+    phases.sort(key=lambda phase: phase.t_on)
+    return phases
+
+
+# Find chop turn-off edges in a pulse
+def chop_edges(data, arrival, period):
+    time = data["time"]
+    porn = logic_level(data, "porn")
+    edges = []
+    for name in ("chopa", "chopb"):
+        edges.extend(crossings(time, logic_level(data, name), False))
+    edges = sorted(edge for edge in edges if arrival <= edge <= arrival + PULSE_CYCLES * period)
+
+    # Drop edges caused by reset
+    return [edge for edge in edges
+            if np.interp(edge + 0.25 * period, time, porn) > 0]
+
+
+def edge_errors(edges, period):
+    errors = 0
+    for before, after in zip(edges, edges[1:]):
+        if abs((after - before) / period - PHASE_CYCLES) > EDGE_TOLERANCE:
+            errors += 1
+    return errors
+
+
+# Read the last half of each phase
+def read_windows(data, arrival, period, cycles):
+    peaks = cycle_peaks(data["time"], data["pz"], arrival, period, cycles)
+    windows = []
+    for phase in chop_phases(data):
+        cycle_on = (phase.t_on - arrival) / period
+        cycle_off = (phase.t_off - arrival) / period
+        if cycle_on < 0 or cycle_off > cycles + EDGE_TOLERANCE:
+            continue
+
+        # The switch turns off up to 0.75 cycle into the cycle after its window.
+        last = math.ceil(cycle_off - 0.75) - 1
+        half = max(1, round((cycle_off - cycle_on) / 2))
+        first = last - half + 1
+        if first < 0 or last >= cycles or np.isnan(peaks[first:last + 1]).any():
+            continue
+
+        start, stop = arrival + first * period, arrival + (last + 1) * period
+        windows.append(Window(phase, first, last,
+                              float(np.mean(peaks[first:last + 1])),
+                              mean_over(data, "vin", start, stop),
+                              0.5 * (start + stop)))
+    return windows
+
+
+def mean_over(data, name, start, stop):
+    return time_mean(data["time"], data[name], start, stop)
+
+
+# Average over time with interpolated ends
+def time_mean(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    points = np.concatenate(([np.interp(start, time, values)], values[inside],
+                             [np.interp(stop, time, values)]))
+    return float(np.sum(0.5 * (points[1:] + points[:-1]) * np.diff(times)) / (stop - start))
+
+
+# Demodulate against both neighbours
+# The input goes through the same operator, so that a level change between
+# neighbours mixes both sides alike and a linear channel fits exactly.
+def demodulate(windows):
+    result = []
+    for before, here, after in zip(windows, windows[1:], windows[2:]):
+        if before.phase.sign == here.phase.sign or after.phase.sign == here.phase.sign:
+            continue
+        sign = here.phase.sign
+        output = sign * (here.value - 0.5 * (before.value + after.value)) / 2
+        chopped = sign * (sign * here.vin
+                          - 0.5 * (before.phase.sign * before.vin + after.phase.sign * after.vin)) / 2
+        result.append((here, output, chopped))
+    return result
+
+
+def line_fit(inputs, outputs):
+    inputs, outputs = np.asarray(inputs), np.asarray(outputs)
+    if inputs.size < 2 or np.ptp(inputs) == 0:
+        raise MeasureError("input does not vary over the read windows")
+    slope, offset = np.polyfit(inputs, outputs, 1)
+    return slope, offset
+
+
+def decibels(ratio):
+    if ratio == 0:
+        raise MeasureError("zero gain")
+    return 20 * math.log10(abs(ratio))
+
+
+def window_range(data, name, start, stop):
+    time = data["time"]
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasureError(f"no samples of {name} between {start:.3e} and {stop:.3e} s")
+    return data[name][inside]
+
+
+def pulse_windows(data, arrival, period, after_cycle, before_cycle=PULSE_CYCLES):
+    windows = read_windows(data, arrival, period, PULSE_CYCLES)
+    if not windows:
+        raise MeasureError("no chop phase found")
+    demodulated = [item for item in demodulate(windows)
+                   if item[0].first >= after_cycle and item[0].last < before_cycle]
+    if len(demodulated) < 2:
+        raise MeasureError(f"fewer than two demodulated chop phases between cycles "
+                           f"{after_cycle} and {before_cycle}")
+    return demodulated
+
+
+def require_length(data, arrival, period, cycles):
+    if data["time"][0] > arrival:
+        raise MeasureError(f"record starts at {data['time'][0]:.3e} s, after the arrival")
+    if data["time"][-1] < arrival + (cycles - 0.01) * period:
+        raise MeasureError(f"record ends at {data['time'][-1]:.3e} s, before cycle {cycles} "
+                           f"of the pulse at {arrival:.3e} s")
+
+
+# Staircase bench
+def staircase(data, arrivals, period):
+    arrival = arrivals[0]
+    require_length(data, arrival, period, PULSE_CYCLES)
+    demodulated = pulse_windows(data, arrival, period, 200, 200 + 5 * 32)
+    print(f"{len(demodulated)} demodulated phases between cycles 200 and 360")
+    inputs = [item[2] for item in demodulated]
+    outputs = [item[1] for item in demodulated]
+    slope, offset = line_fit(inputs, outputs)
+    residual = np.abs(np.asarray(outputs) - (slope * np.asarray(inputs) + offset))
+    span = abs(slope) * 20e-3
+
+    vdd_window = window_range(data, "vdd", arrival + 160 * period, arrival + 400 * period)
+    mean_power = time_mean(data["time"], data["pz"] * data["ipz"],
+                           arrival, arrival + PULSE_CYCLES * period)
+
+    return {
+        "gain_db": decibels(slope),
+        "slope": slope,
+        "nonlinearity_pct": 100 * float(residual.max()) / span,
+        "vdd_min_v": float(vdd_window.min()),
+        "vdd_max_v": float(vdd_window.max()),
+        "vdd_peak_v": float(window_range(data, "vdd", arrival, data["time"][-1]).max()),
+        "power_uw": 1e6 * mean_power,
+        "chop_edge_errors": edge_errors(chop_edges(data, arrival, period), period),
+    }
+
+
+# Fit a sine and an offset
+def sine_fit(times, values, frequency):
+    omega = 2 * math.pi * frequency
+    basis = np.column_stack([np.sin(omega * times), np.cos(omega * times), np.ones_like(times)])
+    (a, b, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return complex(a, b)
+
+
+def input_frequency(data, start, stop):
+    time = data["time"]
+    inside = (time >= start) & (time <= stop)
+    times, values = time[inside], data["vin"][inside]
+    if times.size < 10:
+        raise MeasureError("too few vin samples to find the input frequency")
+
+    def residual(frequency):
+        amplitude = sine_fit(times, values, frequency)
+        omega = 2 * math.pi * frequency
+        model = amplitude.real * np.sin(omega * times) + amplitude.imag * np.cos(omega * times)
+        return float(np.sum((values - values.mean() - model + model.mean()) ** 2))
+
+    span = stop - start
+    grid = np.linspace(0.25 / span, 50 / span, 800)
+    best = grid[int(np.argmin([residual(f) for f in grid]))]
+    low, high = best - grid[1] + grid[0], best + grid[1] - grid[0]
+    for _ in range(60):
+        third = (high - low) / 3
+        if residual(low + third) < residual(high - third):
+            high = high - third
+        else:
+            low = low + third
+    return 0.5 * (low + high)
+
+
+# Record bench
+def record(data, arrivals, period):
+    arrival = arrivals[0]
+    require_length(data, arrival, period, PULSE_CYCLES)
+    demodulated = pulse_windows(data, arrival, period, 160)
+    frequency = input_frequency(data, arrival + 160 * period, arrival + PULSE_CYCLES * period)
+    print(f"input frequency {frequency:.1f} Hz, {len(demodulated)} demodulated phases")
+
+    times = np.array([item[0].centre for item in demodulated])
+    output = sine_fit(times, np.array([item[1] for item in demodulated]), frequency)
+    chopped = sine_fit(times, np.array([item[2] for item in demodulated]), frequency)
+    if abs(chopped) == 0:
+        raise MeasureError("no input sine in the read windows")
+    ratio = output / chopped
+    return {
+        "gain_db": decibels(abs(ratio)),
+        "phase_deg": math.degrees(math.atan2(ratio.imag, ratio.real)),
+        "chop_edge_errors": edge_errors(chop_edges(data, arrival, period), period),
+    }
+
+
+# Subcarrier envelope per phase
+def envelope(windows):
+    result = []
+    for before, here in zip(windows, windows[1:]):
+        if before.phase.sign != here.phase.sign:
+            result.append((here, here.phase.sign * (here.value - before.value) / 2))
+    return result
+
+
+def settle_cycle(envelope_values, final, cycles):
+    tolerance = SETTLE_SHARE * abs(final)
+    settled = cycles
+    for window, value in reversed(envelope_values):
+        if abs(value - final) > tolerance:
+            break
+        settled = window.first
+    return settled
+
+
+def first_chop_on(data, arrival, period, sign=None):
+    for phase in chop_phases(data):
+        if phase.t_on >= arrival and (sign is None or phase.sign == sign):
+            return phase
+    raise MeasureError(f"no chop phase after the arrival at {arrival:.3e} s")
+
+
+def release_cycle(data, arrival, period):
+    rises = crossings(data["time"], logic_level(data, "porn"), True)
+    rises = rises[rises >= arrival]
+    if not rises.size:
+        raise MeasureError(f"no por_n release after the arrival at {arrival:.3e} s")
+    return (rises[0] - arrival) / period
+
+
+# Wakeup bench
+def wakeup(data, arrivals, period):
+    if len(arrivals) < 2:
+        raise MeasureError("the wakeup bench needs two arrivals")
+    first_arrival, second_arrival = arrivals[:2]
+    require_length(data, first_arrival, period, PULSE_CYCLES)
+    second_cycles = min(PULSE_CYCLES, int((data["time"][-1] - second_arrival) / period))
+    if second_cycles < 200:
+        raise MeasureError(f"record holds {max(second_cycles, 0)} cycles of the second pulse, "
+                           "at least 200 are needed")
+
+    first_envelope = envelope(read_windows(data, first_arrival, period, PULSE_CYCLES))
+    second_envelope = envelope(read_windows(data, second_arrival, period, second_cycles))
+    if len(first_envelope) < 4 or len(second_envelope) < 2:
+        raise MeasureError("no chop phase found")
+    final = float(np.mean([value for _, value in first_envelope[-4:]]))
+    if final == 0:
+        raise MeasureError("final envelope is zero")
+    print(f"final envelope {final * 1e3:.3f} mV from the first pulse")
+
+    settle = [settle_cycle(first_envelope, final, PULSE_CYCLES),
+              settle_cycle(second_envelope, final, second_cycles)]
+    print(f"settled at cycle {settle[0]} and {settle[1]}")
+
+    first_chop = first_chop_on(data, first_arrival, period)
+    second_chop = first_chop_on(data, second_arrival, period, first_chop.sign)
+    shift = abs((second_chop.t_on - second_arrival) - (first_chop.t_on - first_arrival)) / period
+
+    return {
+        "wakeup_cycles": max(settle),
+        "phase_shift_cycles": shift,
+        "release_cycle_1": release_cycle(data, first_arrival, period),
+        "release_cycle_2": release_cycle(data, second_arrival, period),
+        "vrect_at_second_v": sample(data, "vrect", second_arrival),
+        "vdd_at_second_v": sample(data, "vdd", second_arrival),
+    }
+
+
+# Ramp bench
+def ramp(data, arrivals, period):
+    arrival = arrivals[0]
+    require_length(data, arrival, period, PULSE_CYCLES)
+    demodulated = pulse_windows(data, arrival, period, 272)
+    print(f"{len(demodulated)} demodulated phases from cycle 272")
+    slope, _ = line_fit([item[2] for item in demodulated], [item[1] for item in demodulated])
+    vdd_window = window_range(data, "vdd", arrival + 300 * period, arrival + 400 * period)
+    return {
+        "gain_db": decibels(slope),
+        "slope": slope,
+        "vdd_min_v": float(vdd_window.min()),
+    }
+
+
+MEASURES = {"staircase": staircase, "record": record, "wakeup": wakeup, "ramp": ramp}
+
+
+def default_arrivals(bench, period):
+    if bench == "wakeup":
+        return [FIRST_ARRIVAL, FIRST_ARRIVAL + PULSE_CYCLES * period + GAP_AFTER_PULSE]
+    return [FIRST_ARRIVAL]
+
+
+def measure(bench, path, arrivals=None, frequency=CARRIER_HZ):
+    period = 1 / frequency
+    data = read_wrdata(path)
+    if arrivals is None:
+        arrivals = default_arrivals(bench, period)
+    return MEASURES[bench](data, arrivals, period)
+
+
+def parse_arrivals(text):
+    try:
+        values = [float(item) for item in text.split(",") if item.strip()]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"bad arrival list: {text}") from None
+    if not values:
+        raise argparse.ArgumentTypeError("empty arrival list")
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Per-cycle piezo envelope figures from a wrdata file.")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("file")
+    parser.add_argument("--arrivals", type=parse_arrivals, default=None,
+                        help="pulse arrival times in s, comma separated")
+    parser.add_argument("--freq", type=float, default=CARRIER_HZ, help="carrier frequency in Hz")
+    args = parser.parse_args(argv)
+
+    try:
+        figures = measure(args.bench, args.file, args.arrivals, args.freq)
+    except MeasureError as error:
+        print(f"envelope: {args.bench}: {error}", file=sys.stderr)
+        return 2
+
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

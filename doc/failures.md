@@ -1,0 +1,71 @@
+# Design failures
+
+Each entry is a failure met while the channel was built, with its cause and the fix that went in.
+
+## Rectifier comparator turned off too early
+
+With the sense sink 1.25 times the reference, the pass device opened while about 70 uA still flowed. The piezo voltage then jumped 280 mV above VRECT, close to the 310 mV hysteresis that keeps the comparator from firing twice. The cause was an offset larger than the driver delay needed. A ratio of 1.0 went the other way and let reverse current flow for a few nanoseconds. A ratio of 1.125 turns the pass device off near 17 uA, the jump is about 70 mV, and VRECT is highest (typical corner, 3.2 V peak, 61 uA resistive load, scratch transient).
+
+## Current mirrors off by up to 36%
+
+A single wide device gave 5.1 uA where 8 uA was meant. The kit's model bins change with width, so a wide device and a narrow reference do not scale. Mirrors are now built from equal-width fingers (`nf`).
+
+## Modulator odd-order nonlinearity of 2.4 to 2.8%
+
+The triode pair runs in moderate inversion with at most about 0.3 V of overdrive, and the middle node rises with the magnitude of v_od, which drags the replica. A res_high_po resistor in series on each side now carries about two thirds of v_od, and the modulator's own nonlinearity fell to 0.08% of full scale at the typical corner.
+
+## OTA common-mode loop with 29 degrees of margin
+
+The pole at the CMFB diode, loaded by the large tail gate, sat at the crossover. A 1 pF load on each output and shorter tail and diode devices (L 2 to 1) gave 66 to 70 degrees.
+
+## OTA inputs at 1.8 V at the fast corner
+
+The floating divider node of the reset source was pulled up by PMOS leakage and dragged the amplifier inputs through the open switch. The divider midpoint is now the weak VDD/2 reference node, so both sides of the open switches sit at the same voltage.
+
+## Loop break points on MIM capacitors
+
+The kit's MIM model here has no series resistance, so a Tian probe cannot open a capacitor branch. Small res_high_po resistors in series serve as the break points of the OTA and modulator loops.
+
+## Sequencer bench fixes
+
+Icarus 13 returned unknown for `$isunknown` on a concatenation of known vectors, so each vector is tested on its own. A reset signal initialised in its declaration raced the always blocks and left the second instance unknown at power-up, so the bench now drives a real falling edge at 1 ns.
+
+## Comparator fired twice in a carrier cycle under mismatch
+
+Two of five mismatch samples of the staircase at the typical corner showed a subcarrier period of 24 carrier cycles instead of 32, with 28 chop edge errors. Where the comparator offset made it turn off early, the jump of pz when the current stopped (up to 550 mV) exceeded the 310 mV hysteresis, the comparator fired again, and the clock gained an edge. A scratch rectifier with the sense sink widened from 2.25 to 2.5 um showed 27 clock edges in 10 us instead of 17.8. The fix allows one turn-on per carrier cycle. A blanking node is charged while the pass device conducts and is cleared only while pz is below about 1 V, and the turn-on request is held off while it is high and the pass device is off. With it, the scratch rectifier gave one clock edge per carrier cycle with the sense sink at 2.25 and 2.75 um, under Gear integration at reltol 1e-3 and 1e-4.
+
+## Lockout latches flipped in simulation
+
+The first fix used two cross-coupled NOR latches (fired, locked). At reltol 1e-3, and with the hysteresis keyed to the pass gate, the solver settled both latches in their set state within one time step at turn-on, so the pass device stayed off for whole cycles (10 to 13 clock edges in 10 us instead of 18). A blanking window that ran down on a bias current was tried next. It was robust in simulation, but with a large offset the comparator turned off in the middle of the conduction window, and the source stayed above VRECT for longer than the window, so it fired again. The final blanking node is dynamic, with no feedback, and holds its charge for under half a cycle. The hysteresis switch now follows the first inverter, so the decision snaps before the pass device moves pz.
+
+## Clock glitch at turn-on
+
+With a fast charging device on the blanking node, the blanked signal rose before the pass gate had fallen, the turn-on request dipped for a few nanoseconds, and the clock showed two edges 5.6 ns apart. The charging device is now long (L 4 um), so the blanked signal rises only after the pass gate is low. Trapezoidal integration still shows a few such glitches in the scratch rectifier, and Gear integration none, so every bench of the channel runs with Gear integration.
+
+## LDO overshoot to 2.06 V on a 0.7 us VRECT ramp
+
+The error amplifier pulls the pass gate low at start, and its 0.5 uA cannot lift it as fast as VRECT rises. A 1 pF capacitor from the gate to VRECT fixed the overshoot but cut the phase margin to 17 to 20 degrees at 5 uA. An RC-delayed PMOS now holds the pass gate at VRECT for about 1 us after a fast VRECT edge.
+
+## POR released at VRECT 1.7 V on a slow ramp
+
+VDD lags VRECT in dropout, so the ratio test passed early and the latch caught a stale comparator output. A slowly rising enable and a separate VDD detector now hold the release until the comparator has settled.
+
+## POR did not assert until VDD fell to about 0.35 V
+
+The pull-up of the valid detector from VRECT fades as VRECT falls. A VDD-powered low detector now sets the assert level.
+
+## Rail discharge never fired at the typical corner
+
+After the carrier stops, pzp idles near the NMOS threshold (about 0.8 V), so a release transistor gated by pzp stayed on. It was removed, and the discharge now ends on a window that decays about twice as slowly as the carrier detector.
+
+## por_n woke up set at the second pulse
+
+por_n and its enable kept about 0.5 V on their junctions after VDD was discharged. NMOS clears driven by the discharge gate now empty both nodes.
+
+## Planted fault not caught by the function row
+
+The fault that draws the modulator's mirror output from VDD instead of from VRECT through the cascode leaves the record gain at 19.72 dB (typical corner, 3.2 V peak, plain ngspice run of the record bench on a patched copy). The LDO supplies the signal current from VRECT within its bandwidth, so the modulation reaches the rectifier all the same. The fault is kept as a listed miss.
+
+## Replica loop stuck with the triode gates at VDD
+
+Two of five mismatch samples of the staircase at the typical corner had a gain near -24 dB: the envelope carried no modulation although the chopper ran. In sample 3 the triode gate sat at 1.77 V, the triode pair was off, and the middle node had floated up to VDD, so the replica and reference branches both saturated and the amplifier saw no error. The loop has this second stable state, and the start from whatever the gates held when the bias came on could fall into it. The triode gates are now pulled to ground while the modulator is disabled (the 12 reset cycles of every pulse), so the loop always starts with the triode pair on and settles upward. Sample 3 then settled with the gate at 0.37 V and the middle node at 1.43 V (scratch rerun of its own deck over 40 us).
