@@ -69,3 +69,7 @@ The fault that draws the modulator's mirror output from VDD instead of from VREC
 ## Replica loop stuck with the triode gates at VDD
 
 Two of five mismatch samples of the staircase at the typical corner had a gain near -24 dB: the envelope carried no modulation although the chopper ran. In sample 3 the triode gate sat at 1.77 V, the triode pair was off, and the middle node had floated up to VDD, so the replica and reference branches both saturated and the amplifier saw no error. The loop has this second stable state, and the start from whatever the gates held when the bias came on could fall into it. The triode gates are now pulled to ground while the modulator is disabled (the 12 reset cycles of every pulse), so the loop always starts with the triode pair on and settles upward. Sample 3 then settled with the gate at 0.37 V and the middle node at 1.43 V (scratch rerun of its own deck over 40 us).
+
+## Chopper phase moved by one cycle between two pulses
+
+In the wakeup bench at the typical corner, the second pulse released at cycle 8.95 and the first at cycle 9.22, and a clock edge falls between them, so the chopper phase moved by one carrier cycle (1.0 against the limit of 0.1). VRECT and VDD were below 15 mV at the second arrival. Internal nodes that nothing discharges kept their charge through the 20 us gap: the LDO's bias nodes at 0.3 to 0.45 V and four nodes of the POR logic near 0.3 V (scratch rerun with a 100-cycle first pulse). VDD then rose faster on the second pulse (0.33 V against 0.23 V at cycle 2). The rail discharge must also clear these nodes, or the release must be timed from pulse arrival. This is not mended yet, and the row stands in the pending list.
