@@ -30,9 +30,60 @@ Devices were sized from gm/ID tables that `design/gmid.py` makes from ngspice sw
 
 `measure/envelope.py` reads the `wrdata` file of a bench. It takes the peak of the differential piezo voltage in every carrier cycle, finds the chop phases from the chip's own chop nodes, and averages the peaks over the last half of each phase. Each phase value minus the mean of its two neighbours, times the chop sign and halved, is the demodulated subcarrier amplitude. The electrode input passes through the same operator, so a linear channel fits exactly. The gain is the slope of the best-fit line of output against input, and the nonlinearity is the largest distance from that line as a share of the fitted output span over 20 mV.
 
+The OTA and super source follower benches break their loops with a Tian probe, at small res_high_po resistors placed as break points. The LDO's loop has no break point that a bench can reach at the cell's ports. The `ldo_loop` bench therefore takes the loop gain from the closed-loop response to a small signal at vref, T = H/(1 - H) with H = v(fb)/v(vref). A scratch copy of the LDO with a series probe at the amplifier input gave margins about 3 degrees higher.
+
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, with estimated wire loads and junction areas, because no block is drawn yet. The table is the `spec/table.md` that `signoff run` wrote in a run of `.ci/run` on a clean clone of commit 271db71, at the tt, slow and fast corners of the locked limits, with five fixed-seed mismatch samples at tt. The run took 62 minutes on 8 cores. The noise figure is an estimate from `.noise` in one chop phase, because ngspice has no periodic noise analysis.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 5 kHz sine carried end to end, typical corner | at least 17, at most 23 | 19.362 | dB | tt vpk=3.2 | 19.362 | 19.362 | met on the schematic |
+| 5 kHz sine carried end to end | at least 17, at most 23 | 18.428 | dB | slow vpk=3.2 | 18.428 | 20.887 | met on the schematic |
+| envelope gain, demodulated at the subcarrier | at least 17, at most 23 | 18.427 | dB | slow vpk=3.2 | 18.427 | 20.873 | met on the schematic |
+| static nonlinearity, share of full scale from the best-fit line | at most 2.5 | 1.3127 | % | slow vpk=4.5 | 0.11734 | 1.3127 | met on the schematic |
+| pulse arrival to subcarrier envelope within 2% of final | at most 160 | 49 | cycles | slow vpk=3.2 | 45 | 49 | met on the schematic |
+| chopper phase shift between two consecutive pulses | at most 0.1 | 1.0097 | cycles | fast vpk=3.2 | 0.99169 | 1.0097 | missed on the schematic |
+| regulated supply after wake-up, lowest, under full-scale modulation | at least 1.71 | 1.7937 | V | fast vpk=4.5 | 1.7937 | 1.7957 | met on the schematic |
+| regulated supply after wake-up, highest, under full-scale modulation | at most 1.89 | 1.8081 | V | fast vpk=4.5 | 1.8053 | 1.8081 | met on the schematic |
+| input-referred noise over the subcarrier +-5 kHz, schematic, estimate from .noise | at most 120 | 59.093 | nV/rtHz | fast | 57.205 | 59.093 | met on the schematic |
+| THD at 20 mVpp and 300 Hz, model with slow-corner parameters | at most -30 |  | dBc |  |  |  | not measured |
+| average power drawn from the piezo at 3.2 V peak | at most 300 | 143.58 | uW | tt vpk=3.2 | 143.58 | 143.58 | met on the schematic |
+| model against transistors on envelope gain | at most 0.5 |  | dB |  |  |  | not measured |
+| nonlinearity_stretch | at most 1.2 | 1.3127 | % | slow vpk=4.5 | 0.11734 | 1.3127 | missed on the schematic (stretch) |
+| thd_stretch | at most -40 |  | dBc |  |  |  | not measured (stretch) |
+| gain_mismatch | at least 17, at most 23 | 26.067 | dB | tt vpk=3.2 sample 5 | 19.486 | 26.067 | missed on the schematic |
+| nonlinearity_mismatch | at most 2.5 | 3.794 | % | tt vpk=3.2 sample 2 | 0.23792 | 3.794 | missed on the schematic |
+| supply_min_mismatch | at least 1.71 | 1.7812 | V | tt vpk=3.2 sample 5 | 1.7812 | 1.8073 | met on the schematic |
+| LDO loop phase margin, worst of least and greatest load | at least 45 | 80.209 | deg | fast vrect=4.5 | 80.209 | 89.156 | met on the schematic |
+| OTA differential loop phase margin with its feedback and load | at least 45 | 107.79 | deg | fast | 107.79 | 109.11 | met on the schematic |
+| OTA common-mode loop phase margin | at least 45 | 65.632 | deg | fast | 65.632 | 69.475 | met on the schematic |
+| super source follower local loop phase margin | at least 45 | 83.121 | deg | slow | 83.121 | 85.407 | met on the schematic |
+| envelope gain at the end of a pulse whose amplitude ramps up over 200 cycles | at least 17, at most 23 | 18.432 | dB | slow | 18.432 | 20.532 | met on the schematic |
+| regulated supply over the last 100 cycles of the ramped pulse | at least 1.71 | 1.7937 | V | fast | 1.7937 | 1.7957 | met on the schematic |
+| self-checking sequencer bench around the model | at most 0 |  | errors |  |  |  | not measured |
+| outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing DRC and antenna violations after the stock flow | at most 0 |  | violations |  |  |  | not measured |
+| highest VDD from pulse arrival on, including the start-up of the regulator | at most 1.95 | 1.8403 | V | fast vpk=3.2 | 1.8189 | 1.8403 | met on the schematic |
+| chop edges in a pulse that are not 16 carrier cycles apart, as a double-fired comparator makes | at most 0 | 0 | edges | tt vpk=3.2 | 0 | 0 | met on the schematic |
+
+![Per-cycle piezo peak in the staircase bench](doc/staircase_tt.png)
+
+The plot shows the per-cycle peak of the piezo voltage in the staircase bench at tt and 3.2 V peak, from the same run, drawn by `measure/plot_envelope.py`. The chop phases are shaded, and the read windows are marked in red. The staircase steps from -10 to +10 mV at cycles 232, 264, 296 and 328, so the subcarrier amplitude shrinks, vanishes and returns with the opposite sign.
+
+## Open items
+
+Every row that is not met yet, and every part that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list at the end of every run. The main ones:
+
+| Item | State |
+|---|---|
+| chopper_phase | 0.99 to 1.01 cycles at all three corners, against 0.1. Internal nodes of the LDO and POR keep charge through the gap, so the release moves by a quarter cycle between pulses and can cross a clock edge. |
+| Planted fault mirror_into_vdd | Not caught. With the mirror output drawn from VDD, the LDO passes the signal current on to VRECT, and the record gain stays at 19.72 dB. |
+| gain_mismatch, nonlinearity_mismatch | Two of five samples exceed 23 dB (25.1 and 26.1 dB), and one reaches 3.8 % nonlinearity. The matching of the modulator mirror and triode pair is not sized yet. |
+| Pulse time | One staircase pulse takes 13.4 CPU minutes at the slow corner, against the plan's 4 minutes (eight runs sharing 8 cores in the run above). The switching events of the rectifier force sub-nanosecond steps under the Gear integration that the comparator needs. The whole sign-off would exceed 120 minutes on 2 cores. |
+| Model, agreement, sequencer bench, flow, layouts, and the model, layout and logic faults | Not built yet |
 
 ## Set-up and use
 
