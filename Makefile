@@ -38,13 +38,13 @@ check: test
 
 # Run the channel at the typical corner and plot its piezo envelope
 typical: sequencer
-	signoff sim signoff/backscatter.toml record --corner tt
-	$(PYTHON) measure/plot_envelope.py $$(ls -d build/signoff/backscatter/spec/record/*tt* | head -n 1)/channel.txt $(BUILD)/typical_envelope.png --arrivals 2e-6
+	signoff sim signoff/backscatter.toml record --corner tt --at vpk=3.2 --samples 0
+	$(PYTHON) measure/plot_envelope.py build/signoff/backscatter.sim.record/spec/record/tt_vpk_3.2/channel.txt $(BUILD)/typical_envelope.png --arrivals 2e-6
 	@echo "typical: envelope plotted in $(BUILD)/typical_envelope.png"
 
 # Time one staircase pulse on one core at the slow corner
 pulse-time: sequencer
-	/usr/bin/time -f "pulse-time: %U s of processor time" signoff sim signoff/backscatter.toml staircase --corner slow --at vpk=3.2
+	/usr/bin/time -f "pulse-time: %U s of processor time" signoff sim signoff/backscatter.toml staircase --corner slow --at vpk=3.2 --samples 0
 
 clean:
 	rm -rf $(BUILD)

@@ -79,7 +79,7 @@ Every row that is not met yet, and every part that is not built yet, stands in `
 
 | Item | State |
 |---|---|
-| chopper_phase | 0.99 to 1.01 cycles at all three corners, against 0.1. Internal nodes of the LDO and POR keep charge through the gap, so the release moves by a quarter cycle between pulses and can cross a clock edge. |
+| chopper_phase | 0.99 to 1.01 cycles at all three corners, against 0.1. Internal nodes of the LDO and POR keep charge through the gap, so the release moves by 0.3 to 0.8 cycle between pulses and crosses a clock edge. |
 | Planted fault mirror_into_vdd | Not caught. With the mirror output drawn from VDD, the LDO passes the signal current on to VRECT, and the record gain stays at 19.72 dB. |
 | gain_mismatch, nonlinearity_mismatch | Two of five samples exceed 23 dB (25.1 and 26.1 dB), and one reaches 3.8 % nonlinearity. The matching of the modulator mirror and triode pair is not sized yet. |
 | Pulse time | One staircase pulse takes 13.4 CPU minutes at the slow corner, against the plan's 4 minutes (eight runs sharing 8 cores in the run above). The switching events of the rectifier force sub-nanosecond steps under the Gear integration that the comparator needs. The whole sign-off would exceed 120 minutes on 2 cores. |
@@ -87,7 +87,7 @@ Every row that is not met yet, and every part that is not built yet, stands in `
 
 ## Set-up and use
 
-The project needs the sign-off command `signoff`, ngspice 45 with its Icarus co-simulation library (`ivlng.so`), Icarus Verilog, the sky130A process kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs the sign-off command `signoff`, ngspice 45 with its Icarus co-simulation library (`ivlng.so`), Icarus Verilog, Yosys, the sky130A process kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 Run the channel at the typical corner and plot its piezo envelope:
 
