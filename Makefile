@@ -3,10 +3,11 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
+CROSSED_BENCHES := ldo_loop ota_loop ssf_loop noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: all sequencer gmid test check typical pulse-time clean
+.PHONY: all sequencer gmid test check typical pulse-time step-check reference amplitude-phase crossed clean
 
 all: sequencer
 
@@ -42,9 +43,29 @@ typical: sequencer
 	$(PYTHON) measure/plot_envelope.py build/signoff/backscatter.sim.record/spec/record/tt_vpk_3.2/channel.txt $(BUILD)/typical_envelope.png --arrivals 2e-6
 	@echo "typical: envelope plotted in $(BUILD)/typical_envelope.png"
 
-# Time one staircase pulse on one core at the slow corner
+# Time the staircase and the wakeup deck at the slow corner, one core each
 pulse-time: sequencer
-	/usr/bin/time -f "pulse-time: %U s of processor time" signoff sim signoff/backscatter.toml staircase --corner slow --at vpk=3.2 --samples 0
+	@for bench in staircase wakeup; do \
+		/usr/bin/time -f "pulse-time: $$bench %U s user, %S s system" \
+			signoff sim signoff/backscatter.toml $$bench --corner slow --at vpk=3.2 --samples 0 \
+			--out $(BUILD)/pulse-time/$$bench || exit 1; \
+	done
+
+# Compare the staircase at tt with a 1 ns maximum step and with a tight reference
+step-check reference: sequencer
+	signoff sim signoff/backscatter.toml $(if $(filter step-check,$@),staircase_fine,staircase_reference) \
+		--corner tt --at vpk=3.2 --samples 0 --out $(BUILD)/$@
+
+# Shift of the chopper phase between pulses of 3.2 and 4.5 V peak
+amplitude-phase: sequencer
+	@for corner in tt slow fast; do \
+		signoff sim signoff/backscatter.toml amplitude --corner $$corner --samples 0 \
+			--out $(BUILD)/amplitude-phase/$$corner || exit 1; \
+	done
+
+# Block benches at the crossed corners, outside the sign-off
+crossed: sequencer
+	signoff sim design/crossed.toml $(CROSSED_BENCHES) -j 2 --samples 0 --out $(BUILD)/crossed
 
 clean:
 	rm -rf $(BUILD)

@@ -13,8 +13,8 @@ veln en 0 sin(0 -5m 5k {t0})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pzp) v(pzn) v(xchip.vrect) v(xchip.vdd) v(xchip.chopa) v(xchip.chopb) v(xchip.por_n) i(vsense) v(ep) v(en)
-tran 5n 228u
+save v(pzp) v(pzn) v(xchip.vrect) v(xchip.vdd) v(xchip.chopa) v(xchip.chopb) v(xchip.por_n) i(vsense) v(ep) v(en) v(xchip.gatep) v(xchip.clk)
+tran 5n 227u
 let pz = v(pzp) - v(pzn)
 let vrect = v(xchip.vrect)
 let vdd = v(xchip.vdd)
@@ -23,6 +23,8 @@ let chopb = v(xchip.chopb)
 let porn = v(xchip.por_n)
 let ipz = i(vsense)
 let vin = v(ep) - v(en)
-wrdata channel.txt pz vrect vdd chopa chopb porn ipz vin
+let gatep = v(xchip.gatep)
+let clk = v(xchip.clk)
+wrdata channel.txt pz vrect vdd chopa chopb porn ipz vin gatep clk
 .endc
 .end

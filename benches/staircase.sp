@@ -1,21 +1,13 @@
 * Staircase bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include fixture.spice
-
-* 400-cycle pulse from t0
-bpiezo sp sn v = (time > t0 && time < t0 + 400*tc) ? {vpk}*sin(2*pi*fc*(time - t0)) : 0
-
-* -10, -5, 0, +5, +10 mV, one level per 32 cycles from cycle 200, 100 ns edges
-.param ts2={t0+232*tc} ts3={t0+264*tc} ts4={t0+296*tc} ts5={t0+328*tc} te=100n
-velp ep 0 pwl(0 -5m {ts2} -5m {ts2+te} -2.5m {ts3} -2.5m {ts3+te} 0 {ts4} 0 {ts4+te} 2.5m {ts5} 2.5m {ts5+te} 5m)
-veln en 0 pwl(0 5m {ts2} 5m {ts2+te} 2.5m {ts3} 2.5m {ts3+te} 0 {ts4} 0 {ts4+te} -2.5m {ts5} -2.5m {ts5+te} -5m)
+.include staircase.spice
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pzp) v(pzn) v(xchip.vrect) v(xchip.vdd) v(xchip.chopa) v(xchip.chopb) v(xchip.por_n) i(vsense) v(ep) v(en)
-tran 5n 228u
+save v(pzp) v(pzn) v(xchip.vrect) v(xchip.vdd) v(xchip.chopa) v(xchip.chopb) v(xchip.por_n) i(vsense) v(ep) v(en) v(xchip.gatep) v(xchip.clk)
+tran 5n 227u
 let pz = v(pzp) - v(pzn)
 let vrect = v(xchip.vrect)
 let vdd = v(xchip.vdd)
@@ -24,6 +16,8 @@ let chopb = v(xchip.chopb)
 let porn = v(xchip.por_n)
 let ipz = i(vsense)
 let vin = v(ep) - v(en)
-wrdata channel.txt pz vrect vdd chopa chopb porn ipz vin
+let gatep = v(xchip.gatep)
+let clk = v(xchip.clk)
+wrdata channel.txt pz vrect vdd chopa chopb porn ipz vin gatep clk
 .endc
 .end

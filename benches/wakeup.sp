@@ -2,9 +2,10 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.spice
 
-* two pulses 20 us apart; the second stops at cycle 240
-.param gap=20u t1={t0 + 400*tc + gap}
-bpiezo sp sn v = (time > t0 && time < t0 + 400*tc) ? {vpk}*sin(2*pi*fc*(time - t0)) : (time > t1 && time < t1 + 240*tc) ? {vpk}*sin(2*pi*fc*(time - t1)) : 0
+* a 256-cycle pulse, a 20 us gap, and a second pulse cut at cycle 193
+* The first pulse is long enough for its final envelope, the second for its settling.
+.param gap=20u n1=256 n2=193 t1={t0 + n1*tc + gap}
+bpiezo sp sn v = (time > t0 && time < t0 + n1*tc) ? {vpk}*sin(2*pi*fc*(time - t0)) : (time > t1 && time < t1 + n2*tc) ? {vpk}*sin(2*pi*fc*(time - t1)) : 0
 
 * +10 mV throughout
 velp ep 0 5m
@@ -14,8 +15,8 @@ veln en 0 -5m
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pzp) v(pzn) v(xchip.vrect) v(xchip.vdd) v(xchip.chopa) v(xchip.chopb) v(xchip.por_n) i(vsense) v(ep) v(en)
-tran 5n 382u
+save v(pzp) v(pzn) v(xchip.vrect) v(xchip.vdd) v(xchip.chopa) v(xchip.chopb) v(xchip.por_n) i(vsense) v(ep) v(en) v(xchip.gatep) v(xchip.clk) v(xchip.xldo.nb) v(xchip.xldo.vb) v(xchip.xldo.gate) v(xchip.xldo.hold) v(xchip.xpor.qb) v(xchip.xpor.ok) v(xchip.xpor.co) v(xchip.xpor.cd) v(xchip.xpor.above)
+tran 5n 274.3u
 let pz = v(pzp) - v(pzn)
 let vrect = v(xchip.vrect)
 let vdd = v(xchip.vdd)
@@ -24,6 +25,18 @@ let chopb = v(xchip.chopb)
 let porn = v(xchip.por_n)
 let ipz = i(vsense)
 let vin = v(ep) - v(en)
-wrdata channel.txt pz vrect vdd chopa chopb porn ipz vin
+let gatep = v(xchip.gatep)
+let clk = v(xchip.clk)
+* nodes that time the release, read at each later arrival
+let res_ldo_bias = v(xchip.xldo.nb)
+let res_ldo_cascode = v(xchip.xldo.vb)
+let res_ldo_gate = v(xchip.xldo.gate)
+let res_ldo_hold = v(xchip.xldo.hold)
+let res_por_latch = v(xchip.xpor.qb)
+let res_por_enable = v(xchip.xpor.ok)
+let res_por_compare = v(xchip.xpor.co)
+let res_por_mirror = v(xchip.xpor.cd)
+let res_por_above = v(xchip.xpor.above)
+wrdata channel.txt pz vrect vdd chopa chopb porn ipz vin gatep clk res_ldo_bias res_ldo_cascode res_ldo_gate res_ldo_hold res_por_latch res_por_enable res_por_compare res_por_mirror res_por_above
 .endc
 .end

@@ -8,15 +8,18 @@ from dataclasses import dataclass
 
 import numpy as np
 
-COLUMNS = ("time", "pz", "vrect", "vdd", "chopa", "chopb", "porn", "ipz", "vin")
-BENCHES = ("staircase", "record", "wakeup", "ramp")
+COLUMNS = ("time", "pz", "vrect", "vdd", "chopa", "chopb", "porn", "ipz", "vin", "gatep", "clk")
+RESIDUAL_PREFIX = "res_"
+BENCHES = ("staircase", "record", "wakeup", "ramp", "restart")
 CARRIER_HZ = 1.78e6
 FIRST_ARRIVAL = 2e-6
 PULSE_CYCLES = 400
 PHASE_CYCLES = 16
 EDGE_TOLERANCE = 0.25
+EDGE_GUARD = 2e-9
 SETTLE_SHARE = 0.02
 GAP_AFTER_PULSE = 20e-6
+WAKEUP_SECOND_CYCLES = 192
 
 # A chop node counts as high only once the rail is up, so that noise on a
 # dead rail is not read as a phase.
@@ -82,7 +85,7 @@ def read_wrdata(path):
     table = np.array(rows)
     if np.any(np.diff(table[:, 0]) < 0):
         raise MeasureError(f"{path}: time is not increasing (more than one plot written?)")
-    return {name: table[:, names.index(name)] for name in COLUMNS}
+    return {name: table[:, index] for index, name in enumerate(names)}
 
 
 # Accept v(node) for node
@@ -119,26 +122,40 @@ def sample(data, name, when):
 
 
 # Take the peak of each carrier cycle
-def cycle_peaks(time, pz, arrival, period, cycles):
+def cycle_peaks(time, pz, arrival, period, cycles, with_index=False):
     bounds = np.searchsorted(time, arrival + period * np.arange(cycles + 1))
     peaks = np.full(cycles, np.nan)
+    where = np.full(cycles, -1)
     for n in range(cycles):
         start, stop = bounds[n], bounds[n + 1]
         if stop - start < 3 or arrival + (n + 1) * period > time[-1]:
             continue
         i = start + int(np.argmax(pz[start:stop]))
         peaks[n] = pz[i]
+        where[n] = i
+        if start + 1 < i < stop - 2:
+            peaks[n] = refined_peak(time[i - 2:i + 3], pz[i - 2:i + 3])
+    return (peaks, where) if with_index else peaks
 
-        # Refine with a parabola through the three samples around the peak
-        if start < i < stop - 1:
-            t0, t1, t2 = time[i - 1], time[i], time[i + 1]
-            y0, y1, y2 = pz[i - 1], pz[i], pz[i + 1]
-            matrix = np.array([[t0 - t1, 1.0], [t2 - t1, 1.0]])
-            slopes = np.array([(y0 - y1) / (t0 - t1), (y2 - y1) / (t2 - t1)])
-            curvature, linear = np.linalg.solve(matrix, slopes)
-            if curvature < 0:
-                peaks[n] = y1 - linear**2 / (4 * curvature)
-    return peaks
+
+# Refine a sampled peak with a parabola
+# The parabola through the top three samples must also predict the two
+# samples beyond them. A peak that ends in a step (a comparator spike) fails
+# that test and keeps its highest sample, so it is never extrapolated.
+def refined_peak(times, values):
+    t = times - times[2]
+    curvature, linear, top = np.polyfit(t[1:4], values[1:4], 2)
+    if curvature >= 0:
+        return values[2]
+    vertex = -linear / (2 * curvature)
+    if not t[1] <= vertex <= t[3]:
+        return values[2]
+    predicted = curvature * t**2 + linear * t + top
+    drop = values[2] - np.array([values[0], values[4]])
+    misfit = np.abs(predicted[[0, 4]] - values[[0, 4]])
+    if np.any(misfit > 0.05 * np.abs(drop) + 1e-6):
+        return values[2]
+    return top - linear**2 / (4 * curvature)
 
 
 # Find chop phases
@@ -180,8 +197,9 @@ def edge_errors(edges, period):
 
 
 # Read the last half of each phase
-def read_windows(data, arrival, period, cycles):
-    peaks = cycle_peaks(data["time"], data["pz"], arrival, period, cycles)
+def read_windows(data, arrival, period, cycles, peaks=None):
+    if peaks is None:
+        peaks = cycle_peaks(data["time"], data["pz"], arrival, period, cycles)
     windows = []
     for phase in chop_phases(data):
         cycle_on = (phase.t_on - arrival) / period
@@ -275,8 +293,60 @@ def require_length(data, arrival, period, cycles):
                            f"of the pulse at {arrival:.3e} s")
 
 
+# Find where the pzp pass device conducts
+def conduction_windows(data):
+    level = data["vrect"] * 0.5 - data["gatep"]
+    time = data["time"]
+    starts = crossings(time, level, True)
+    ends = crossings(time, level, False)
+    windows = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size:
+            windows.append((float(start), float(later[0])))
+    return windows
+
+
+# Count cycles whose peak is not on the conduction plateau
+# A peak before the pass device turns on is the comparator's turn-on
+# overdrive, and one after it turns off is the step of pz when the current
+# stops. Both must lie inside the window, clear of its edges.
+def edge_peaks(data, arrival, period, first, last):
+    peaks, where = cycle_peaks(data["time"], data["pz"], arrival, period, last, with_index=True)
+    windows = conduction_windows(data)
+    starts = np.array([window[0] for window in windows])
+    count = 0
+    for n in range(first, last):
+        if where[n] < 0:
+            raise MeasureError(f"no samples in cycle {n}")
+        when = data["time"][where[n]]
+        k = np.searchsorted(starts, when) - 1
+        inside = k >= 0 and starts[k] + EDGE_GUARD <= when <= windows[k][1] - EDGE_GUARD
+        count += not inside
+    return count
+
+
+# Share of the demodulated envelope that is not VRECT
+def overdrive_share(data, arrival, period, after_cycle, before_cycle):
+    peaks, where = cycle_peaks(data["time"], data["pz"], arrival, period, PULSE_CYCLES,
+                               with_index=True)
+    valid = where >= 0
+    rail = np.full(PULSE_CYCLES, np.nan)
+    rail[valid] = data["vrect"][where[valid]]
+    slopes = []
+    for series in (rail, peaks - rail):
+        windows = read_windows(data, arrival, period, PULSE_CYCLES, series)
+        demodulated = [item for item in demodulate(windows)
+                       if item[0].first >= after_cycle and item[0].last < before_cycle]
+        slope, _ = line_fit([item[2] for item in demodulated], [item[1] for item in demodulated])
+        slopes.append(slope)
+    if slopes[0] == 0:
+        raise MeasureError("VRECT carries no modulation")
+    return 100 * abs(slopes[1] / slopes[0])
+
+
 # Staircase bench
-def staircase(data, arrivals, period):
+def staircase(data, arrivals, period, cycles):
     arrival = arrivals[0]
     require_length(data, arrival, period, PULSE_CYCLES)
     demodulated = pulse_windows(data, arrival, period, 200, 200 + 5 * 32)
@@ -300,6 +370,8 @@ def staircase(data, arrivals, period):
         "vdd_peak_v": float(window_range(data, "vdd", arrival, data["time"][-1]).max()),
         "power_uw": 1e6 * mean_power,
         "chop_edge_errors": edge_errors(chop_edges(data, arrival, period), period),
+        "edge_peak_cycles": edge_peaks(data, arrival, period, 160, PULSE_CYCLES),
+        "overdrive_share_pct": overdrive_share(data, arrival, period, 200, 200 + 5 * 32),
     }
 
 
@@ -338,7 +410,7 @@ def input_frequency(data, start, stop):
 
 
 # Record bench
-def record(data, arrivals, period):
+def record(data, arrivals, period, cycles):
     arrival = arrivals[0]
     require_length(data, arrival, period, PULSE_CYCLES)
     demodulated = pulse_windows(data, arrival, period, 160)
@@ -384,26 +456,57 @@ def first_chop_on(data, arrival, period, sign=None):
     raise MeasureError(f"no chop phase after the arrival at {arrival:.3e} s")
 
 
-def release_cycle(data, arrival, period):
+def release_time(data, arrival):
     rises = crossings(data["time"], logic_level(data, "porn"), True)
     rises = rises[rises >= arrival]
     if not rises.size:
         raise MeasureError(f"no por_n release after the arrival at {arrival:.3e} s")
-    return (rises[0] - arrival) / period
+    return float(rises[0])
+
+
+def release_cycle(data, arrival, period):
+    return (release_time(data, arrival) - arrival) / period
+
+
+# Distance from the release to the nearest clock edge
+# The synchronizer captures por_n on clk rising, so the release must keep
+# clear of the edge before it as well as the one that captures it.
+def capture_margin(data, arrival, period):
+    release = release_time(data, arrival)
+    rises = crossings(data["time"], data["clk"] - 0.5 * data["vdd"], True)
+    before, after = rises[rises < release], rises[rises >= release]
+    if not after.size:
+        raise MeasureError(f"no clk edge after the release at {release:.3e} s")
+    distances = [after[0] - release] + ([release - before[-1]] if before.size else [])
+    return min(distances) / period
+
+
+# Largest voltage on the nodes that time the release
+def residual(data, when):
+    names = [name for name in data if name.startswith(RESIDUAL_PREFIX)]
+    if not names:
+        raise MeasureError(f"no {RESIDUAL_PREFIX}* columns for the node residuals")
+    values = {name: abs(sample(data, name, when)) for name in names}
+    worst = max(values, key=values.get)
+    print(f"largest residual {values[worst] * 1e3:.1f} mV on {worst[len(RESIDUAL_PREFIX):]}")
+    return values[worst]
 
 
 # Wakeup bench
-def wakeup(data, arrivals, period):
+# The first pulse is only as long as its final envelope needs, and the
+# second stops once its settling can be judged.
+def wakeup(data, arrivals, period, cycles):
     if len(arrivals) < 2:
         raise MeasureError("the wakeup bench needs two arrivals")
     first_arrival, second_arrival = arrivals[:2]
-    require_length(data, first_arrival, period, PULSE_CYCLES)
+    first_cycles = cycles[0]
+    require_length(data, first_arrival, period, first_cycles)
     second_cycles = min(PULSE_CYCLES, int((data["time"][-1] - second_arrival) / period))
-    if second_cycles < 200:
+    if second_cycles < WAKEUP_SECOND_CYCLES:
         raise MeasureError(f"record holds {max(second_cycles, 0)} cycles of the second pulse, "
-                           "at least 200 are needed")
+                           f"at least {WAKEUP_SECOND_CYCLES} are needed")
 
-    first_envelope = envelope(read_windows(data, first_arrival, period, PULSE_CYCLES))
+    first_envelope = envelope(read_windows(data, first_arrival, period, first_cycles))
     second_envelope = envelope(read_windows(data, second_arrival, period, second_cycles))
     if len(first_envelope) < 4 or len(second_envelope) < 2:
         raise MeasureError("no chop phase found")
@@ -412,26 +515,43 @@ def wakeup(data, arrivals, period):
         raise MeasureError("final envelope is zero")
     print(f"final envelope {final * 1e3:.3f} mV from the first pulse")
 
-    settle = [settle_cycle(first_envelope, final, PULSE_CYCLES),
+    settle = [settle_cycle(first_envelope, final, first_cycles),
               settle_cycle(second_envelope, final, second_cycles)]
     print(f"settled at cycle {settle[0]} and {settle[1]}")
 
-    first_chop = first_chop_on(data, first_arrival, period)
-    second_chop = first_chop_on(data, second_arrival, period, first_chop.sign)
-    shift = abs((second_chop.t_on - second_arrival) - (first_chop.t_on - first_arrival)) / period
+    figures = {"wakeup_cycles": max(settle)}
+    figures.update(restart(data, arrivals[:2], period, cycles))
+    figures["vrect_at_second_v"] = sample(data, "vrect", second_arrival)
+    figures["vdd_at_second_v"] = sample(data, "vdd", second_arrival)
+    return figures
 
-    return {
-        "wakeup_cycles": max(settle),
-        "phase_shift_cycles": shift,
-        "release_cycle_1": release_cycle(data, first_arrival, period),
-        "release_cycle_2": release_cycle(data, second_arrival, period),
-        "vrect_at_second_v": sample(data, "vrect", second_arrival),
-        "vdd_at_second_v": sample(data, "vdd", second_arrival),
-    }
+
+# Restart bench
+# Every later pulse must put its first chop edge as far after its arrival
+# as the first pulse, which starts from 0 V.
+def restart(data, arrivals, period, cycles):
+    if len(arrivals) < 2:
+        raise MeasureError("a restart needs at least two arrivals")
+    first_chop = first_chop_on(data, arrivals[0], period)
+    delay = [(first_chop_on(data, arrival, period, first_chop.sign).t_on - arrival) / period
+             for arrival in arrivals]
+    figures = {}
+    shifts = []
+    for k in range(1, len(arrivals)):
+        shifts.append(abs(delay[k] - delay[k - 1]))
+        if len(arrivals) > 2:
+            figures[f"phase_shift_{k}_cycles"] = shifts[-1]
+    figures["phase_shift_cycles"] = max(abs(value - delay[0]) for value in delay[1:])
+    for k, arrival in enumerate(arrivals, start=1):
+        figures[f"release_cycle_{k}"] = release_cycle(data, arrival, period)
+    figures["capture_margin_cycles"] = min(capture_margin(data, arrival, period)
+                                           for arrival in arrivals)
+    figures["residual_max_mv"] = 1e3 * max(residual(data, arrival) for arrival in arrivals[1:])
+    return figures
 
 
 # Ramp bench
-def ramp(data, arrivals, period):
+def ramp(data, arrivals, period, cycles):
     arrival = arrivals[0]
     require_length(data, arrival, period, PULSE_CYCLES)
     demodulated = pulse_windows(data, arrival, period, 272)
@@ -445,44 +565,50 @@ def ramp(data, arrivals, period):
     }
 
 
-MEASURES = {"staircase": staircase, "record": record, "wakeup": wakeup, "ramp": ramp}
+MEASURES = {"staircase": staircase, "record": record, "wakeup": wakeup, "ramp": ramp,
+            "restart": restart}
 
 
-def default_arrivals(bench, period):
-    if bench == "wakeup":
-        return [FIRST_ARRIVAL, FIRST_ARRIVAL + PULSE_CYCLES * period + GAP_AFTER_PULSE]
+def default_arrivals(bench, period, cycles):
+    if bench in ("wakeup", "restart"):
+        return [FIRST_ARRIVAL, FIRST_ARRIVAL + cycles[0] * period + GAP_AFTER_PULSE]
     return [FIRST_ARRIVAL]
 
 
-def measure(bench, path, arrivals=None, frequency=CARRIER_HZ):
+def measure(bench, path, arrivals=None, frequency=CARRIER_HZ, cycles=None):
     period = 1 / frequency
     data = read_wrdata(path)
+    cycles = cycles or [PULSE_CYCLES]
     if arrivals is None:
-        arrivals = default_arrivals(bench, period)
-    return MEASURES[bench](data, arrivals, period)
+        arrivals = default_arrivals(bench, period, cycles)
+    return MEASURES[bench](data, arrivals, period, cycles)
 
 
-def parse_arrivals(text):
-    try:
-        values = [float(item) for item in text.split(",") if item.strip()]
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"bad arrival list: {text}") from None
-    if not values:
-        raise argparse.ArgumentTypeError("empty arrival list")
-    return values
+def number_list(kind):
+    def parse(text):
+        try:
+            values = [kind(item) for item in text.split(",") if item.strip()]
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"bad list: {text}") from None
+        if not values or min(values) <= 0:
+            raise argparse.ArgumentTypeError(f"bad list: {text}")
+        return values
+    return parse
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Per-cycle piezo envelope figures from a wrdata file.")
     parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("file")
-    parser.add_argument("--arrivals", type=parse_arrivals, default=None,
+    parser.add_argument("--arrivals", type=number_list(float), default=None,
                         help="pulse arrival times in s, comma separated")
+    parser.add_argument("--cycles", type=number_list(int), default=None,
+                        help="carrier cycles of each pulse, comma separated")
     parser.add_argument("--freq", type=float, default=CARRIER_HZ, help="carrier frequency in Hz")
     args = parser.parse_args(argv)
 
     try:
-        figures = measure(args.bench, args.file, args.arrivals, args.freq)
+        figures = measure(args.bench, args.file, args.arrivals, args.freq, args.cycles)
     except MeasureError as error:
         print(f"envelope: {args.bench}: {error}", file=sys.stderr)
         return 2

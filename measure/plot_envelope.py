@@ -19,7 +19,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot the per-cycle piezo peak and the chop phases of a run.")
     parser.add_argument("file")
     parser.add_argument("image")
-    parser.add_argument("--arrivals", type=envelope.parse_arrivals, default=[envelope.FIRST_ARRIVAL])
+    parser.add_argument("--arrivals", type=envelope.number_list(float), default=[envelope.FIRST_ARRIVAL])
     parser.add_argument("--freq", type=float, default=envelope.CARRIER_HZ)
     args = parser.parse_args(argv)
 

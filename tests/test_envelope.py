@@ -40,6 +40,9 @@ class Pulse:
     vdd: object = VDD
     swap_chop: bool = False
     transfer: object = None
+    overdrive: float = 0.03
+    overdrive_share: float = 0.0
+    spike: float = 0.0
 
 
 def value_at(spec, cycle, time):
@@ -61,11 +64,13 @@ def chop_schedule(pulse):
 
 
 # Write a synthetic wrdata file
-def synthesize(path, pulses, stop=None, columns=envelope.COLUMNS, drop=None, header_names=None):
+def synthesize(path, pulses, stop=None, columns=envelope.COLUMNS + ("res_node",), drop=None,
+               header_names=None, residual=0.0):
     last = pulses[-1]
     stop = stop if stop is not None else last.arrival + (last.reset + 5) * PERIOD
     time = np.arange(0, stop, STEP)
-    data = {name: np.zeros_like(time) for name in envelope.COLUMNS}
+    data = {name: np.zeros_like(time) for name in envelope.COLUMNS + ("res_node",)}
+    data["res_node"] += residual
     data["vdd"] += 0.03
     data["vrect"] += 0.08
 
@@ -91,6 +96,13 @@ def synthesize(path, pulses, stop=None, columns=envelope.COLUMNS, drop=None, hea
             modulation = lagged(time, modulation, pulse.lag)
         peak = value_at(pulse.mean, cycle, time) + modulation
         pz = np.where(carrier_on, peak * np.sin(2 * math.pi * cycle), 0.0)
+        rail = peak - pulse.overdrive - pulse.overdrive_share * modulation
+
+        # Pass device on around each crest, clock high with it
+        phase = cycle - np.floor(cycle)
+        conducting = carrier_on & (phase >= 0.15) & (phase < 0.35)
+        if pulse.spike:
+            pz = np.where(carrier_on & (phase >= 0.13) & (phase < 0.15), peak + pulse.spike, pz)
 
         if pulse.swap_chop:
             chopa, chopb = chopb, chopa
@@ -98,7 +110,10 @@ def synthesize(path, pulses, stop=None, columns=envelope.COLUMNS, drop=None, hea
         data["ipz"] = np.where(inside, pz / 4e3, data["ipz"])
         data["vin"] = np.where(inside, vin, data["vin"])
         data["vdd"] = np.where(inside, vdd, data["vdd"])
-        data["vrect"] = np.where(inside, np.where(carrier_on, 0.08 + 2.52 * charge, 1.0), data["vrect"])
+        data["vrect"] = np.where(inside, np.where(carrier_on, 0.08 + (rail - 0.08) * charge, 1.0),
+                                 data["vrect"])
+        data["gatep"] = np.where(inside, np.where(conducting, 0.0, data["vrect"]), data["gatep"])
+        data["clk"] = np.where(inside, conducting * vdd, data["clk"])
         data["chopa"] = np.where(inside, chopa * vdd, data["chopa"])
         data["chopb"] = np.where(inside, chopb * vdd, data["chopb"])
         porn = (cycle >= pulse.release) & (cycle < pulse.reset)
@@ -314,10 +329,11 @@ def test_cycle_peaks():
 
 # The file format ngspice writes
 def test_reads_node_names(tmp_path):
-    names = ["time", "pz", "v(vrect)", "v(vdd)", "v(chopa)", "v(chopb)", "porn", "ipz", "vin"]
+    names = ["time", "pz", "v(vrect)", "v(vdd)", "v(chopa)", "v(chopb)", "porn", "ipz", "vin",
+             "v(gatep)", "clk", "v(res_node)"]
     path = synthesize(tmp_path / "names.txt", [Pulse(vin=staircase_input)], header_names=names)
     data = envelope.read_wrdata(path)
-    assert set(data) == set(envelope.COLUMNS)
+    assert set(data) == set(envelope.COLUMNS) | {"res_node"}
     assert data["vdd"].max() == pytest.approx(VDD)
 
 
@@ -369,3 +385,70 @@ def test_plot(tmp_path):
     assert result.returncode == 0, result.stderr
     assert image.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert image.stat().st_size < 200_000
+
+
+# A spike that ends in a step keeps its highest sample
+def test_spike_peak_not_extrapolated():
+    step = 1e-9
+    time = np.arange(0, 3.2 * PERIOD, step)
+    phase = (time / PERIOD) % 1
+    pz = 2.3 + 0.02 * np.sin(2 * math.pi * phase)
+    ramp = (phase > 0.10) & (phase < 0.14)
+    pz = np.where(ramp, 2.3 + 0.3 * (phase - 0.10) / 0.04, pz)
+    peaks = envelope.cycle_peaks(time, pz, 0.0, PERIOD, 3)
+    for n in range(3):
+        inside = (time >= n * PERIOD) & (time < (n + 1) * PERIOD)
+        assert peaks[n] == pytest.approx(pz[inside].max(), abs=1e-9)
+
+
+# Cycles whose peak is the comparator's spike
+@pytest.mark.parametrize("spike, count", [(0.0, 0), (0.2, 240)])
+def test_edge_peaks(tmp_path, spike, count):
+    figures = measured(tmp_path, "staircase", [Pulse(vin=staircase_input, spike=spike)])
+    assert figures["edge_peak_cycles"] == count
+
+
+# Overdrive that follows the signal
+def test_overdrive_share(tmp_path):
+    pulse = Pulse(vin=staircase_input, overdrive_share=0.1)
+    figures = measured(tmp_path, "staircase", [pulse])
+    assert figures["overdrive_share_pct"] == pytest.approx(100 / 9, rel=0.02)
+    plain = measured(tmp_path, "staircase", [Pulse(vin=staircase_input)], name="plain.txt")
+    assert plain["overdrive_share_pct"] == pytest.approx(0, abs=0.05)
+
+
+# Release against the capturing clock edge, worse pulse in both orders
+@pytest.mark.parametrize("releases, margin", [((8.3, 8.7), 0.15), ((8.7, 8.3), 0.15),
+                                              ((8.7, 8.6), 0.45)])
+def test_capture_margin(tmp_path, releases, margin):
+    second = ARRIVAL + 420 * PERIOD + 20e-6
+    pulses = [Pulse(vin=10e-3, release=releases[0]),
+              Pulse(arrival=second, vin=10e-3, cycles=240, reset=260, release=releases[1])]
+    figures = measured(tmp_path, "wakeup", pulses, stop=second + 240.5 * PERIOD, residual=0.04)
+    assert figures["capture_margin_cycles"] == pytest.approx(margin, abs=0.01)
+    assert figures["residual_max_mv"] == pytest.approx(40, abs=0.01)
+
+
+# Short pulses of the restart bench
+def test_restart_shifts(tmp_path):
+    gap = 3e-6
+    second = ARRIVAL + 64 * PERIOD + gap
+    third = second + 64 * PERIOD + gap
+    pulses = [Pulse(vin=10e-3, cycles=64, reset=70),
+              Pulse(arrival=second, vin=10e-3, cycles=64, reset=70, first_on=14.8, first_off=24.3),
+              Pulse(arrival=third, vin=10e-3, cycles=64, reset=70, first_on=12.3, first_off=21.8)]
+    figures = measured(tmp_path, "restart", pulses, stop=third + 66 * PERIOD)
+    assert figures["phase_shift_1_cycles"] == pytest.approx(2.0, abs=0.02)
+    assert figures["phase_shift_2_cycles"] == pytest.approx(2.5, abs=0.02)
+    assert figures["phase_shift_cycles"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_restart_needs_residual_columns(tmp_path):
+    second = ARRIVAL + 64 * PERIOD + 3e-6
+    pulses = [Pulse(vin=10e-3, cycles=64, reset=70),
+              Pulse(arrival=second, vin=10e-3, cycles=64, reset=70)]
+    columns = envelope.COLUMNS
+    path = synthesize(tmp_path / "nores.txt", pulses, stop=second + 66 * PERIOD, columns=columns)
+    result, figures = run_tool("restart", path, "--arrivals", f"{ARRIVAL:.9e},{second:.9e}")
+    assert result.returncode != 0 and not figures
+    assert "res_" in result.stderr

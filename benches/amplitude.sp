@@ -1,0 +1,41 @@
+* Amplitude restart bench
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include fixture.spice
+
+* 48-cycle pulses at 3.2, 4.5 and 3.2 V peak, 20 us apart
+.param gap=20u n=48 t1={t0 + n*tc + gap} t2={t1 + n*tc + gap}
+bpiezo sp sn v = (time > t0 && time < t0 + n*tc) ? 3.2*sin(2*pi*fc*(time - t0)) : (time > t1 && time < t1 + n*tc) ? 4.5*sin(2*pi*fc*(time - t1)) : (time > t2 && time < t2 + n*tc) ? 3.2*sin(2*pi*fc*(time - t2)) : 0
+
+* +10 mV throughout
+velp ep 0 5m
+veln en 0 -5m
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(pzp) v(pzn) v(xchip.vrect) v(xchip.vdd) v(xchip.chopa) v(xchip.chopb) v(xchip.por_n) i(vsense) v(ep) v(en) v(xchip.gatep) v(xchip.clk) v(xchip.xldo.nb) v(xchip.xldo.vb) v(xchip.xldo.gate) v(xchip.xldo.hold) v(xchip.xpor.qb) v(xchip.xpor.ok) v(xchip.xpor.co) v(xchip.xpor.cd) v(xchip.xpor.above)
+tran 5n 124u
+let pz = v(pzp) - v(pzn)
+let vrect = v(xchip.vrect)
+let vdd = v(xchip.vdd)
+let chopa = v(xchip.chopa)
+let chopb = v(xchip.chopb)
+let porn = v(xchip.por_n)
+let ipz = i(vsense)
+let vin = v(ep) - v(en)
+let gatep = v(xchip.gatep)
+let clk = v(xchip.clk)
+* nodes that time the release, read at each later arrival
+let res_ldo_bias = v(xchip.xldo.nb)
+let res_ldo_cascode = v(xchip.xldo.vb)
+let res_ldo_gate = v(xchip.xldo.gate)
+let res_ldo_hold = v(xchip.xldo.hold)
+let res_por_latch = v(xchip.xpor.qb)
+let res_por_enable = v(xchip.xpor.ok)
+let res_por_compare = v(xchip.xpor.co)
+let res_por_mirror = v(xchip.xpor.cd)
+let res_por_above = v(xchip.xpor.above)
+wrdata channel.txt pz vrect vdd chopa chopb porn ipz vin gatep clk res_ldo_bias res_ldo_cascode res_ldo_gate res_ldo_hold res_por_latch res_por_enable res_por_compare res_por_mirror res_por_above
+.endc
+.end

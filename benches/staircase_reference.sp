@@ -1,0 +1,26 @@
+* Staircase reference run
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include staircase.spice
+
+* tight tolerance and ngspice's own step control, for judging faster settings
+.option reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(pzp) v(pzn) v(xchip.vrect) v(xchip.vdd) v(xchip.chopa) v(xchip.chopb) v(xchip.por_n) i(vsense) v(ep) v(en) v(xchip.gatep) v(xchip.clk)
+tran 5n 227u
+let pz = v(pzp) - v(pzn)
+let vrect = v(xchip.vrect)
+let vdd = v(xchip.vdd)
+let chopa = v(xchip.chopa)
+let chopb = v(xchip.chopb)
+let porn = v(xchip.por_n)
+let ipz = i(vsense)
+let vin = v(ep) - v(en)
+let gatep = v(xchip.gatep)
+let clk = v(xchip.clk)
+wrdata channel.txt pz vrect vdd chopa chopb porn ipz vin gatep clk
+.endc
+.end
