@@ -3,8 +3,8 @@
 
 * cross-coupled pair to ground
 * W 40 at L 0.5: 60 Ohm at 2.3 V gate drive, so the ground half loses under 40 mV at 600 uA peak
-xmn1 pzp pzn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=24 as=24 pd=81.2 ps=81.2
-xmn2 pzn pzp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=24 as=24 pd=81.2 ps=81.2
+xmn1 pzp pzn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=60 as=60 pd=201.2 ps=201.2
+xmn2 pzn pzp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=60 as=60 pd=201.2 ps=201.2
 
 * pass devices, wells on vrect
 * W 100 at L 0.5: about 100 Ohm at 2.3 V gate drive; the drain junction is the passive path at start-up
