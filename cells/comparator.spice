@@ -11,7 +11,7 @@ xmr1 na nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 nf=3 ad=1.2 as=1.8 pd=5.
 
 * sense sinks
 * The sense device is twice the reference. While off, one 1 uA finger against 2 x 3 uA
-* sets the turn-on threshold some 60 mV below VRECT, ahead of the comparator and driver
+* sets the turn-on threshold about 95 mV below VRECT, ahead of the comparator and driver
 * delay on the rising terminal. While on, five more fingers balance the pair, and the
 * decision delay on the slowly falling current turns the pass device off on the reverse
 * side of zero current.
