@@ -2,8 +2,8 @@
 .subckt bridge pzp pzn vrect gatep gaten gnd
 
 * cross-coupled pair to ground
-* W 100 at L 0.5: about 40 Ohm at 2.3 V gate drive. The ground half's drop is part of the piezo
-* peak, and with the pass device it must stay well under 5% of the 4 kOhm source.
+* W 100 at L 0.5: the ground half's drop adds to the piezo peak with the pass drop, and
+* together they must stay well under 5% of the 4 kOhm source
 xmn1 pzp pzn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=60 as=60 pd=201.2 ps=201.2
 xmn2 pzn pzp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=60 as=60 pd=201.2 ps=201.2
 
