@@ -73,3 +73,19 @@ Two of five mismatch samples of the staircase at the typical corner had a gain n
 ## Chopper phase moved by one cycle between two pulses
 
 In the wakeup bench at the typical corner, the second pulse released at cycle 8.95 and the first at cycle 9.22, and a clock edge falls between them, so the chopper phase moved by one carrier cycle (1.0 against the limit of 0.1). VRECT and VDD were below 15 mV at the second arrival. Internal nodes that nothing discharges kept their charge through the 20 us gap: the LDO's bias nodes at 0.3 to 0.45 V and four nodes of the POR logic near 0.3 V (scratch rerun with a 100-cycle first pulse). VDD then rose faster on the second pulse (0.33 V against 0.23 V at cycle 2). The rail discharge must also clear these nodes, or the release must be timed from pulse arrival. This is not mended yet, and the row stands in the pending list.
+
+## Per-cycle peak set by the comparator's turn-on spike
+
+With the first comparator the per-cycle peak of pz was not the conduction voltage of the rectifier but a spike just before the comparator fired, about 0.3 V above VRECT. In two of five mismatch samples of the typical staircase the comparator fired near the carrier crest and the gain reached 25.05 and 26.07 dB. The comparator now arms its turn-on some 96 mV below VRECT, so that its delay is spent before pz reaches VRECT, and the peak lies on the conduction plateau. In the rectifier bench no settled cycle has its peak on an edge at tt, slow or fast, and the overdrive carries 2.1 to 3.9% of the VRECT modulation (schematic, rectifier bench, plain runs at each corner).
+
+## Comparator latch flipped within one time step
+
+A cross-coupled NOR latch on the arm node flipped within one 2 ns step while VRECT rose through 1.6 to 1.9 V. A node of a few femtofarads moves less charge than the solver's charge tolerance (chgtol, 1e-14 C), so the truncation error control never saw the flip. The arm node now has no feedback and 25 fF, and the latch's on node has 25 fF.
+
+## Comparator current doubled while on
+
+With a 6 uA reference, the reference gate node fell to 0.2 V at VRECT 1.5 V, the sinks entered triode, and the pass device turned off at 240 uA of forward current. The reference is now a fixed 3 uA with a wide pair in weak inversion.
+
+## Larger comparator devices turned on late
+
+A common-gate pair of W 8 with long sinks cut the offset from 9.5 to 4 to 5 mV one sigma, but slowed the decision node, so turn-on moved to 52 to 68 mV above VRECT (three cycles with the peak on an edge) and turn-off to 360 to 390 uA of reverse current. A 20 fF load on the decision node made turn-on late too. Both were reverted. The offset of about 9.5 mV one sigma is 95 uA at the pass device's 100 Ohm, so one of five mismatch samples still turns off on forward current (listed in the pending list).
