@@ -1,38 +1,40 @@
 * Power-on reset and rail discharge
 .subckt por vrect vdd pzp por_n gnd
 
-* VRECT divider, 1.2 MOhm units for 0.17 uA at 2.3 V
-xrv1 vrect v1 gnd sky130_fd_pr__res_high_po w=0.35 l=1200
-xrv2 v1 v2 gnd sky130_fd_pr__res_high_po w=0.35 l=1200
-xrv3 v2 v3 gnd sky130_fd_pr__res_high_po w=0.35 l=1200
-xrv4 v3 v4 gnd sky130_fd_pr__res_high_po w=0.35 l=1200
-xrv5 v4 v5 gnd sky130_fd_pr__res_high_po w=0.35 l=1200
-xrv6 v5 v6 gnd sky130_fd_pr__res_high_po w=0.35 l=1200
-xrv7 v6 v7 gnd sky130_fd_pr__res_high_po w=0.35 l=1200
-xrv8 v7 v8 gnd sky130_fd_pr__res_high_po w=0.35 l=1200
-xrv9 v8 v9 gnd sky130_fd_pr__res_high_po w=0.35 l=1200
-xrv10 v9 v10 gnd sky130_fd_pr__res_high_po w=0.35 l=1200
-xrv11 v10 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=1200
+* VRECT divider, 600 kOhm units
+* Units are kept short because the poly's own capacitance makes the divider a
+* slow RC line: the taps must follow the rails within about 0.1 us.
+xrv1 vrect v1 gnd sky130_fd_pr__res_high_po w=0.35 l=600
+xrv2 v1 v2 gnd sky130_fd_pr__res_high_po w=0.35 l=600
+xrv3 v2 v3 gnd sky130_fd_pr__res_high_po w=0.35 l=600
+xrv4 v3 v4 gnd sky130_fd_pr__res_high_po w=0.35 l=600
+xrv5 v4 v5 gnd sky130_fd_pr__res_high_po w=0.35 l=600
+xrv6 v5 v6 gnd sky130_fd_pr__res_high_po w=0.35 l=600
+xrv7 v6 v7 gnd sky130_fd_pr__res_high_po w=0.35 l=600
+xrv8 v7 v8 gnd sky130_fd_pr__res_high_po w=0.35 l=600
+xrv9 v8 v9 gnd sky130_fd_pr__res_high_po w=0.35 l=600
+xrv10 v9 v10 gnd sky130_fd_pr__res_high_po w=0.35 l=600
+xrv11 v10 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=600
 
-* VDD divider, 600 kOhm units: reference at 2/9, valid levels at 5/9 and 7/18
-xrd1 vdd d1 gnd sky130_fd_pr__res_high_po w=0.35 l=600
-xrd2 d1 d2 gnd sky130_fd_pr__res_high_po w=0.35 l=600
-xrd3 d2 d3 gnd sky130_fd_pr__res_high_po w=0.35 l=600
-xrd4 d3 d4 gnd sky130_fd_pr__res_high_po w=0.35 l=600
-xrd5 d4 d5 gnd sky130_fd_pr__res_high_po w=0.35 l=600
-xrd6 d5 d6 gnd sky130_fd_pr__res_high_po w=0.35 l=600
-xrd7 d6 d7 gnd sky130_fd_pr__res_high_po w=0.35 l=600
-xrd8 d7 valid gnd sky130_fd_pr__res_high_po w=0.35 l=600
-xrd9 valid d9 gnd sky130_fd_pr__res_high_po w=0.35 l=600
-xrd10 d9 d10 gnd sky130_fd_pr__res_high_po w=0.35 l=600
-xrd11 d10 low gnd sky130_fd_pr__res_high_po w=0.35 l=600
-xrd12 low d12 gnd sky130_fd_pr__res_high_po w=0.35 l=600
-xrd13 d12 d13 gnd sky130_fd_pr__res_high_po w=0.35 l=600
-xrd14 d13 ref gnd sky130_fd_pr__res_high_po w=0.35 l=600
-xrd15 ref d15 gnd sky130_fd_pr__res_high_po w=0.35 l=600
-xrd16 d15 d16 gnd sky130_fd_pr__res_high_po w=0.35 l=600
-xrd17 d16 d17 gnd sky130_fd_pr__res_high_po w=0.35 l=600
-xrd18 d17 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=600
+* VDD divider, 300 kOhm units: reference at 2/9, valid levels at 5/9 and 7/18
+xrd1 vdd d1 gnd sky130_fd_pr__res_high_po w=0.35 l=300
+xrd2 d1 d2 gnd sky130_fd_pr__res_high_po w=0.35 l=300
+xrd3 d2 d3 gnd sky130_fd_pr__res_high_po w=0.35 l=300
+xrd4 d3 d4 gnd sky130_fd_pr__res_high_po w=0.35 l=300
+xrd5 d4 d5 gnd sky130_fd_pr__res_high_po w=0.35 l=300
+xrd6 d5 d6 gnd sky130_fd_pr__res_high_po w=0.35 l=300
+xrd7 d6 d7 gnd sky130_fd_pr__res_high_po w=0.35 l=300
+xrd8 d7 valid gnd sky130_fd_pr__res_high_po w=0.35 l=300
+xrd9 valid d9 gnd sky130_fd_pr__res_high_po w=0.35 l=300
+xrd10 d9 d10 gnd sky130_fd_pr__res_high_po w=0.35 l=300
+xrd11 d10 low gnd sky130_fd_pr__res_high_po w=0.35 l=300
+xrd12 low d12 gnd sky130_fd_pr__res_high_po w=0.35 l=300
+xrd13 d12 d13 gnd sky130_fd_pr__res_high_po w=0.35 l=300
+xrd14 d13 ref gnd sky130_fd_pr__res_high_po w=0.35 l=300
+xrd15 ref d15 gnd sky130_fd_pr__res_high_po w=0.35 l=300
+xrd16 d15 d16 gnd sky130_fd_pr__res_high_po w=0.35 l=300
+xrd17 d16 d17 gnd sky130_fd_pr__res_high_po w=0.35 l=300
+xrd18 d17 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=300
 
 * sampled VRECT: the tap at 2/11 is taken while pzp is high and held from
 * the end of the pzp conduction window to the next cycle
