@@ -3,14 +3,19 @@
 
 * bias mirror from ib
 xmb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 uA a finger, gm/ID 16
-xms1 sp ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 uA, 0.25 V headroom
-xms2 sn ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 uA, 0.25 V headroom
+xms1 sp ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 uA: follower, replica share and I_B
+xms2 sn ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 uA: follower, replica share and I_B
 xmsr nref ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnr nref nref gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA sink reference
+xmsq nq ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA
+xmqa nq nq nq1 gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica sink reference, built as the sinks
+xmqb nq1 nq nq2 gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqc nq2 nq nq3 gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqd nq3 nq gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * super source followers
-xmf1 xp inp sp sp sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for 0.25 V headroom, gm/ID 14
-xmf2 xn inn sn sn sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for 0.25 V headroom, gm/ID 14
+xmf1 xp inp sp sp sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt for 0.25 V headroom, 12 um2 for offset
+xmf2 xn inn sn sn sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt for 0.25 V headroom, 12 um2 for offset
 xmk1 xp nref gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk2 xn nref gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -18,48 +23,88 @@ xmk2 xn nref gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 xrgp xp gp gnd sky130_fd_pr__res_high_po w=1.41 l=3
 xrgn xn gn gnd sky130_fd_pr__res_high_po w=1.41 l=3
 
-* follower feedback devices
-xmd1 sp gp gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmd2 sn gn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* follower feedback devices, each the reference unit of a 1:10 mirror row
+xmd1 sp gp gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 um2, gm/ID 6, for the mirror ratio
+xmd2 sn gn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 um2, gm/ID 6, for the mirror ratio
 
-* follower loop compensation, the mirror side already has the output gate
-xcxp xp gnd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* follower loop compensation, the mirror side already has the output gates
+xcxp xp gnd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcxn xn gnd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Triode pair, common centroid, with wells on mid. The series poly takes about
 * two thirds of v_od, so the triode sees little of it and stays linear.
-xrsp sp ap gnd sky130_fd_pr__res_high_po w=0.35 l=26.5
-xmta ap tg mid mid sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmtb an tg mid mid sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrsn sn an gnd sky130_fd_pr__res_high_po w=0.35 l=26.5
+xrsp sp ap gnd sky130_fd_pr__res_high_po w=0.69 l=40
+xmta ap tg mid mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmtb an tg mid mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrsn sn an gnd sky130_fd_pr__res_high_po w=0.69 l=40
 
-* Replica and reference. Their currents return through mid and add equally to
-* both follower branches, so they only raise the bias I_B.
-xmir rt ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA
-xmiw rw ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA
-xmtr rt tg mid mid sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrref rw mid gnd sky130_fd_pr__res_high_po w=0.35 l=12.8
+* Replica, 14 triode units in series, and its reference. Both sink 0.25 uA from
+* mid, so about 100 mV lies across each, far above the amplifier's offset.
+xmr1 r1 tg mid mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmr2 r2 tg r1 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmr3 r3 tg r2 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmr4 r4 tg r3 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmr5 r5 tg r4 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmr6 r6 tg r5 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmr7 r7 tg r6 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmr8 r8 tg r7 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmr9 r9 tg r8 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmr10 r10 tg r9 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmr11 r11 tg r10 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmr12 r12 tg r11 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmr13 r13 tg r12 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmr14 rt tg r13 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrref mid rw gnd sky130_fd_pr__res_high_po w=0.35 l=400
 
-* replica amplifier
-xma1 dt rt at gnd sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 22
-xma2 a1 rw at gnd sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 22
-xmat at nref gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml1 dt dt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml2 a1 dt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmo2 td a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmos td nref gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcc a1 td sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Replica and reference sinks, four long devices in series each, at gm/ID 3.5
+* and 80 um2, so that their ratio holds within 0.2% (one sigma).
+xmrt1 rt nq rt1 gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrt2 rt1 nq rt2 gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrt3 rt2 nq rt3 gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrt4 rt3 nq gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrw1 rw nq rw1 gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrw2 rw1 nq rw2 gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrw3 rw2 nq rw3 gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrw4 rw3 nq gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* replica amplifier, first stage
+xma1 dt rw at gnd sky130_fd_pr__nfet_01v8 w=30 l=12 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 360 um2, gm/ID 27
+xma2 a1 rt at gnd sky130_fd_pr__nfet_01v8 w=30 l=12 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 360 um2, gm/ID 27
+xmat at nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA, sets the loop's gain-bandwidth with xcc
+xml1a dt dt l1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=8 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ three in series, low gm/ID against the pair
+xml1b l1 dt l2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=8 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xml1c l2 dt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=8 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xml2a a1 dt m1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=8 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xml2b m1 dt m2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=8 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xml2c m2 dt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=8 ad=1.015 as=1.015 pd=7.58 ps=7.58
+
+* second stage
+xmo2a td a1 o1 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ twice the loads' W/L at twice their current, so a1 sits at dt
+xmo2b o1 a1 o2 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmo2c o2 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmos td nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the tail
+* Miller compensation; the series poly puts the zero in the left half plane
+xcc cz td sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xrz a1 cz gnd sky130_fd_pr__res_high_po w=0.35 l=800
 xrgt td tg gnd sky130_fd_pr__res_high_po w=1.41 l=3
 
-* replica start-up: the loop also holds with the triode gates at VDD, the triode pair off and
-* mid floating to VDD, so the gates are pulled low while the modulator is disabled and the
-* loop starts every pulse from the side that only settles upward
+* Hold the triode gates low while disabled, so that every pulse starts the
+* loop with the triode pair conducting.
 xmsp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsn enb en gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmst tg enb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* output mirror and cascode
-xmout cd gn gnd gnd sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ k = 10
+* output mirror, ten units of xmd2, and cascode
+xmo1 cd gn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo2 cd gn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo3 cd gn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo4 cd gn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo5 cd gn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo6 cd gn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo7 cd gn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo8 cd gn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo9 cd gn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo10 cd gn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcas vrect en cd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 
 * wire loads
@@ -67,19 +112,21 @@ cw1 sp gnd 3f
 cw2 sn gnd 3f
 cw3 xp gnd 2f
 cw4 xn gnd 2f
-cw5 mid gnd 3f
-cw6 tg gnd 3f
+cw5 mid gnd 5f
+cw6 tg gnd 6f
 cw7 rt gnd 2f
 cw8 rw gnd 2f
 cw9 a1 gnd 2f
-cw10 cd gnd 3f
+cw10 cd gnd 4f
 cw11 ap gnd 2f
 cw12 an gnd 2f
 cw13 gp gnd 2f
-cw14 gn gnd 3f
+cw14 gn gnd 4f
 cw15 td gnd 2f
 cw16 dt gnd 2f
 cw17 at gnd 2f
 cw18 nref gnd 3f
 cw19 enb gnd 2f
+cw20 nq gnd 3f
+cw21 cz gnd 2f
 .ends modulator
