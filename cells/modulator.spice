@@ -6,18 +6,23 @@ xmb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 
 xms1 sp ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 uA: follower, replica share and I_B
 xms2 sn ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 uA: follower, replica share and I_B
 xmsr nref ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnr nref nref gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA sink reference
+xmnra nref nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two 0.25 uA units, as every sink on nref
+xmnrb nref nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsq nq ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA
-xmqa nq nq nq1 gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica sink reference, built as the sinks
-xmqb nq1 nq nq2 gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmqc nq2 nq nq3 gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmqd nq3 nq gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq1 nq nq nq1 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica sink reference, built as the sinks
+xmq2 nq1 nq nq2 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq3 nq2 nq nq3 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq4 nq3 nq nq4 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq5 nq4 nq nq5 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq6 nq5 nq nq6 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq7 nq6 nq nq7 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq8 nq7 nq gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * super source followers
 xmf1 xp inp sp sp sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt for 0.25 V headroom, 12 um2 for offset
 xmf2 xn inn sn sn sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt for 0.25 V headroom, 12 um2 for offset
-xmk1 xp nref gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmk2 xn nref gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmk1 xp nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA follower bias
+xmk2 xn nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA follower bias
 
 * Series gate resistors here and at tg give the loop bench its break points.
 xrgp xp gp gnd sky130_fd_pr__res_high_po w=1.41 l=3
@@ -33,10 +38,10 @@ xcxn xn gnd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Triode pair, common centroid, with wells on mid. The series poly takes about
 * two thirds of v_od, so the triode sees little of it and stays linear.
-xrsp sp ap gnd sky130_fd_pr__res_high_po w=0.69 l=40
+xrsp sp ap gnd sky130_fd_pr__res_high_po w=0.69 l=44
 xmta ap tg mid mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmtb an tg mid mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrsn sn an gnd sky130_fd_pr__res_high_po w=0.69 l=40
+xrsn sn an gnd sky130_fd_pr__res_high_po w=0.69 l=44
 
 * Replica, 14 triode units in series, and its reference. Both sink 0.25 uA from
 * mid, so about 100 mV lies across each, far above the amplifier's offset.
@@ -56,43 +61,54 @@ xmr13 r13 tg r12 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58
 xmr14 rt tg r13 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrref mid rw gnd sky130_fd_pr__res_high_po w=0.35 l=400
 
-* Replica and reference sinks, four long devices in series each, at gm/ID 3.5
-* and 80 um2, so that their ratio holds within 0.2% (one sigma).
-xmrt1 rt nq rt1 gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrt2 rt1 nq rt2 gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrt3 rt2 nq rt3 gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrt4 rt3 nq gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrw1 rw nq rw1 gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrw2 rw1 nq rw2 gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrw3 rw2 nq rw3 gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrw4 rw3 nq gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Replica and reference sinks, eight long devices in series each (320 um2),
+* so that their current ratio holds within about 0.1% (one sigma).
+xmrt1 rt nq rt1 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrt2 rt1 nq rt2 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrt3 rt2 nq rt3 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrt4 rt3 nq rt4 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrt5 rt4 nq rt5 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrt6 rt5 nq rt6 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrt7 rt6 nq rt7 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrt8 rt7 nq gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrw1 rw nq rw1 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrw2 rw1 nq rw2 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrw3 rw2 nq rw3 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrw4 rw3 nq rw4 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrw5 rw4 nq rw5 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrw6 rw5 nq rw6 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrw7 rw6 nq rw7 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrw8 rw7 nq gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica amplifier, first stage
 xma1 dt rw at gnd sky130_fd_pr__nfet_01v8 w=30 l=12 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 360 um2, gm/ID 27
 xma2 a1 rt at gnd sky130_fd_pr__nfet_01v8 w=30 l=12 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 360 um2, gm/ID 27
 xmat at nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA, sets the loop's gain-bandwidth with xcc
-xml1a dt dt l1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=8 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ three in series, low gm/ID against the pair
-xml1b l1 dt l2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=8 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xml1c l2 dt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=8 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xml2a a1 dt m1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=8 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xml2b m1 dt m2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=8 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xml2c m2 dt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=8 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xml1a dt dt l1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ three in series, low gm/ID against the pair
+xml1b l1 dt l2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xml1c l2 dt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xml2a a1 dt m1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xml2b m1 dt m2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xml2c m2 dt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * second stage
-xmo2a td a1 o1 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ twice the loads' W/L at twice their current, so a1 sits at dt
-xmo2b o1 a1 o2 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmo2c o2 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmos td nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the tail
-* Miller compensation; the series poly puts the zero in the left half plane
-xcc cz td sky130_fd_pr__cap_mim_m3_1 w=55 l=55
-xrz a1 cz gnd sky130_fd_pr__res_high_po w=0.35 l=800
+xmo2 td a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.3 l=20 ad=2.7 as=2.7 pd=19.18 ps=19.18 $ W/L eight times the loads' at eight times their current, so a1 sits near dt
+xmosa td nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA, so that the right-half-plane zero sits far above the crossover
+xmosb td nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmosc td nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmosd td nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcc cz td sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+xrz a1 cz gnd sky130_fd_pr__res_high_po w=0.35 l=200
 xrgt td tg gnd sky130_fd_pr__res_high_po w=1.41 l=3
 
-* Hold the triode gates low while disabled, so that every pulse starts the
-* loop with the triode pair conducting.
+* While disabled, the triode gates are held low and the first stage is shorted
+* to its own diode, so a1 waits at its working level. The loop then starts
+* with the triode pair conducting and the Miller capacitor near its final
+* charge, and tg rises without overshoot.
 xmsp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsn enb en gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmst tg enb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsa a1 enb dt gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output mirror, ten units of xmd2, and cascode
 xmo1 cd gn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
