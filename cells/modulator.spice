@@ -8,7 +8,7 @@ xms2 sn ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=40.58 
 xmsr nref ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnra nref nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two 0.25 uA units, as every sink on nref
 xmnrb nref nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsq nq ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA
+xmsq nq ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.35 uA for the replica and reference
 xmq1 nq nq nq1 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica sink reference, built as the sinks
 xmq2 nq1 nq nq2 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmq3 nq2 nq nq3 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -37,15 +37,17 @@ xcxp xp gnd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcxn xn gnd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Triode pair, common centroid, with wells on mid. The series poly takes about
-* two thirds of v_od, so the triode sees little of it and stays linear.
+* half of v_od. The pair is lvt like the followers, so mid minus its threshold
+* hardly moves over corners and tg stays between 0.24 and 0.45 V.
 xrsp sp ap gnd sky130_fd_pr__res_high_po w=0.69 l=44
-xmta ap tg mid mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmta ap tg mid mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ W/L 1.5 for 0.4 to 0.7 V of overdrive
 xmtb an tg mid mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrsn sn an gnd sky130_fd_pr__res_high_po w=0.69 l=44
 
-* Replica, 14 triode units in series, and its reference. Both sink 0.25 uA from
-* mid, so about 100 mV lies across each, far above the amplifier's offset.
-xmr1 r1 tg mid mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Replica, 14 triode units in series, and its reference. Both sink about
+* 0.35 uA from mid, so 124 to 151 mV lies across each, a hundred times the
+* amplifier's offset. Each unit sees about 10 mV, close to the pair's own drop.
+xmr1 r1 tg mid mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the pair
 xmr2 r2 tg r1 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmr3 r3 tg r2 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmr4 r4 tg r3 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -92,13 +94,13 @@ xml2b m1 dt m2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7
 xml2c m2 dt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * second stage
-xmo2 td a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.3 l=20 ad=2.7 as=2.7 pd=19.18 ps=19.18 $ W/L eight times the loads' at eight times their current, so a1 sits near dt
+xmg td a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.3 l=20 ad=2.7 as=2.7 pd=19.18 ps=19.18 $ W/L eight times the loads' at eight times their current, so a1 sits near dt
 xmosa td nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA, so that the right-half-plane zero sits far above the crossover
 xmosb td nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmosc td nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmosd td nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcc cz td sky130_fd_pr__cap_mim_m3_1 w=71 l=71
-xrz a1 cz gnd sky130_fd_pr__res_high_po w=0.35 l=200
+xcc cz td sky130_fd_pr__cap_mim_m3_1 w=71 l=71 $ 10 pF: crossover 16 to 34 kHz, the replica's input pole far above
+xrz a1 cz gnd sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kOhm, zero in the left half plane near the crossover
 xrgt td tg gnd sky130_fd_pr__res_high_po w=1.41 l=3
 
 * While disabled, the triode gates are held low and the first stage is shorted
@@ -111,7 +113,7 @@ xmst tg enb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 xmsa a1 enb dt gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output mirror, ten units of xmd2, and cascode
-xmo1 cd gn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo1 cd gn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of xmd2, 0.5% sigma on k
 xmo2 cd gn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmo3 cd gn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmo4 cd gn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
