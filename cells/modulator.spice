@@ -12,11 +12,7 @@ xmsq nq ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 xmq1 nq nq nq1 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica sink reference, built as the sinks
 xmq2 nq1 nq nq2 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmq3 nq2 nq nq3 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq4 nq3 nq nq4 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq5 nq4 nq nq5 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq6 nq5 nq nq6 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq7 nq6 nq nq7 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq8 nq7 nq gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq4 nq3 nq gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * super source followers
 xmf1 xp inp sp sp sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt for 0.25 V headroom, 12 um2 for offset
@@ -39,48 +35,33 @@ xcxn xn gnd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * Triode pair, common centroid, with wells on mid. The series poly takes about
 * half of v_od. The pair is lvt like the followers, so mid minus its threshold
 * hardly moves over corners and tg stays between 0.24 and 0.45 V.
-xrsp sp ap gnd sky130_fd_pr__res_high_po w=0.69 l=44
+xrsp sp ap gnd sky130_fd_pr__res_high_po w=0.69 l=43
 xmta ap tg mid mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ W/L 1.5 for 0.4 to 0.7 V of overdrive
 xmtb an tg mid mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrsn sn an gnd sky130_fd_pr__res_high_po w=0.69 l=44
+xrsn sn an gnd sky130_fd_pr__res_high_po w=0.69 l=43
 
-* Replica, 14 triode units in series, and its reference. Both sink about
-* 0.35 uA from mid, so 124 to 151 mV lies across each, a hundred times the
-* amplifier's offset. Each unit sees about 10 mV, close to the pair's own drop.
-xmr1 r1 tg mid mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the pair
-xmr2 r2 tg r1 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmr3 r3 tg r2 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmr4 r4 tg r3 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmr5 r5 tg r4 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmr6 r6 tg r5 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmr7 r7 tg r6 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmr8 r8 tg r7 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmr9 r9 tg r8 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmr10 r10 tg r9 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmr11 r11 tg r10 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmr12 r12 tg r11 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmr13 r13 tg r12 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmr14 rt tg r13 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Replica, seven triode units in series, each as two pair devices, and its
+* reference. Both sink about 0.35 uA from mid, so 124 to 151 mV lies across
+* each, a hundred times the amplifier's offset.
+xmr1 r1 tg mid mid sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two pair devices long, so seven make fourteen
+xmr2 r2 tg r1 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmr3 r3 tg r2 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmr4 r4 tg r3 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmr5 r5 tg r4 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmr6 r6 tg r5 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmr7 rt tg r6 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrref mid rw gnd sky130_fd_pr__res_high_po w=0.35 l=400
 
-* Replica and reference sinks, eight long devices in series each (320 um2),
-* so that their current ratio holds within about 0.1% (one sigma).
+* Replica and reference sinks, four long devices in series each (160 um2,
+* gm/ID about 3), so that their current ratio holds within about 0.15%.
 xmrt1 rt nq rt1 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrt2 rt1 nq rt2 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrt3 rt2 nq rt3 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrt4 rt3 nq rt4 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrt5 rt4 nq rt5 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrt6 rt5 nq rt6 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrt7 rt6 nq rt7 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrt8 rt7 nq gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrt4 rt3 nq gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrw1 rw nq rw1 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrw2 rw1 nq rw2 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrw3 rw2 nq rw3 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrw4 rw3 nq rw4 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrw5 rw4 nq rw5 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrw6 rw5 nq rw6 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrw7 rw6 nq rw7 gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrw8 rw7 nq gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrw4 rw3 nq gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica amplifier, first stage
 xma1 dt rw at gnd sky130_fd_pr__nfet_01v8 w=30 l=12 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 360 um2, gm/ID 27
