@@ -34,7 +34,7 @@ xcxn xn gnd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Triode pair, common centroid, with wells on mid. The series poly takes about
 * half of v_od. The pair is lvt like the followers, so mid minus its threshold
-* hardly moves over corners and tg stays between 0.24 and 0.45 V.
+* hardly moves over corners and tg stays between 0.25 and 0.46 V.
 xrsp sp ap gnd sky130_fd_pr__res_high_po w=0.69 l=43
 xmta ap tg mid mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ W/L 1.5 for 0.4 to 0.7 V of overdrive
 xmtb an tg mid mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
