@@ -2,8 +2,8 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include staircase.spice
 
-* tight tolerance and ngspice's own step control, for judging faster settings
-.option reltol=1e-4
+* tight tolerance, ngspice's own step control and no device bypass, for judging faster settings
+.option reltol=1e-4 xtrtol=1 bypass=0
 
 .control
 set num_threads=1
