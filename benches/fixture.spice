@@ -1,5 +1,9 @@
 * Channel fixture
 .option klu
+
+* Device bypass halves the cost of a channel transient. It is set here, for the
+* transient decks alone, because it corrupts DC sweeps and small-signal runs.
+.option bypass=1
 .include ../cells/channel.spice
 .param vdd=1.8 vpk=3.2 fc=1.78e6 t0=2u tc={1/fc}
 

@@ -16,10 +16,6 @@ xnmod mod_d ibias gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=
 * gate the VDD-domain outputs while in reset
 xsota ib_ota por_n ota_d gnd sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsmod ib_mod por_n mod_d gnd sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tie the gated outputs to VDD, so that the PMOS mirrors they feed are off
-* and not left floating
-xuota ib_ota por_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xumod ib_mod por_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads
 cw1 ibias gnd 10f

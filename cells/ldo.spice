@@ -38,31 +38,6 @@ xrh1 vrect h1 gnd sky130_fd_pr__res_high_po w=0.35 l=500
 xrh2 h1 hold gnd sky130_fd_pr__res_high_po w=0.35 l=500
 xch hold gnd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* discharge clear
-* rsv follows VRECT with about 5 us, so it still holds most of its charge
-* when the POR empties VRECT. clr then takes it and empties the bias,
-* amplifier, gate and start-up hold nodes, which would otherwise keep 0.3 to
-* 0.5 V through the gap and speed up the next start.
-xrr1 vrect r1 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
-xrr2 r1 r2 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
-xrr3 r2 r3 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
-xrr4 r3 r4 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
-xrr5 r4 rsv gnd sky130_fd_pr__res_high_po w=0.35 l=1000
-xcrsv rsv gnd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xclp clr vrect rsv rsv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
-xcln clr vrect gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-xcclr clr gnd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xrclr1 clr rc1 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
-xrclr2 rc1 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=1000
-xk1 nb clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-xk2 vb clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-xk3 tail clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-xk4 s1 clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-xk5 s2 clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-xk6 d clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-xk7 gate clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
-xk8 hold clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.25 as=0.25 pd=2 ps=2
-
 * divider, VDD = 1.5 vref, 200 kOhm units
 xrt1 vdd t1 gnd sky130_fd_pr__res_high_po w=0.35 l=200
 xrt2 t1 t2 gnd sky130_fd_pr__res_high_po w=0.35 l=200
@@ -101,6 +76,4 @@ cw7 d gnd 3f
 cw8 gate gnd 8f
 cw9 fb gnd 5f
 cw10 hold gnd 3f
-cw11 clr gnd 3f
-cw12 rsv gnd 3f
 .ends ldo

@@ -122,3 +122,97 @@ is kept here.
      - The ssf_loop bench breaks the replica loop too, with the real triode
        gates as its load, and reports the lower margin.
      - ssf_stability row
+
+Review of the first circuit
+---------------------------
+
+The first circuit was measured at typical, over the five locked mismatch
+samples and in two pulses, and the plan was revised and reviewed once more.
+Each line gives the failing case, the fix now in the circuit or the reason for
+none, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The per-cycle peak is the comparator's turn-on spike, about 0.3 V above
+       VRECT. Mismatch samples 4 and 5 of the typical staircase reached 25.05
+       and 26.07 dB.
+     - serious
+     - The comparator arms its turn-on about 96 mV below VRECT, so the peak
+       lies on the conduction plateau.
+     - edge_peaks and overdrive_share rows, test of the envelope measurement
+       with a spike-shaped peak
+   * - C2
+     - The replica carries 6.7 mV against a few millivolts of amplifier
+       offset. The VRECT modulation spread from 75 to 117 mV and the triode
+       gate sat at ground in two samples.
+     - serious
+     - 124 to 151 mV across the replica and its reference, an amplifier with
+       about 1 mV of offset (three sigma), and an lvt triode pair whose gate
+       stays at 0.25 to 0.46 V.
+     - triode_gate and triode_gate_mismatch rows, modulator bench
+   * - C3
+     - LDO and POR nodes keep 0.3 to 0.45 V through the gap, and the second
+       pulse releases one cycle early.
+     - serious
+     - Not fixed. A POR that clears its nodes was built and still released one
+       cycle early (see the design failures).
+     - chopper_phase, release_residual_long_gap; listed as pending
+   * - C4
+     - One staircase pulse costs 26 CPU minutes, and bench runs pass the
+       30-minute limit under load.
+     - serious
+     - xtrtol=7 and device bypass, judged against a reference run.
+     - make pulse-time, the CI time in the README
+   * - C5
+     - The planted fault mirror_into_vdd is harmless, because the LDO passes
+       the signal current on to VRECT.
+     - minor
+     - The fault stays as a listed miss, and the fault short_sense_sink is
+       added.
+     - the fault list
+   * - C6
+     - A release timed by the VRECT level moves by whole cycles between a 3.2
+       and a 4.5 V pulse, and no node is powered in the first carrier cycle at
+       3.2 V to count from arrival.
+     - serious
+     - None known. The shift is printed for both orders.
+     - make amplitude-phase; listed as pending
+   * - C7
+     - Without hysteresis, 7 uA after turn-on is below a forward turn-off
+       level, and the comparator fires a burst.
+     - serious
+     - A timer masks the turn-off decision for about 30 ns after turn-on.
+     - rectifier_pulses row over mismatch, chop_slips
+   * - C8
+     - A forward turn-off makes pz step up above the plateau, up to 550 mV in
+       the worst sample.
+     - serious
+     - Turn-off on the reverse side of zero current. The offset of about
+       9.5 mV one sigma still turns one sample off on forward current.
+     - rectifier_turnoff and rectifier_turnoff_mismatch rows, staircase_fine
+   * - C9
+     - A pulse cannot cost less than about 6.5 CPU minutes at a 5 ns maximum
+       step.
+     - minor
+     - Device bypass cuts the cost of each time point. The 8-minute budget is
+       recorded in the design failures and the pending list.
+     - make pulse-time
+   * - C10
+     - The release lands within 0.1 cycle of the clock edge that captures it.
+     - serious
+     - Not fixed in the channel (see C3).
+     - capture_margin row; listed as pending
+   * - C11
+     - The POR's own hold, window and carrier nodes cannot be cleared.
+     - minor
+     - They are exempt by name, and the shortest gap is judged on the release
+       time against a pulse from 0 V.
+     - short_gap_phase row

@@ -89,3 +89,39 @@ With a 6 uA reference, the reference gate node fell to 0.2 V at VRECT 1.5 V, the
 ## Larger comparator devices turned on late
 
 A common-gate pair of W 8 with long sinks cut the offset from 9.5 to 4 to 5 mV one sigma, but slowed the decision node, so turn-on moved to 52 to 68 mV above VRECT (three cycles with the peak on an edge) and turn-off to 360 to 390 uA of reverse current. A 20 fF load on the decision node made turn-on late too. Both were reverted. The offset of about 9.5 mV one sigma is 95 uA at the pass device's 100 Ohm, so one of five mismatch samples still turns off on forward current (listed in the pending list).
+
+## Triode gate near ground with a larger replica voltage
+
+With the pfet_01v8 triode pair of the first circuit and 100 mV across the replica, the triode gate fell to 0.026 V at the fast corner. mid follows the threshold of the lvt followers, but the triode pair follows that of pfet_01v8, so mid minus the triode threshold moved from 0.26 to 0.42 V over corners. The triode pair and replica are now pfet_01v8_lvt, which track the followers, and the gate sits at 0.25 to 0.46 V (modulator bench, three corners). A pfet_01v8 pair four times wider was tried again on the final modulator: the gate fell to 0.068 V at the fast corner and k/R_tri rose to 137 uA/V, so the lvt pair was kept.
+
+## Replica loop unstable after the replica voltage was raised
+
+The loop gain scales with the replica voltage over the triode overdrive, and it rose about forty times, against the first circuit's 0.2 pF Miller capacitor. The phase margin was -137 degrees. Small replica units, a 10 pF Miller capacitor with a 200 kOhm zero resistor and a 1 uA second stage give 68 to 73 degrees (ssf_loop, three corners).
+
+## Replica start-up kick
+
+With an 800 kOhm zero resistor the Miller capacitor was decoupled during large steps. The triode gate jumped to 1.1 V within 1 us of the enable, the triode pair turned off, and the loop took 60 us to recover. The zero resistor is now 200 kOhm, and the first stage's output is held at its diode level while the modulator is disabled.
+
+## Systematic offset of the replica amplifier
+
+A small second-stage device left 1 to 1.7 mV of systematic offset. The second stage is now eight times the loads' W/L at eight times their current, so the first stage's output sits at its diode level.
+
+## Duplicate device name
+
+Two devices were named xmo2, and ngspice accepted both because their models differ. One is renamed.
+
+## Carrier-timed release still moves by one cycle
+
+A POR that samples VRECT while pzp is high, arms a flip-flop on pzp and counts two charge packets while pzp is low put the release at mid-cycle, 0.44 to 0.50 cycle from the capturing clock edge at every corner and amplitude, and cleared its nodes to a few millivolts with about fifty clear devices. The release still moved by one whole cycle between two pulses at tt and 3.2 V peak, because the sampled VRECT sat within 1 to 2 mV of the trip level for several cycles and the comparator's output lingered at the flip-flop's threshold. Its release also spread from cycle 9.6 at the fast corner to 16.7 at the slow corner, which no single START can place 12 to 16 cycles after every staircase step, and it more than doubled the channel's transistor count. It is kept out of the channel for now (restart bench, tt, slow and fast, both amplitudes).
+
+## Slow continuous POR comparator
+
+A ratio comparator biased at 0.17 uA decided about 1.5 cycles after VRECT crossed its level, at any phase, so the arming raced the packet transfer. Sampling VRECT and arming a flip-flop on pzp fixed it.
+
+## LDO clear node powered from its start-up hold
+
+At ss and 0 C the discharge took about 1 us, the hold followed VRECT down, and the clear node peaked at only 0.75 V, leaving the LDO's bias nodes at 0.37 and 0.50 V. A separate reserve node with a 5 us time constant now powers the clear.
+
+## POR divider taps lagged the rails
+
+With 1.2 MOhm units the poly's own capacitance made the taps lag by about 0.5 us, the VDD-valid decision came late, and at tt and 4.5 V two pulses released one cycle apart. Shorter units fixed it.
