@@ -3,7 +3,7 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
-CROSSED_BENCHES := ldo_loop ota_loop ssf_loop noise
+CROSSED_BENCHES := ldo_loop ota_loop ssf_loop noise modulator rectifier
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 

@@ -16,13 +16,13 @@ touchless-backscatter is the record-and-uplink channel of an ultrasonically powe
 
 ## Design
 
-The rectifier is a cross-coupled pair of nfet_g5v0d10v5 devices to ground and two pfet_g5v0d10v5 pass devices to VRECT, each driven by a common-gate comparator of its terminal against VRECT. A comparator opens its pass device when the terminal rises about 0.25 V above VRECT and closes it with a small positive offset, near 17 uA of forward current, so that the driver delay ends the conduction close to zero current. A blanking node allows one turn-on per carrier cycle. Without it, the jump of the terminal when the current stops can fire the comparator again and give the clock a second edge. The pzp comparator's gate drive also feeds `clockshift`, which makes the 1.8 V carrier clock.
+The rectifier is a cross-coupled pair of nfet_g5v0d10v5 devices to ground and two pfet_g5v0d10v5 pass devices to VRECT, each driven by a common-gate comparator of its terminal against VRECT. The comparator arms its turn-on about 96 mV below VRECT while the pass device is off, so that its decision and driver delay are spent while the terminal is still rising, and the pass device closes within a few tens of millivolts of VRECT. The per-cycle peak of the piezo voltage then lies on the rectifier's conduction plateau (VRECT plus the pass and ground drops), not on a comparator spike. While the pass device is on, a switched sink balances the common-gate pair, so that the decision delay on the slowly falling current opens the pass device on the reverse side of zero current, about 86 to 190 uA at the three corners, and the terminal steps down rather than up. A timer masks the turn-off decision for about 30 ns after turn-on, and an arm node that is charged only while the terminal is low allows one turn-on per carrier cycle. The pzp comparator's gate drive also feeds `clockshift`, which makes the 1.8 V carrier clock.
 
 The 130 pF store (72 MIM units) holds VRECT, and a two-stage LDO with a pfet_g5v0d10v5 pass device makes VDD = 1.5 VREF from it. A delayed PMOS holds the pass gate at VRECT for about 1 us after a fast VRECT edge, so VDD cannot overshoot at pulse arrival. The POR compares VRECT with VDD through two res_high_po dividers, so that its release level does not move with threshold voltages. A carrier detector that runs from its own hold capacitor discharges VRECT and VDD below 0.1 V within about 1.2 us of the carrier stopping. Some internal nodes of the LDO and POR still keep charge through the gap, so the second pulse does not yet start from exactly the same state (see chopper_phase under Open items).
 
 The sequencer (`rtl/sequencer.sv`) runs inside ngspice through d_cosim with Icarus. After the POR release and a two-flop synchronizer, it precharges the OTA inputs (phi1, 4 cycles), resets the feedback capacitors while the chopper grounds the electrode side of Cin (phi2, 12 cycles), and then chops at f_r/32 with half a carrier cycle between chopa and chopb. Its five-bit counter restarts from START = 6 on every release, which puts each chop edge 14 carrier cycles after a staircase step at the typical corner.
 
-The OTA is a current-reuse pair of pfet_01v8_lvt and nfet_01v8 devices with capacitive feedback (Cin/Cf = 10) and a CMFB loop. The modulator forces the OTA output across a triode pfet_01v8 pair, in series with res_high_po resistors that take about two thirds of the voltage, through pfet_01v8_lvt super source followers. A replica loop sets the triode gates, so that k/R_tri tracks a res_high_po reference. The current of one follower branch is mirrored ten times and sunk from VRECT through an nfet_g5v0d10v5 cascode, so that I_m = k (I_B + v_od/R_tri) reaches VRECT alone and the VDD load does not depend on the signal.
+The OTA is a current-reuse pair of pfet_01v8_lvt and nfet_01v8 devices with capacitive feedback (Cin/Cf = 10) and a CMFB loop. The modulator forces the OTA output across a triode pair through pfet_01v8_lvt super source followers, in series with res_high_po resistors that take about half of the voltage. A replica of fourteen triode units in series and a res_high_po reference each sink about 0.35 uA from the follower sources, so 125 to 151 mV lie across each, and an amplifier with about 1 mV of offset (three sigma, input pair of 360 um2 per side) sets the triode gates so that k/R_tri tracks the reference: 105 to 118 uA/V over the corners and within 1% over the five mismatch samples (modulator bench). The triode pair and replica are pfet_01v8_lvt, like the followers, so that the gate stays at 0.25 to 0.46 V at every corner. The follower branch current is mirrored ten times and sunk from VRECT through an nfet_g5v0d10v5 cascode, so that I_m = k (I_B + v_od/R_tri) reaches VRECT alone and the VDD load does not depend on the signal.
 
 Devices were sized from gm/ID tables that `design/gmid.py` makes from ngspice sweeps of the kit's devices. Each device carries its reason in a comment beside it.
 
@@ -30,48 +30,66 @@ Devices were sized from gm/ID tables that `design/gmid.py` makes from ngspice sw
 
 `measure/envelope.py` reads the `wrdata` file of a bench. It takes the peak of the differential piezo voltage in every carrier cycle, finds the chop phases from the chip's own chop nodes, and averages the peaks over the last half of each phase. Each phase value minus the mean of its two neighbours, times the chop sign and halved, is the demodulated subcarrier amplitude. The electrode input passes through the same operator, so a linear channel fits exactly. The gain is the slope of the best-fit line of output against input, and the nonlinearity is the largest distance from that line as a share of the fitted output span over 20 mV.
 
+A sampled peak is refined with a parabola only where the parabola through the top three samples also predicts the two samples beyond them, so a peak that ends in a step keeps its highest sample and is never extrapolated. The staircase bench also counts the cycles whose peak lies outside the pzp pass device's conduction window (`edge_peak_cycles`), and demodulates the peak's excess over VRECT alongside VRECT itself, so that `overdrive_share_pct` is the share of the envelope that is not carried by VRECT. The wakeup and restart benches print the release cycle of each pulse, the distance of the release from the nearest clk rising edge (`capture_margin_cycles`), and the largest voltage on the nodes that time the release at each later arrival (`residual_max_mv`).
+
+`measure/rectifier.py` reads the rectifier bench, which runs the bridge, both comparators and the store alone under a load that steps between two levels every 16 cycles. It prints the gate pulses per half cycle, the cycles whose peak lies on an edge, the overdrive's share of the VRECT modulation, the pass current at turn-off and the forward drop at 0.5 mA.
+
 The OTA and super source follower benches break their loops with a Tian probe, at small res_high_po resistors placed as break points. The LDO's loop has no break point that a bench can reach at the cell's ports. The `ldo_loop` bench therefore takes the loop gain from the closed-loop response to a small signal at vref, T = H/(1 - H) with H = v(fb)/v(vref). A scratch copy of the LDO with a series probe at the amplifier input gave margins about 3 degrees higher.
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads and junction areas, because no block is drawn yet. The table is the `spec/table.md` that `signoff run` wrote in a run of `.ci/run` on a clean clone of commit 271db71, at the tt, slow and fast corners of the locked limits, with five fixed-seed mismatch samples at tt. The run took 62 minutes on 8 cores. The noise figure is an estimate from `.noise` in one chop phase, because ngspice has no periodic noise analysis.
+Every figure below comes from the schematic, with estimated wire loads and junction areas, because no block is drawn yet. The table is the `spec/table.md` that `signoff run` wrote in a run of `.ci/run` on a clean clone of commit 868f095, at the tt, slow and fast corners of the locked limits, with five fixed-seed mismatch samples at tt. The whole run took 59 minutes on 8 cores (3,537 s), and its longest bench run 19 minutes. The channel's transients ran with xtrtol=7 and device bypass, which moved the typical staircase by 0.08 dB and 0.5 points of nonlinearity against a reference run (see Open items). The noise figure is an estimate from `.noise` in one chop phase, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 5 kHz sine carried end to end, typical corner | at least 17, at most 23 | 19.362 | dB | tt vpk=3.2 | 19.362 | 19.362 | met on the schematic |
-| 5 kHz sine carried end to end | at least 17, at most 23 | 18.428 | dB | slow vpk=3.2 | 18.428 | 20.887 | met on the schematic |
-| envelope gain, demodulated at the subcarrier | at least 17, at most 23 | 18.427 | dB | slow vpk=3.2 | 18.427 | 20.873 | met on the schematic |
-| static nonlinearity, share of full scale from the best-fit line | at most 2.5 | 1.3127 | % | slow vpk=4.5 | 0.11734 | 1.3127 | met on the schematic |
-| pulse arrival to subcarrier envelope within 2% of final | at most 160 | 49 | cycles | slow vpk=3.2 | 45 | 49 | met on the schematic |
-| chopper phase shift between two consecutive pulses | at most 0.1 | 1.0097 | cycles | fast vpk=3.2 | 0.99169 | 1.0097 | missed on the schematic |
-| regulated supply after wake-up, lowest, under full-scale modulation | at least 1.71 | 1.7937 | V | fast vpk=4.5 | 1.7937 | 1.7957 | met on the schematic |
-| regulated supply after wake-up, highest, under full-scale modulation | at most 1.89 | 1.8081 | V | fast vpk=4.5 | 1.8053 | 1.8081 | met on the schematic |
-| input-referred noise over the subcarrier +-5 kHz, schematic, estimate from .noise | at most 120 | 59.093 | nV/rtHz | fast | 57.205 | 59.093 | met on the schematic |
+| 5 kHz sine carried end to end, typical corner | at least 17, at most 23 | 18.658 | dB | tt vpk=3.2 | 18.658 | 18.658 | met on the schematic |
+| 5 kHz sine carried end to end | at least 17, at most 23 | 17.447 | dB | slow vpk=4.5 | 17.447 | 18.904 | met on the schematic |
+| envelope gain, demodulated at the subcarrier | at least 17, at most 23 | 17.896 | dB | slow vpk=4.5 | 17.896 | 19.329 | met on the schematic |
+| static nonlinearity, share of full scale from the best-fit line | at most 2.5 | 10.111 | % | tt vpk=4.5 | 0.47389 | 10.111 | missed on the schematic |
+| pulse arrival to subcarrier envelope within 2% of final | at most 160 | 256 | cycles | fast vpk=3.2 | 81 | 256 | missed on the schematic |
+| chopper phase shift between two consecutive pulses | at most 0.1 | 1.0013 | cycles | slow vpk=3.2 | 0.0048551 | 1.0013 | missed on the schematic |
+| regulated supply after wake-up, lowest, under full-scale modulation | at least 1.71 | 1.7926 | V | fast vpk=4.5 | 1.7926 | 1.7953 | met on the schematic |
+| regulated supply after wake-up, highest, under full-scale modulation | at most 1.89 | 1.8098 | V | fast vpk=4.5 | 1.8057 | 1.8098 | met on the schematic |
+| input-referred noise over the subcarrier +-5 kHz, schematic, estimate from .noise | at most 120 | 57.108 | nV/rtHz | fast | 51.944 | 57.108 | met on the schematic |
 | THD at 20 mVpp and 300 Hz, model with slow-corner parameters | at most -30 |  | dBc |  |  |  | not measured |
-| average power drawn from the piezo at 3.2 V peak | at most 300 | 143.58 | uW | tt vpk=3.2 | 143.58 | 143.58 | met on the schematic |
+| average power drawn from the piezo at 3.2 V peak | at most 300 | 141.9 | uW | tt vpk=3.2 | 141.9 | 141.9 | met on the schematic |
 | model against transistors on envelope gain | at most 0.5 |  | dB |  |  |  | not measured |
-| nonlinearity_stretch | at most 1.2 | 1.3127 | % | slow vpk=4.5 | 0.11734 | 1.3127 | missed on the schematic (stretch) |
+| nonlinearity_stretch | at most 1.2 | 10.111 | % | tt vpk=4.5 | 0.47389 | 10.111 | missed on the schematic (stretch) |
 | thd_stretch | at most -40 |  | dBc |  |  |  | not measured (stretch) |
-| gain_mismatch | at least 17, at most 23 | 26.067 | dB | tt vpk=3.2 sample 5 | 19.486 | 26.067 | missed on the schematic |
-| nonlinearity_mismatch | at most 2.5 | 3.794 | % | tt vpk=3.2 sample 2 | 0.23792 | 3.794 | missed on the schematic |
-| supply_min_mismatch | at least 1.71 | 1.7812 | V | tt vpk=3.2 sample 5 | 1.7812 | 1.8073 | met on the schematic |
+| gain_mismatch | at least 17, at most 23 | 10.671 | dB | tt vpk=3.2 sample 4 | 10.671 | 19.361 | missed on the schematic |
+| nonlinearity_mismatch | at most 2.5 | 15.4 | % | tt vpk=3.2 sample 4 | 1.1696 | 15.4 | missed on the schematic |
+| supply_min_mismatch | at least 1.71 | 1.788 | V | tt vpk=3.2 sample 5 | 1.788 | 1.8223 | met on the schematic |
 | LDO loop phase margin, worst of least and greatest load | at least 45 | 80.209 | deg | fast vrect=4.5 | 80.209 | 89.156 | met on the schematic |
-| OTA differential loop phase margin with its feedback and load | at least 45 | 107.79 | deg | fast | 107.79 | 109.11 | met on the schematic |
-| OTA common-mode loop phase margin | at least 45 | 65.632 | deg | fast | 65.632 | 69.475 | met on the schematic |
-| super source follower local loop phase margin | at least 45 | 83.121 | deg | slow | 83.121 | 85.407 | met on the schematic |
-| envelope gain at the end of a pulse whose amplitude ramps up over 200 cycles | at least 17, at most 23 | 18.432 | dB | slow | 18.432 | 20.532 | met on the schematic |
-| regulated supply over the last 100 cycles of the ramped pulse | at least 1.71 | 1.7937 | V | fast | 1.7937 | 1.7957 | met on the schematic |
+| OTA differential loop phase margin with its feedback and load | at least 45 | 107.37 | deg | fast | 107.37 | 108.73 | met on the schematic |
+| OTA common-mode loop phase margin | at least 45 | 65.428 | deg | fast | 65.428 | 69.291 | met on the schematic |
+| super source follower local loop phase margin | at least 45 | 68.036 | deg | slow | 68.036 | 73.022 | met on the schematic |
+| envelope gain at the end of a pulse whose amplitude ramps up over 200 cycles | at least 17, at most 23 | 17.282 | dB | slow | 17.282 | 18.714 | met on the schematic |
+| regulated supply over the last 100 cycles of the ramped pulse | at least 1.71 | 1.7867 | V | fast | 1.7867 | 1.7953 | met on the schematic |
 | self-checking sequencer bench around the model | at most 0 |  | errors |  |  |  | not measured |
 | outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing DRC and antenna violations after the stock flow | at most 0 |  | violations |  |  |  | not measured |
-| highest VDD from pulse arrival on, including the start-up of the regulator | at most 1.95 | 1.8403 | V | fast vpk=3.2 | 1.8189 | 1.8403 | met on the schematic |
+| highest VDD from pulse arrival on, including the start-up of the regulator | at most 1.95 | 1.8378 | V | fast vpk=3.2 | 1.8195 | 1.8378 | met on the schematic |
 | chop edges in a pulse that are not 16 carrier cycles apart, as a double-fired comparator makes | at most 0 | 0 | edges | tt vpk=3.2 | 0 | 0 | met on the schematic |
+| carrier cycles from 160 on whose piezo peak lies outside the conduction plateau | at most 0 | 4 | cycles | tt vpk=4.5 | 0 | 4 | missed on the schematic |
+| share of the demodulated envelope carried by the peak's excess over VRECT | at most 5 | 13.346 | % | tt vpk=3.2 sample 5 | 0.7773 | 13.346 | missed on the schematic |
+| pass current at turn-off, highest of the settled half cycles (negative is reverse) | at most 0 | -85.876 | uA | tt | -194.06 | -85.876 | met on the schematic |
+| pass current at turn-off over mismatch (negative is reverse) | at most 0 | 180.1 | uA | tt sample 4 | -96.159 | 180.1 | missed on the schematic |
+| mean VRECT under the bench's 49 uA mean load, headroom above the regulator's 1.9 V | at least 2.1 | 2.2572 | V | slow | 2.2572 | 3.2982 | met on the schematic |
+| pass-gate pulses in one half cycle, most of the settled cycles, over mismatch | at most 1 | 1 | pulses | tt sample 1 | 1 | 1 | met on the schematic |
+| lowest triode gate voltage over the input range, clear of ground | at least 0.05 | 0.24809 | V | fast | 0.24809 | 0.45754 | met on the schematic |
+| lowest triode gate voltage over mismatch | at least 0.05 | 0.36776 | V | tt sample 3 | 0.36776 | 0.38693 | met on the schematic |
+| chopper phase shift after the shortest gap that asserts the reset, against a pulse from 0 V | at most 0.1 | 2.9999 | cycles | slow vpk=4.5 | 0.99587 | 2.9999 | missed on the schematic |
+| distance of the por_n release from the nearest clk rising edge | at least 0.25 | 0.025408 | cycles | tt vpk=4.5 | 0.025408 | 0.28778 | missed on the schematic |
+| largest node that times the release, at the arrival after the shortest gap | at most 50 | 809.46 | mV | slow vpk=3.2 | 442.44 | 809.46 | missed on the schematic |
+| largest node that times the release, at the arrival after a 20 us gap | at most 50 | 528.48 | mV | slow vpk=3.2 | 351.01 | 528.48 | missed on the schematic |
+
+The five mismatch samples of the typical staircase gave 19.10, 18.02, 18.65, 10.67 and 19.36 dB, with 1.21, 2.11, 1.68, 15.40 and 1.17% nonlinearity (same run). In sample 4 the pzp comparator turns off on forward current.
 
 ![Per-cycle piezo peak in the staircase bench](doc/staircase_tt.png)
 
-The plot shows the per-cycle peak of the piezo voltage in the staircase bench at tt and 3.2 V peak, from the same run, drawn by `measure/plot_envelope.py`. The chop phases are shaded, and the read windows are marked in red. The staircase steps from -10 to +10 mV at cycles 232, 264, 296 and 328, so the subcarrier amplitude shrinks, vanishes and returns with the opposite sign.
+The plot shows the per-cycle peak of the piezo voltage in the staircase bench at tt and 3.2 V peak of the first circuit (commit 271db71), drawn by `measure/plot_envelope.py`. It has not been redrawn for this circuit. The chop phases are shaded, and the read windows are marked in red. The staircase steps from -10 to +10 mV at cycles 232, 264, 296 and 328, so the subcarrier amplitude shrinks, vanishes and returns with the opposite sign.
 
 ## Open items
 
@@ -79,11 +97,17 @@ Every row that is not met yet, and every part that is not built yet, stands in `
 
 | Item | State |
 |---|---|
-| chopper_phase | 0.99 to 1.01 cycles at all three corners, against 0.1. Internal nodes of the LDO and POR keep charge through the gap, so the release moves by 0.3 to 0.8 cycle between pulses and crosses a clock edge. |
-| Planted fault mirror_into_vdd | Not caught. With the mirror output drawn from VDD, the LDO passes the signal current on to VRECT, and the record gain stays at 19.72 dB. |
-| gain_mismatch, nonlinearity_mismatch | Two of five samples exceed 23 dB (25.1 and 26.1 dB), and one reaches 3.8 % nonlinearity. The matching of the modulator mirror and triode pair is not sized yet. |
-| Pulse time | One staircase pulse takes 13.4 CPU minutes at the slow corner, against the plan's 4 minutes (eight runs sharing 8 cores in the run above). The switching events of the rectifier force sub-nanosecond steps under the Gear integration that the comparator needs. The whole sign-off would exceed 120 minutes on 2 cores. |
+| nonlinearity, edge_peaks | 10.1% at tt and 4.5 V peak, where the pzp comparator gave a 1.5 ns runt gate pulse in four of 240 cycles. The first circuit met this row at every point (1.31% at worst), so this is a regression of the new comparator in the channel. The rectifier bench alone shows no runt in 300 cycles. |
+| wakeup | 193 cycles at tt and 256 at fast against 160, where the first circuit took 45 to 49. The envelope with the new modulator drifts by more than 2% late in the pulse. |
+| gain_mismatch, nonlinearity_mismatch, rectifier_turnoff_mismatch, overdrive_share | Sample 4 turns off on 180 uA of forward current and gives 10.67 dB and 15.4%. The comparator's offset is about 9.5 mV one sigma. |
+| chopper_phase, short_gap_phase, capture_margin, release residuals | 1.0 cycle at slow and fast, 0.005 at tt. LDO nodes keep 0.35 to 0.81 V through the gap. A carrier-timed POR that cleared its nodes was built and still moved by one cycle (see `doc/failures.md`). |
+| Amplitude phase | 0.77 cycle at tt, 0.00 and 1.00 at slow, 1.76 and 2.76 at fast between 3.2 and 4.5 V pulses (`make amplitude-phase`, 868f095). |
+| Simulation accuracy and cost | xtrtol=7 and device bypass moved the typical staircase by 0.083 dB and 0.52 points against the reference at reltol=1e-4 (commit 4afd4d1). Without them a staircase run passes signoff's 30-minute limit. One pulse takes 15 to 19 minutes of a core in the sign-off run, against 8. |
+| Triode device | The triode pair is pfet_01v8_lvt, where the specification names pfet_01v8, because a pfet_01v8 pair left the gate at 0.068 V at the fast corner. |
+| Planted fault mirror_into_vdd | Not caught, because the LDO passes the signal current on to VRECT. The fault short_sense_sink is caught by rectifier_vrect (1.81 V at slow against 2.1 V). |
 | Model, agreement, sequencer bench, flow, layouts, and the model, layout and logic faults | Not built yet |
+
+The crossed corners of `design/crossed.toml` (`make crossed`) were run once for every block bench. Every bench met its bar at every crossed corner, and the figures are in `doc/simulation.md`.
 
 ## Set-up and use
 
@@ -101,7 +125,16 @@ Run the tests and the whole sign-off, as CI does:
 make check
 ```
 
-`make pulse-time` times one staircase pulse at the slow corner, and `make gmid` writes the gm/ID tables that the devices were sized from.
+These targets run the recorded sweeps, which are not part of the sign-off. Their results are in `doc/simulation.md` and under Open items.
+
+| Target | What it runs |
+|---|---|
+| `make pulse-time` | The staircase and the wakeup deck at the slow corner, with their CPU time |
+| `make reference` | The typical staircase at reltol=1e-4 with ngspice's own step control and no device bypass |
+| `make step-check` | The typical staircase with a 1 ns maximum step |
+| `make amplitude-phase` | Pulses of 3.2, 4.5 and 3.2 V peak at each corner, and the chopper phase shift between them |
+| `make crossed` | Each block's shortest bench at the crossed corners of `design/crossed.toml` |
+| `make gmid` | The gm/ID tables that the devices were sized from |
 
 ## Layout of the repository
 
@@ -110,8 +143,8 @@ make check
 | `cells/` | One SPICE subcircuit per block, and `channel.spice`, the top level |
 | `rtl/` | The sequencer in SystemVerilog |
 | `benches/` | ngspice testbenches, one per figure group |
-| `measure/` | Envelope extraction from transient runs, and its plot |
-| `design/` | The gm/ID table generator |
+| `measure/` | Envelope and rectifier measurements from transient runs, and the envelope plot |
+| `design/` | The gm/ID table generator and the crossed-corner configuration |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `tests/` | Unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | The design review, the design failures met so far |
+| `doc/` | The design review, the design failures met so far, and the simulation settings and their cost |

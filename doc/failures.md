@@ -125,3 +125,7 @@ At ss and 0 C the discharge took about 1 us, the hold followed VRECT down, and t
 ## POR divider taps lagged the rails
 
 With 1.2 MOhm units the poly's own capacitance made the taps lag by about 0.5 us, the VDD-valid decision came late, and at tt and 4.5 V two pulses released one cycle apart. Shorter units fixed it.
+
+## Runt gate pulses at 4.5 V peak in the channel
+
+In the typical staircase at 4.5 V peak, four of the 240 cycles from cycle 160 had a pzp gate pulse of only about 1.5 ns, so the pass device did not conduct and the per-cycle peak rose to 4.26 V against about 3.51 V. One of them fell in a read window, and the nonlinearity reached 10.1% (sign-off run on a clean clone of 868f095, schematic). The rectifier bench at tt and 4.5 V peak showed no such pulse in 300 cycles, with or without device bypass, so the cause lies in the channel's context (VRECT near 3.48 V under the channel's load, the clock shifter on the gate, the POR on pzp). It is not mended yet and stands in the pending list.

@@ -1,0 +1,70 @@
+# Simulation cost and settings
+
+A channel transient is dominated by the rectifier. Both comparators switch twice in every carrier cycle, so ngspice takes about 200 time points a cycle whatever the maximum step, and every point evaluates every transistor of the channel four to seven times. The cost of a pulse therefore grows with the transistor count and with the Newton iterations at each switching event, and much less with the maximum step.
+
+The channel runs with two settings beyond ngspice's defaults:
+
+| Setting | Where | Why |
+|---|---|---|
+| `xtrtol=7` | `[spice]` in `signoff/backscatter.toml`, every deck | ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices (the sequencer's bridges and d_cosim) are present. Restoring it cuts the time points by half. |
+| `bypass=1` | `benches/fixture.spice`, the channel's transient decks only | Skips the evaluation of a transistor whose terminal voltages have not moved. It cuts the iterations by a third and the CPU time by half. It gives wrong answers in DC sweeps and small-signal runs (see below), so no block bench uses it. |
+
+## Settings tried
+
+Each row is a scratch run of one deck written by `signoff sim`, with `rusage all` added. Time points and iterations do not depend on the load of the machine. The CPU seconds do, because other runs shared the eight cores.
+
+| Circuit revision | Deck | Setting | Accepted / rejected points | Iterations | CPU s | Outcome |
+|---|---|---|---|---|---|---|
+| First circuit | first 71 cycles of the typical staircase | ngspice defaults | 32,317 / 13,146 | 200,517 | 245 | |
+| First circuit | same | xtrtol=7 | 15,112 / 4,706 | 119,946 | 134 | peaks moved by up to 32 mV, because the first comparator's spike depends on the step |
+| New comparator, first modulator revision | first 60 cycles of the typical staircase | ngspice defaults | 27,235 / 11,065 | 148,770 | 353 | |
+| same | same | xtrtol=7 | 12,642 / 3,536 | 91,642 | 214 | kept |
+| same | same | trapezoidal, xtrtol=7 | 10,702 / 1,969 | 107,719 | 241 | no gain |
+| same | same | xtrtol=7, reltol=2e-3 | 9,854 / 2,046 | 87,648 | 223 | no gain |
+| same | same | xtrtol=7, maxord=3 | 12,668 / 3,559 | 94,207 | 210 | no gain |
+| same | same | xtrtol=7, 20 ns maximum step | 7,240 / 3,654 | 71,955 | 159 | rejected: VRECT 230 mV lower and the release 5.4 cycles later |
+| Carrier-timed POR revision | first 40 cycles of the restart deck | xtrtol=7 | 9,635 / 2,889 | 96,557 | 281 | |
+| same | same | xtrtol=7, bypass=1 | 8,784 / 2,514 | 65,064 | 149 | kept for transients; release within 0.006 cycle, peaks within 12 mV during start-up |
+
+The whole typical staircase of the new comparator and the first modulator revision did not finish within signoff's 30-minute limit of a bench run with ngspice's defaults (1,720 CPU seconds at the cut). With xtrtol=7 it took 1,234 CPU seconds.
+
+With `bypass=1` in `[spice]`, the block benches gave wrong answers: the modulator bench's DC sweep gave k/R_tri of 695 uA/V at tt instead of 109.8, the noise bench gave 75,546 nV/rtHz, and the OTA loop bench found no crossover. The rectifier, LDO and follower loop benches agreed with their runs without it. The setting was therefore moved into the channel fixture, which only the transient decks include.
+
+## Accuracy against a reference
+
+A faster setting counts only if the typical staircase moves by less than 0.05 dB in gain and 0.05 points in nonlinearity against a run at reltol=1e-4 with ngspice's own step control. `make reference` runs that deck (`benches/staircase_reference.sp`, which sets `reltol=1e-4 xtrtol=1 bypass=0`), and `make step-check` runs the staircase with a 1 ns maximum step.
+
+The comparison was made on the carrier-timed POR revision (commit 4afd4d1, schematic, tt, 3.2 V peak):
+
+| Run | Settings | Gain (dB) | Nonlinearity (%) | Edge-peak cycles | Overdrive share (%) |
+|---|---|---|---|---|---|
+| `make reference` | reltol=1e-4, trtol 1, no bypass | 18.407 | 0.229 | 0 | 2.91 |
+| staircase | xtrtol=7, bypass=1 | 18.490 | 0.748 | 0 | 3.05 |
+| Difference | | 0.083 | 0.519 | | |
+
+The faster settings miss the bar of 0.05 dB and 0.05 points, on gain by a little and on nonlinearity by ten times. They are kept all the same, because without them a staircase run passes signoff's 30-minute limit of a bench run, and the miss stands in the pending list. The nonlinearity rows of the sign-off therefore carry an error of about half a point. The reference run took about 75 minutes of one core. The 1 ns maximum-step run of the same revision was stopped unfinished to free its core for the sign-off run, so the step check has not been made. The settings were not compared on the final circuit, which differs from that revision in the POR, the LDO and the bias cell.
+
+Attempts on the cost, each recorded above: xtrtol=7 alone on the first circuit (figures moved by 0.47 dB and 2.5 points), xtrtol=7 with a 20 ns maximum step (rejected), and xtrtol=7 with device bypass (kept, 0.083 dB and 0.52 points).
+
+## Pulse time
+
+`make pulse-time` prints the CPU time of the staircase and the wakeup deck at the slow corner. The budget is 8 CPU minutes a 400-cycle pulse at the slowest corner. The times of the sign-off run are in the README.
+
+## Crossed corners
+
+`make crossed` runs each block's shortest bench at the corners of `design/crossed.toml`, which cross the locked ones: slow transistors cold at the top of supply and amplitude, fast transistors hot at the bottom, each process against the opposite passives, and both skewed processes. The results are in the README's open items and below.
+
+The run below used the command of `make crossed` on one core, on commit 868f095 with the crossed-corner configuration of this revision (schematic, plain block benches, no mismatch). Every bench met its bar at every crossed corner, so nothing was mended.
+
+| Bench, figure | slow_cold_high | fast_hot_low | slow_passives_low | fast_passives_high | slow_n_fast_p | fast_n_slow_p |
+|---|---|---|---|---|---|---|
+| ldo_loop, phase margin (deg), worse of 2.0 and 4.5 V | 86.5 | 80.2 | 85.0 | 85.9 | 82.4 | 84.7 |
+| ota_loop, differential / common-mode margin (deg) | 108.8 / 68.8 | 107.5 / 66.6 | 108.2 / 64.8 | 107.8 / 69.9 | 108.6 / 72.2 | 108.0 / 63.5 |
+| ssf_loop, phase margin (deg) | 68.5 | 73.4 | 70.9 | 70.6 | 73.9 | 72.0 |
+| noise, input-referred (nV/rtHz, estimate from .noise) | 52.0 | 57.2 | 50.5 | 58.7 | 51.3 | 58.7 |
+| modulator, k/R_tri (uA/V) | 105.5 | 117.2 | 131.2 | 93.9 | 113.4 | 106.3 |
+| modulator, triode gate (V) | 0.457 | 0.248 | 0.394 | 0.334 | 0.470 | 0.252 |
+| rectifier, pulses per half cycle / edge-peak cycles | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
+| rectifier, turn-off current (uA) / mean VRECT (V) | -176.9 / 3.30 | -83.8 / 2.28 | -85.9 / 2.28 | -193.6 / 3.28 | -100.3 / 2.27 | -162.6 / 3.30 |
+
+k/R_tri moves with the resistor corner against the transistors, as the replica intends: 131 uA/V with slow transistors and low passives, 94 uA/V with fast transistors and high passives, about +19 and -15% from typical. That is about 1.5 dB of envelope gain each way, inside the 17 to 23 dB rows from a typical 18.5 to 19 dB.
