@@ -146,9 +146,11 @@ none, and the run that covers it.
        and 26.07 dB.
      - serious
      - The comparator arms its turn-on about 96 mV below VRECT, so the peak
-       lies on the conduction plateau.
-     - edge_peaks and overdrive_share rows, test of the envelope measurement
-       with a spike-shaped peak
+       lies on the conduction plateau at every corner without mismatch. Three
+       of five samples still have cycles with the peak on an edge, and runt
+       gate pulses at tt and 4.5 V peak put four peaks on an edge.
+     - edge_peaks and overdrive_share rows (both listed as pending), test of
+       the envelope measurement with a spike-shaped peak
    * - C2
      - The replica carries 6.7 mV against a few millivolts of amplifier
        offset. The VRECT modulation spread from 75 to 117 mV and the triode
@@ -169,8 +171,11 @@ none, and the run that covers it.
      - One staircase pulse costs 26 CPU minutes, and bench runs pass the
        30-minute limit under load.
      - serious
-     - xtrtol=7 and device bypass, judged against a reference run.
-     - make pulse-time, the CI time in the README
+     - xtrtol=7 and device bypass. They moved the typical staircase by
+       0.083 dB and 0.52 points against the reference run, against 0.05 and
+       0.05, and are kept because without them a run passes the 30-minute
+       limit; listed as pending.
+     - make reference, make pulse-time, the CI time in the README
    * - C5
      - The planted fault mirror_into_vdd is harmless, because the LDO passes
        the signal current on to VRECT.
@@ -197,7 +202,8 @@ none, and the run that covers it.
      - serious
      - Turn-off on the reverse side of zero current. The offset of about
        9.5 mV one sigma still turns one sample off on forward current.
-     - rectifier_turnoff and rectifier_turnoff_mismatch rows, staircase_fine
+     - rectifier_turnoff and rectifier_turnoff_mismatch rows (the second
+       listed as pending); the 1 ns step check was not finished
    * - C9
      - A pulse cannot cost less than about 6.5 CPU minutes at a 5 ns maximum
        step.

@@ -97,7 +97,7 @@ Every row that is not met yet, and every part that is not built yet, stands in `
 
 | Item | State |
 |---|---|
-| nonlinearity, edge_peaks | 10.1% at tt and 4.5 V peak, where the pzp comparator gave a 1.5 ns runt gate pulse in four of 240 cycles. The first circuit met this row at every point (1.31% at worst), so this is a regression of the new comparator in the channel. The rectifier bench alone shows no runt in 300 cycles. |
+| nonlinearity, edge_peaks | 10.1% at tt and 4.5 V peak, where the pzp comparator gave a 1.5 ns runt gate pulse in four of 240 cycles. The first circuit met this row at every point (1.31% at worst), so this is a regression. A rerun with the comparator's nodes saved shows its latch moving within one time step faster than its devices can, with and without device bypass, so the runts are most likely an artifact of xtrtol=7. That is not confirmed at tight tolerance. |
 | wakeup | 193 cycles at tt and 256 at fast against 160, where the first circuit took 45 to 49. The envelope with the new modulator drifts by more than 2% late in the pulse. |
 | gain_mismatch, nonlinearity_mismatch, rectifier_turnoff_mismatch, overdrive_share | Sample 4 turns off on 180 uA of forward current and gives 10.67 dB and 15.4%. The comparator's offset is about 9.5 mV one sigma. |
 | chopper_phase, short_gap_phase, capture_margin, release residuals | 1.0 cycle at slow and fast, 0.005 at tt. LDO nodes keep 0.35 to 0.81 V through the gap. A carrier-timed POR that cleared its nodes was built and still moved by one cycle (see `doc/failures.md`). |

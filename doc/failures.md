@@ -128,4 +128,16 @@ With 1.2 MOhm units the poly's own capacitance made the taps lag by about 0.5 us
 
 ## Runt gate pulses at 4.5 V peak in the channel
 
-In the typical staircase at 4.5 V peak, four of the 240 cycles from cycle 160 had a pzp gate pulse of only about 1.5 ns, so the pass device did not conduct and the per-cycle peak rose to 4.26 V against about 3.51 V. One of them fell in a read window, and the nonlinearity reached 10.1% (sign-off run on a clean clone of 868f095, schematic). The rectifier bench at tt and 4.5 V peak showed no such pulse in 300 cycles, with or without device bypass, so the cause lies in the channel's context (VRECT near 3.48 V under the channel's load, the clock shifter on the gate, the POR on pzp). It is not mended yet and stands in the pending list.
+In the typical staircase at 4.5 V peak, four of the 240 cycles from cycle 160 had a pzp gate pulse of only about 1.5 ns, so the pass device did not conduct and the per-cycle peak rose to 4.26 V against about 3.51 V. One of them fell in a read window, and the nonlinearity reached 10.1% (sign-off run on a clean clone of 868f095, schematic). A scratch rerun of that deck to cycle 178 with the comparator's nodes saved showed the latch firing before the decision node had risen: within one 2.7 ns step the arm node fell from 3.51 to 0.16 V while the gate of its discharge device stood at 0.69 V, which that device cannot do. The comparator's turn-on was then disarmed when the decision came. The same rerun without device bypass still showed runts (cycles 116, 145 and 176 against 87, 113, 144, 150 and 175 with it), so the loose truncation tolerance (xtrtol=7) is the likely cause, and the runts are most likely a numerical artifact. This was not confirmed by a tight-tolerance run at 4.5 V. The rectifier bench at tt and 4.5 V peak, which has no XSPICE device and so runs at trtol 7 too, showed none in 300 cycles. It stands in the pending list.
+
+## Device bypass corrupted the block benches
+
+With `bypass=1` among the options of every deck, the modulator bench's DC sweep gave k/R_tri of 695 uA/V at tt instead of 109.8, the noise bench 75,546 nV/rtHz, and the OTA loop bench no crossover. Bypass reuses a transistor's last evaluation while its terminals move less than the tolerance, which a slow sweep or a small-signal point never exceeds. The option now sits in the channel fixture, which only the transient decks include.
+
+## Faster transient settings missed the accuracy bar
+
+xtrtol=7 with device bypass moved the typical staircase from 18.407 dB and 0.229% (reltol 1e-4, trtol 1, no bypass) to 18.490 dB and 0.748%, against a bar of 0.05 dB and 0.05 points (carrier-timed POR revision, commit 4afd4d1). Without these settings a staircase run does not finish within signoff's 30-minute limit, so they are kept and the miss stands in the pending list. The comparator's small internal nodes carry less charge than the solver's charge tolerance, so its switching instants follow the time step, and that is the likely root of the error.
+
+## Wake-up slower with the new modulator
+
+The wakeup row, met at 45 to 49 cycles by the first circuit, gave 193 cycles at tt and 256 at fast (sign-off run on 868f095). The replica loop of the new modulator has a 10 pF Miller capacitor and settles in about 25 to 30 us after the enable, and the envelope still moves by more than 2% late in the pulse. Not mended yet.

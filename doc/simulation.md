@@ -48,7 +48,7 @@ Attempts on the cost, each recorded above: xtrtol=7 alone on the first circuit (
 
 ## Pulse time
 
-`make pulse-time` prints the CPU time of the staircase and the wakeup deck at the slow corner. The budget is 8 CPU minutes a 400-cycle pulse at the slowest corner. The times of the sign-off run are in the README.
+`make pulse-time` prints the CPU time of the staircase and the wakeup deck at the slow corner. The budget is 8 CPU minutes a 400-cycle pulse at the slowest corner. On commit 868f095 (schematic, the machine shared with three other runs) the staircase took 772 CPU seconds and the wakeup deck, 449 carrier cycles and a 20 us gap, 892 CPU seconds, so a pulse costs about 13 CPU minutes against 8. In the sign-off run each bench run of the channel took 15 to 19 minutes of wall time while eight ran at once.
 
 ## Crossed corners
 
