@@ -48,7 +48,7 @@ class Window:
 
 
 # Read a wrdata file
-def read_wrdata(path):
+def read_wrdata(path, columns=COLUMNS):
     try:
         with open(path, encoding="ascii", errors="replace") as handle:
             lines = handle.read().splitlines()
@@ -63,7 +63,7 @@ def read_wrdata(path):
     if names.count("time") != 1 or names[0] != "time":
         raise MeasureError(f"{path}: header must start with a single time column "
                            "(write it with wr_singlescale and wr_vecnames)")
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise MeasureError(f"{path}: missing column(s) {' '.join(missing)}")
 

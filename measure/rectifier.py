@@ -6,8 +6,13 @@ import math
 import re
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import envelope  # noqa: E402
+from envelope import MeasureError, crossings  # noqa: E402
 
 COLUMNS = ("time", "pz", "pzp", "pzn", "vrect", "gatep", "gaten", "ipzp", "ipzn", "load")
 CARRIER_HZ = 1.78e6
@@ -20,10 +25,6 @@ EDGE_GUARD = 10e-9
 # The pass resistance is fitted away from both edges of the conduction window.
 FIT_GUARD = 30e-9
 DROP_CURRENT = 0.5e-3
-
-
-class MeasureError(Exception):
-    pass
 
 
 @dataclass
@@ -39,61 +40,13 @@ class Half:
 
 
 # Read a wrdata file
+# The rectifier's measurement interpolates between samples, so it also
+# refuses two samples at the same time.
 def read_wrdata(path):
-    try:
-        with open(path, encoding="ascii", errors="replace") as handle:
-            lines = [line for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-
-    names = [alias(name) for name in lines[0].split()]
-    if names.count("time") != 1 or names[0] != "time":
-        raise MeasureError(f"{path}: header must start with a single time column")
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise MeasureError(f"{path}: missing column(s) {' '.join(missing)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: non-numeric line: {line.strip()[:60]}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: non-finite value")
-        rows.append(values)
-
-    if len(rows) < 3:
-        raise MeasureError(f"{path}: too short, {len(rows)} data lines")
-    table = np.array(rows)
-    if np.any(np.diff(table[:, 0]) <= 0):
+    data = envelope.read_wrdata(path, COLUMNS)
+    if np.any(np.diff(data["time"]) <= 0):
         raise MeasureError(f"{path}: time is not increasing")
-    return {name: table[:, names.index(name)] for name in COLUMNS}
-
-
-def alias(name):
-    name = name.strip().lower()
-    if name.startswith("v(") and name.endswith(")") and "," not in name:
-        return name[2:-1]
-    return name
-
-
-# Find threshold crossings
-def crossings(time, level, rising):
-    above = level > 0
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    edges = []
-    for i in index:
-        if above[i + 1] != rising:
-            continue
-        share = -level[i] / (level[i + 1] - level[i])
-        edges.append(time[i] + share * (time[i + 1] - time[i]))
-    return np.array(edges)
+    return data
 
 
 # Measure one conduction half cycle
