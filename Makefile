@@ -4,10 +4,11 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 CROSSED_BENCHES := ldo_loop ota_loop ssf_loop noise modulator rectifier
+DRAWN := bridge
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: all sequencer gmid test check typical pulse-time step-check reference amplitude-phase crossed clean
+.PHONY: all sequencer gmid test layout layout-plots check typical pulse-time step-check reference amplitude-phase crossed clean
 
 all: sequencer
 
@@ -28,8 +29,16 @@ gmid:
 test: sequencer
 	$(PYTHON) -m pytest -q tests
 
+# Draw the core's layout into build/gds
+layout:
+	$(PYTHON) layout/draw.py
+
+# Plot the drawn blocks into doc/ for the README
+layout-plots: layout
+	$(PYTHON) layout/plot.py $(DRAWN)
+
 # Run the tests, then the sign-off of every configuration
-check: test
+check: test layout
 	@for config in $(CONFIGS); do \
 		echo "check: signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -12,10 +12,4 @@ xmn2 pzn pzp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=60 as=60 pd=201
 xmp1 vrect gatep pzp vrect sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=60 as=60 pd=201.2 ps=201.2
 xmp2 vrect gaten pzn vrect sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=60 as=60 pd=201.2 ps=201.2
 
-* estimated wire loads
-cw1 pzp gnd 30f
-cw2 pzn gnd 30f
-cw3 vrect gnd 30f
-cw4 gatep gnd 10f
-cw5 gaten gnd 10f
 .ends bridge
