@@ -32,13 +32,20 @@ xmd2 sn gn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.
 xcxp xp gnd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcxn xn gnd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
+* The long res_high_po resistors are drawn as straight segments in series, one
+* device each, because a bent resistor extracts longer than it simulates. Each
+* segment is shortened so that the added heads keep the total at the value of
+* the single device: 43 um as 2 x 20.945, 400 as 16 x 24.095, 200 as 8 x 24.155.
+
 * Triode pair, common centroid, with wells on mid. The series poly takes about
 * half of v_od. The pair is lvt like the followers, so mid minus its threshold
 * hardly moves over corners and tg stays between 0.25 and 0.46 V.
-xrsp sp ap gnd sky130_fd_pr__res_high_po w=0.69 l=43
+xrsp1 sp sp1 gnd sky130_fd_pr__res_high_po w=0.69 l=20.945
+xrsp2 sp1 ap gnd sky130_fd_pr__res_high_po w=0.69 l=20.945
 xmta ap tg mid mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ W/L 1.5 for 0.4 to 0.7 V of overdrive
 xmtb an tg mid mid sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrsn sn an gnd sky130_fd_pr__res_high_po w=0.69 l=43
+xrsn1 sn sn1 gnd sky130_fd_pr__res_high_po w=0.69 l=20.945
+xrsn2 sn1 an gnd sky130_fd_pr__res_high_po w=0.69 l=20.945
 
 * Replica, seven triode units in series, each as two pair devices, and its
 * reference. Both sink about 0.35 uA from mid, so 124 to 151 mV lies across
@@ -50,7 +57,22 @@ xmr4 r4 tg r3 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps
 xmr5 r5 tg r4 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmr6 r6 tg r5 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmr7 rt tg r6 mid sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrref mid rw gnd sky130_fd_pr__res_high_po w=0.35 l=400
+xrref1 mid rr1 gnd sky130_fd_pr__res_high_po w=0.35 l=24.095
+xrref2 rr1 rr2 gnd sky130_fd_pr__res_high_po w=0.35 l=24.095
+xrref3 rr2 rr3 gnd sky130_fd_pr__res_high_po w=0.35 l=24.095
+xrref4 rr3 rr4 gnd sky130_fd_pr__res_high_po w=0.35 l=24.095
+xrref5 rr4 rr5 gnd sky130_fd_pr__res_high_po w=0.35 l=24.095
+xrref6 rr5 rr6 gnd sky130_fd_pr__res_high_po w=0.35 l=24.095
+xrref7 rr6 rr7 gnd sky130_fd_pr__res_high_po w=0.35 l=24.095
+xrref8 rr7 rr8 gnd sky130_fd_pr__res_high_po w=0.35 l=24.095
+xrref9 rr8 rr9 gnd sky130_fd_pr__res_high_po w=0.35 l=24.095
+xrref10 rr9 rr10 gnd sky130_fd_pr__res_high_po w=0.35 l=24.095
+xrref11 rr10 rr11 gnd sky130_fd_pr__res_high_po w=0.35 l=24.095
+xrref12 rr11 rr12 gnd sky130_fd_pr__res_high_po w=0.35 l=24.095
+xrref13 rr12 rr13 gnd sky130_fd_pr__res_high_po w=0.35 l=24.095
+xrref14 rr13 rr14 gnd sky130_fd_pr__res_high_po w=0.35 l=24.095
+xrref15 rr14 rr15 gnd sky130_fd_pr__res_high_po w=0.35 l=24.095
+xrref16 rr15 rw gnd sky130_fd_pr__res_high_po w=0.35 l=24.095
 
 * Replica and reference sinks, four long devices in series each (160 um2,
 * gm/ID about 3), so that their current ratio holds within about 0.15%.
@@ -81,7 +103,15 @@ xmosb td nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 xmosc td nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmosd td nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcc cz td sky130_fd_pr__cap_mim_m3_1 w=71 l=71 $ 10 pF: crossover 16 to 34 kHz, the replica's input pole far above
-xrz a1 cz gnd sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kOhm, zero in the left half plane near the crossover
+* 200 kOhm, zero in the left half plane near the crossover
+xrz1 a1 rz1 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz2 rz1 rz2 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz3 rz2 rz3 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz4 rz3 rz4 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz5 rz4 rz5 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz6 rz5 rz6 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz7 rz6 rz7 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz8 rz7 cz gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
 xrgt td tg gnd sky130_fd_pr__res_high_po w=1.41 l=3
 
 * While disabled, the triode gates are held low and the first stage is shorted
@@ -97,26 +127,4 @@ xmsa a1 enb dt gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 xmo cd gn gnd gnd sky130_fd_pr__nfet_01v8 w=20 l=8 nf=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten fingers of xmd2, 0.5% sigma on k
 xmcas vrect en cd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 
-* wire loads
-cw1 sp gnd 3f
-cw2 sn gnd 3f
-cw3 xp gnd 2f
-cw4 xn gnd 2f
-cw5 mid gnd 5f
-cw6 tg gnd 6f
-cw7 rt gnd 2f
-cw8 rw gnd 2f
-cw9 a1 gnd 2f
-cw10 cd gnd 4f
-cw11 ap gnd 2f
-cw12 an gnd 2f
-cw13 gp gnd 2f
-cw14 gn gnd 4f
-cw15 td gnd 2f
-cw16 dt gnd 2f
-cw17 at gnd 2f
-cw18 nref gnd 3f
-cw19 enb gnd 2f
-cw20 nq gnd 3f
-cw21 cz gnd 2f
 .ends modulator

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 # Drawn core layout
-import math
 import pathlib
 import sys
 
@@ -278,7 +277,363 @@ def bridge():
     return cell
 
 
-BLOCKS = {"bridge": bridge}
+
+# Thin-oxide rows of the modulator
+TOP_GAP = 0.6        # diffusion to the row's edge at the channel
+DEVICE_GAP = 1.25    # diffusion to diffusion in a group, keeps pins 0.7 apart
+GROUP_GAP = 2.5
+TRACK = 0.6
+SPINE = 0.7
+TAP_LO, TAP_HI = -1.9, -1.45
+ROW_FOOT = 2.6       # everything of a row lies above -ROW_FOOT
+
+
+def mos(cell, x0, spec, top):
+    """One device, diffusion from (x0, 0), gate bar below, pins up to top.
+
+    Fingers share their source and drain buses on second metal; a stack is
+    one diffusion with its gates in series and contacts at the ends only.
+    Pins: gate riser left of the diffusion, first strip, second or last strip.
+    """
+    kind, w, l = spec["kind"], spec["w"], spec["l"]
+    gate, source, drain = spec["nets"]
+    fingers = spec.get("fingers", 1)
+    stack = spec.get("stack", 1)
+    sd = max(0.48, 0.75 - l)
+    if stack > 1:
+        gates = [sd + i * (l + 0.3) for i in range(stack)]
+        strips = [0.0, gates[-1] + l]
+    else:
+        gates = [sd + i * (sd + l) for i in range(fingers)]
+        strips = [i * (sd + l) for i in range(fingers + 1)]
+    dx = strips[-1] + sd
+
+    def box(layer, left, bottom, right, top_edge):
+        rect(cell, layer, x0 + left, bottom, x0 + right, top_edge)
+
+    def fill(layer, left, bottom, right, top_edge):
+        cuts(cell, layer, x0 + left, bottom, x0 + right, top_edge)
+
+    # diffusion, implants and gates
+    box(DIFF, 0, 0, dx, w)
+    box(NSDM if kind == "n" else PSDM, -0.125, -0.125, dx + 0.125, w + 0.125)
+    if spec.get("lvt"):
+        box(LVTN, -0.18, -0.18, dx + 0.18, w + 0.18)
+    if spec.get("hv") and kind == "n":
+        box(HVNTM, -0.185, -0.185, dx + 0.185, w + 0.185)
+    bar_lo, bar_hi = -(BAR_GAP + BAR), -BAR_GAP
+    for gx in gates:
+        box(POLY, gx, bar_lo, gx + l, w + 0.2)
+    bx0, bx1 = gates[0], gates[-1] + l
+    if bx1 - bx0 < 0.5:
+        middle = (bx0 + bx1) / 2
+        bx0, bx1 = middle - 0.25, middle + 0.25
+    box(POLY, bx0, bar_lo, bx1, bar_hi)
+
+    # gate contacts and the riser that carries the gate to the channel
+    box(NPC, bx0 - 0.1, bar_lo - 0.1, bx1 + 0.1, bar_hi + 0.1)
+    fill(LICON, bx0 + 0.08, bar_lo + 0.1, bx1 - 0.08, bar_hi - 0.1)
+    box(LI, bx0, bar_lo, bx1, bar_hi)
+    fill(MCON, bx0 + 0.05, bar_lo + 0.08, bx1 - 0.05, bar_hi - 0.08)
+    box(MET1, -0.75, bar_lo + 0.02, bx1, bar_hi - 0.02)
+    box(MET1, -0.75, bar_lo + 0.02, -0.35, top)
+
+    # source and drain strips, fingers joined on second metal
+    low = (0.05, w / 2 - 0.25)
+    high = (w / 2 + 0.25, w - 0.05)
+    for index, sx in enumerate(strips):
+        cx = sx + sd / 2
+        fill(LICON, cx - 0.085, 0.12, cx + 0.085, w - 0.12)
+        box(LI, cx - 0.125, 0.04, cx + 0.125, w - 0.04)
+        fill(MCON, cx - 0.085, 0.1, cx + 0.085, w - 0.1)
+        box(MET1, cx - 0.15, 0.05, cx + 0.15, top if index < 2 else w - 0.05)
+        if fingers > 1:
+            lo, hi = low if index % 2 == 0 else high
+            fill(VIA1, cx - 0.075, lo + 0.1, cx + 0.075, hi - 0.1)
+    if fingers > 1:
+        box(MET2, 0, low[0], dx, low[1])
+        box(MET2, 0, high[0], dx, high[1])
+
+    pins = [(x0 - 0.55, gate), (x0 + strips[0] + sd / 2, source), (x0 + strips[1] + sd / 2, drain)]
+    return pins, dx
+
+
+def mos_group(cell, x, specs, top, body, well=False, hv=False):
+    """Devices side by side over one tap strip, whose body pin is on the left."""
+    kind = specs[0]["kind"]
+    pins = [(x + 0.2, body)]
+    cursor = x + 1.45
+    for spec in specs:
+        device_pins, dx = mos(cell, cursor, spec, top)
+        pins += device_pins
+        cursor += dx + DEVICE_GAP
+    end = cursor - DEVICE_GAP
+    height = max(spec["w"] for spec in specs)
+
+    # tap strip and body riser
+    rect(cell, TAP, x, TAP_LO, end + 0.3, TAP_HI)
+    rect(cell, PSDM if kind == "n" else NSDM, x - 0.125, TAP_LO - 0.125, end + 0.425, TAP_HI + 0.125)
+    cuts(cell, LICON, x + 0.1, TAP_LO + 0.14, end + 0.2, TAP_HI - 0.14)
+    rect(cell, LI, x, TAP_LO, end + 0.3, TAP_HI)
+    cuts(cell, MCON, x + 0.1, TAP_LO + 0.1, end + 0.2, TAP_HI - 0.1)
+    rect(cell, MET1, x, TAP_LO, end + 0.3, TAP_HI)
+    rect(cell, MET1, x, TAP_LO, x + 0.4, top)
+
+    if well:
+        rect(cell, NWELL, x - 0.4, TAP_LO - 0.4, end + 0.7, height + 0.4)
+    if hv:
+        rect(cell, HVI, x - 0.6, -ROW_FOOT, end + 0.9, height + 0.6)
+    return pins, end + 0.3
+
+
+def resistor(cell, x, width, lengths, nets, top):
+    """res_high_po segments in series, heads joined in turn at the foot and top.
+
+    An even number of segments has both ends at the top; a single segment
+    brings its foot up on a first-metal riser to its left.
+    """
+    pitch = width + 0.48
+    y0 = TAP_LO
+    slots = max(1, int((width - 0.16 + 0.52) / 0.71 + 1e-6))
+    span = slots * 0.19 + (slots - 1) * 0.52
+    heads = []
+    for k, length in enumerate(lengths):
+        left = x + k * pitch
+        rect(cell, POLY, left, y0, left + width, y0 + 4.16 + length)
+        rect(cell, POLYRES, left, y0 + 2.08, left + width, y0 + 2.08 + length)
+        ends = []
+        for base in (y0 + 0.08, y0 + 2.08 + length):
+            sx = left + (width - span) / 2
+            for s in range(slots):
+                rect(cell, LICON, sx + s * 0.71, base, sx + s * 0.71 + 0.19, base + 2.0)
+            rect(cell, LI, sx - 0.08, base, sx + span + 0.08, base + 2.0)
+            cuts(cell, MCON, sx + 0.01, base + 0.05, sx + span - 0.01, base + 1.95)
+            head = (sx - 0.08, base - 0.03, sx + span + 0.08, base + 2.03)
+            rect(cell, MET1, *head)
+            ends.append(head)
+        heads.append(ends)
+    right = x + (len(lengths) - 1) * pitch + width
+    high = y0 + 4.16 + max(lengths)
+    rect(cell, NPC, x - 0.095, y0 - 0.095, right + 0.095, high + 0.095)
+    rect(cell, PSDM, x - 0.11, y0 - 0.11, right + 0.11, high + 0.11)
+    rect(cell, RPM, x - 0.2, y0 - 0.2, max(right + 0.2, x + 1.07), high + 0.2)
+
+    # join the heads in turn
+    for k in range(len(lengths) - 1):
+        end = 0 if k % 2 == 0 else 1
+        a, b = heads[k][end], heads[k + 1][end]
+        rect(cell, MET1, a[0], a[1], b[2], a[3])
+
+    # pins
+    first = heads[0][1]
+    rect(cell, MET1, first[0], first[3], first[2], top)
+    pins = [((first[0] + first[2]) / 2, nets[0])]
+    if len(lengths) == 1:
+        foot = heads[0][0]
+        rect(cell, MET1, x - 0.8, foot[1], foot[2], foot[3])
+        rect(cell, MET1, x - 0.8, foot[1], x - 0.4, top)
+        pins.append((x - 0.6, nets[1]))
+    else:
+        last = heads[-1][1]
+        rect(cell, MET1, last[0], last[3], last[2], top)
+        pins.append(((last[0] + last[2]) / 2, nets[1]))
+    return pins, right
+
+
+def row(groups):
+    """Draw groups left to right in a row's own frame; the channel is above."""
+    cell = gdstk.Cell("row")
+    top = TOP_GAP + max(g.get("height", max(s["w"] for s in g.get("devices", [{"w": 0}]))) for g in groups)
+    pins = []
+    x = -GROUP_GAP
+    for group in groups:
+        if group["type"] == "mos":
+            x += GROUP_GAP
+            group_pins, x = mos_group(cell, x, group["devices"], top, group["body"],
+                                      well=group.get("well", False), hv=group.get("hv", False))
+        else:
+            # leave room for a single segment's riser on its left
+            x += GROUP_GAP + (0.8 if len(group["lengths"]) == 1 else 0.0)
+            group_pins, x = resistor(cell, x, group["width"], group["lengths"], group["nets"], top)
+        pins += group_pins
+    return cell, pins, top, x
+
+
+def place(target, source, y, flip):
+    """Copy a row into the block at height y, mirrored when it faces down."""
+    for polygon in source.polygons:
+        copy = polygon.copy()
+        if flip:
+            copy.mirror((0, 0), (1, 0))
+        copy.translate(0, y)
+        target.add(copy)
+
+
+def channel(cell, bottom, low_pins, high_pins, spines, reach):
+    """Tracks between two rows: one second-metal track per net.
+
+    Pins of the lower row rise on first metal to their track, pins of the upper
+    row come down on third metal, so the two never meet. Nets with a spine run
+    their track out to it.
+    """
+    nets = sorted({net for _, net in low_pins + high_pins})
+    level = {net: bottom + 0.6 + i * TRACK for i, net in enumerate(nets)}
+    top = bottom + 0.6 + (len(nets) - 1) * TRACK + 1.0
+
+    # lower pins up on first metal
+    for x, net in low_pins:
+        y = level[net]
+        rect(cell, MET1, x - 0.2, bottom, x + 0.2, y + 0.2)
+        rect(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    # upper pins down on third metal
+    for x, net in high_pins:
+        y = level[net]
+        pad = top - 0.25
+        rect(cell, MET1, x - 0.2, top - 0.5, x + 0.2, top)
+        rect(cell, VIA1, x - 0.075, pad - 0.075, x + 0.075, pad + 0.075)
+        rect(cell, MET2, x - 0.2, top - 0.5, x + 0.2, top)
+        rect(cell, VIA2, x - 0.1, pad - 0.1, x + 0.1, pad + 0.1)
+        rect(cell, MET3, x - 0.2, y - 0.2, x + 0.2, top)
+        rect(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+    # tracks, out to the spines
+    for net in nets:
+        xs = [x for x, n in low_pins + high_pins if n == net]
+        y = level[net]
+        if net in spines:
+            xs.append(spines[net])
+            rect(cell, VIA2, spines[net] - 0.1, y - 0.1, spines[net] + 0.1, y + 0.1)
+            reach.setdefault(net, []).append(y)
+        rect(cell, MET2, min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
+    return top
+
+
+def mim(cell, x, y, side, spines, reach, nets):
+    """MIM capacitor; both plates go out on fourth metal to their spines."""
+    top_net, bottom_net = nets
+    rect(cell, CAPM, x, y, x + side, y + side)
+    rect(cell, MET3, x - 2.4, y - 0.2, x + side + 0.2, y + side + 0.2)
+    cuts(cell, VIA3, x + 0.34, y + 0.34, x + side - 0.34, y + side - 0.34)
+    rect(cell, MET4, x + 0.2, y + 0.2, x + side - 0.2, y + side + 2.5)
+    cuts(cell, VIA3, x - 2.2, y + 0.2, x - 0.7, y + side - 0.2)
+    rect(cell, MET4, x - 2.3, y, x - 0.55, y + side)
+
+    # fourth-metal leads to the spines
+    for net, lead, end in ((bottom_net, y + min(side, 2.0) / 2, x - 0.55), (top_net, y + side + 1.75, x + side - 0.2)):
+        xs = spines[net]
+        rect(cell, MET4, xs - 0.3, lead - 0.5, end, lead + 0.5)
+        rect(cell, VIA3, xs - 0.1, lead - 0.1, xs + 0.1, lead + 0.1)
+        reach.setdefault(net, []).append(lead)
+
+
+def nmos(w, l, g, s, d, **extra):
+    return dict(kind="n", w=w, l=l, nets=(g, s, d), **extra)
+
+
+def pmos(w, l, g, s, d, **extra):
+    return dict(kind="p", w=w, l=l, nets=(g, s, d), **extra)
+
+
+def res(width, lengths, a, b):
+    return dict(type="res", width=width, lengths=lengths, nets=(a, b), height=TAP_LO + 4.16 + max(lengths))
+
+
+def group(devices, body, **extra):
+    return dict(type="mos", devices=devices, body=body, **extra)
+
+
+def modulator():
+    """Rows of devices facing three routing channels, spines on the left, MIMs on the right."""
+    cell = gdstk.Cell("modulator")
+    lvt = {"lvt": True}
+
+    # mirror row: ten fingers of xmo, xmd2 in the middle, dummies; xmd1; the 5 V cascode
+    mirror = ([nmos(2, 8, "gnd", "gnd", "gnd")] + [nmos(2, 8, "gn", "gnd", "cd")] * 5 +
+              [nmos(2, 8, "gn", "gnd", "sn")] + [nmos(2, 8, "gn", "gnd", "cd")] * 5 +
+              [nmos(2, 8, "gnd", "gnd", "gnd"), nmos(2, 8, "gp", "gnd", "sp")])
+    row_n1 = [group(mirror, "gnd"),
+              group([nmos(5, 1, "en", "cd", "vrect", fingers=2, hv=True)], "gnd", hv=True)]
+
+    # bias pfets, follower pair in wells of their own (sp, sn, sp, sn), second stage, bias sinks
+    row_p1 = [group([pmos(4, 2, "ib", "vdd", "ib", fingers=2), pmos(4, 2, "ib", "vdd", "sp", fingers=5),
+                     pmos(4, 2, "ib", "vdd", "sn", fingers=5), pmos(4, 2, "ib", "vdd", "nref"),
+                     pmos(2, 2, "ib", "vdd", "nq"), pmos(0.42, 0.15, "en", "vdd", "enb")], "vdd", well=True),
+              group([pmos(3, 2, "inp", "sp", "xp", **lvt)], "sp", well=True),
+              group([pmos(3, 2, "inn", "sn", "xn", **lvt)], "sn", well=True),
+              group([pmos(3, 2, "inp", "sp", "xp", **lvt)], "sp", well=True),
+              group([pmos(3, 2, "inn", "sn", "xn", **lvt)], "sn", well=True),
+              group([pmos(9.3, 20, "a1", "vdd", "td", **lvt)], "vdd", well=True),
+              group([nmos(1, 2, "nref", "gnd", "nref"), nmos(1, 2, "nref", "gnd", "nref"),
+                     nmos(1, 2, "nref", "gnd", "xp"), nmos(1, 2, "nref", "gnd", "xn"),
+                     nmos(1, 2, "nref", "gnd", "at")] + [nmos(1, 2, "nref", "gnd", "td")] * 4, "gnd")]
+
+    # replica and reference sinks
+    row_n2 = [group([nmos(2, 20, "nq", "rt", "gnd", stack=4), nmos(2, 20, "nq", "rw", "gnd", stack=4)], "gnd")]
+
+    # first-stage loads
+    row_p2 = [group([pmos(3.5, 20, "dt", "dt", "vdd", stack=3, **lvt),
+                     pmos(3.5, 20, "dt", "a1", "vdd", stack=3, **lvt)], "vdd", well=True)]
+
+    # replica bias stack, first-stage pair, enable switches
+    row_n3 = [group([nmos(2, 20, "nq", "nq", "gnd", stack=4), nmos(10, 12, "rw", "at", "dt", fingers=3),
+                     nmos(10, 12, "rt", "at", "a1", fingers=3), nmos(0.42, 0.15, "en", "gnd", "enb"),
+                     nmos(0.42, 0.5, "enb", "gnd", "tg"), nmos(0.42, 0.5, "enb", "dt", "a1")], "gnd")]
+
+    # triode pair A B [replica] B A between dummies, the reference beside it, then the other resistors
+    triode = pmos(1.5, 2, "tg", "mid", "ap", **lvt)
+    triode_b = pmos(1.5, 2, "tg", "mid", "an", **lvt)
+    dummy = pmos(1.5, 2, "mid", "mid", "mid", **lvt)
+    row_p3 = [group([dummy, triode, triode_b, pmos(3, 4, "tg", "mid", "rt", stack=7, **lvt),
+                     triode_b, triode, dummy], "mid", well=True),
+              res(0.35, [24.095] * 16, "mid", "rw"),
+              res(0.35, [24.155] * 8, "a1", "cz"),
+              res(0.69, [20.945] * 2, "sp", "ap"),
+              res(0.69, [20.945] * 2, "sn", "an"),
+              res(1.41, [3], "xp", "gp"),
+              res(1.41, [3], "xn", "gn"),
+              res(1.41, [3], "td", "tg")]
+
+    pairs = [(row_n1, row_p1), (row_n2, row_p2), (row_n3, row_p3)]
+    drawn = [(row(low), row(high)) for low, high in pairs]
+
+    # spines: ports, capacitor plates and nets that reach more than one channel
+    ports = ["inp", "inn", "vrect", "vdd", "ib", "en", "gnd"]
+    per_channel = [{n for _, n in low[1] + high[1]} for low, high in drawn]
+    shared = {n for s in per_channel for n in s if sum(n in t for t in per_channel) > 1}
+    names = ports + [n for n in ["xp", "xn", "cz", "td"] if n not in ports] + sorted(shared - set(ports) - {"xp", "xn", "cz", "td"})
+    spines = {net: -1.0 - i * SPINE for i, net in enumerate(names)}
+    reach = {}
+
+    # rows and channels, bottom up
+    y = ROW_FOOT
+    for (low_cell, low_pins, low_top, _), (high_cell, high_pins, high_top, _) in drawn:
+        place(cell, low_cell, y, False)
+        bottom = y + low_top
+        top = channel(cell, bottom, [(x, n) for x, n in low_pins], [(x, n) for x, n in high_pins], spines, reach)
+        place(cell, high_cell, top + high_top, True)
+        y = top + high_top + ROW_FOOT + 1.0 + ROW_FOOT
+
+    # capacitors in a column right of the rows
+    x_mim = max(end for pair in drawn for _, _, _, end in pair) + 6.0
+    mim(cell, x_mim, 2.0, 4, spines, reach, ("xn", "gnd"))
+    mim(cell, x_mim, 12.0, 22, spines, reach, ("xp", "gnd"))
+    mim(cell, x_mim, 40.0, 71, spines, reach, ("cz", "td"))
+
+    # spines, ports labelled on them
+    for net, xs in spines.items():
+        ys = reach.get(net, [])
+        if not ys:
+            continue
+        low, high = min(ys) - 0.5, max(ys) + 0.5
+        if net in ports:
+            label(cell, MET3, net, xs - 0.2, low, xs + 0.2, high)
+        else:
+            rect(cell, MET3, xs - 0.2, low, xs + 0.2, high)
+    return cell
+
+
+BLOCKS = {"bridge": bridge, "modulator": modulator}
 
 
 def main(names):

@@ -34,7 +34,7 @@ def plot(name):
     cell = library.top_level()[0]
     polygons = cell.get_polygons()
     (x0, y0), (x1, y1) = cell.bounding_box()
-    scale = 6.0 / max(x1 - x0, y1 - y0)
+    scale = 9.0 / max(x1 - x0, y1 - y0)
     figure, axes = plt.subplots(figsize=((x1 - x0) * scale + 1.6, (y1 - y0) * scale + 0.4), dpi=100)
 
     # draw each layer as one collection
@@ -50,7 +50,7 @@ def plot(name):
     # label the ports
     for text in cell.labels:
         if text.texttype == 5:
-            axes.annotate(text.text, text.origin, fontsize=7, ha="center", va="center",
+            axes.annotate(text.text, text.origin, fontsize=6, ha="center", va="center",
                           bbox={"boxstyle": "round,pad=0.15", "fc": "white", "ec": "none", "alpha": 0.8})
 
     axes.set_xlim(x0, x1)

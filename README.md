@@ -38,7 +38,7 @@ The OTA and super source follower benches break their loops with a Tian probe, a
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads and junction areas, because no block is drawn yet. The table is the `spec/table.md` that `signoff run` wrote in a run of `.ci/run` on a clean clone of commit 868f095, at the tt, slow and fast corners of the locked limits, with five fixed-seed mismatch samples at tt. The whole run took 59 minutes on 8 cores (3,537 s), and its longest bench run 19 minutes. The channel's transients ran with xtrtol=7 and device bypass, which moved the typical staircase by 0.08 dB and 0.5 points of nonlinearity against a reference run (see Open items). The noise figure is an estimate from `.noise` in one chop phase, because ngspice has no periodic noise analysis.
+Every figure below comes from the schematic, with estimated wire loads and junction areas, because no block was drawn at that commit. The drawn blocks' own figures are under Layout. The table is the `spec/table.md` that `signoff run` wrote in a run of `.ci/run` on a clean clone of commit 868f095, at the tt, slow and fast corners of the locked limits, with five fixed-seed mismatch samples at tt. The whole run took 59 minutes on 8 cores (3,537 s), and its longest bench run 19 minutes. The channel's transients ran with xtrtol=7 and device bypass, which moved the typical staircase by 0.08 dB and 0.5 points of nonlinearity against a reference run (see Open items). The noise figure is an estimate from `.noise` in one chop phase, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -91,6 +91,33 @@ The five mismatch samples of the typical staircase gave 19.10, 18.02, 18.65, 10.
 
 The plot shows the per-cycle peak of the piezo voltage in the staircase bench at tt and 3.2 V peak of the first circuit (commit 271db71), drawn by `measure/plot_envelope.py`. It has not been redrawn for this circuit. The chop phases are shaded, and the read windows are marked in red. The staircase steps from -10 to +10 mV at cycles 232, 264, 296 and 328, so the subcarrier amplitude shrinks, vanishes and returns with the opposite sign.
 
+## Layout
+
+`layout/draw.py` draws the bridge and the modulator from rectangles on the kit's layers with gdstk, one function per block, and `make layout` writes them to `build/gds/`. CI draws them from source before the sign-off. Each drawn block has a configuration of its own (`signoff/bridge.toml`, `signoff/modulator.toml`) with one row on its extracted netlist, and `signoff/backscatter.toml` simulates both blocks from their extraction. The comparator is still simulated from its schematic.
+
+| Block | Area | DRC, KLayout and Magic | LVS | Wiring | Row on the extracted layout | tt | slow | fast | `signoff run` |
+|---|---|---|---|---|---|---|---|---|---|
+| bridge | 1,038 um2 | clean | 4 devices, 6 ports | 177.5 fF | forward drop at 0.5 mA, at most 100 mV | 54.7 | 74.8 | 38.6 | 14 s |
+| modulator | 29,858 um2 | clean | 88 devices, 7 ports | 2,112 fF | k/R_tri, 95 to 125 uA/V | 110.9 | 104.4 | 121.4 | 53 s |
+
+The figures come from `signoff run` of each configuration on the extracted layout, with capacitance only. The schematic gives 54.2, 74.0 and 38.5 mV for the bridge and 109.8, 105.2 and 118.3 uA/V for the modulator at the same corners (`signoff sim --schematic`). The forward drop is the pass device's drop from pzp to VRECT with its gate at ground plus the ground device's drop, both at 0.5 mA. Its limit of 100 mV is 5% of the 4 kOhm source at that current. The k/R_tri limit is the 110 uA/V of the gain budget, widened by the reference resistor's corners of about 13%.
+
+![Bridge layout](doc/bridge_layout.png)
+
+Each bridge device is ten fingers of W 10 um at L 0.5 um in its own guard ring, p+ around the ground pair and n+ inside the nwell around the pass pair. Sources and drains are first-metal strips, which carry at most 0.14 mA each of the 0.7 mA peak, joined by second-metal buses over each half of the device. A third-metal plate in each column carries pzp or pzn from the pass device to the ground device below it, and VRECT and ground leave on third-metal straps 7 um wide across the whole block.
+
+![Modulator layout](doc/modulator_layout.png)
+
+The modulator's devices stand in rows that face three routing channels. Every device brings its gate, source and drain to the channel on first metal, and every net has its own second-metal track in a channel. Pins of the lower row rise to their track on first metal and pins of the upper row come down on third metal, so the two never cross. Ports, capacitor plates and nets that reach more than one channel meet on third-metal spines at the left edge. The MIM capacitors stand in a column on the right, with fourth-metal leads to the spines.
+
+| Group | Drawing |
+|---|---|
+| Output mirror | One row of thirteen equal islands of W 2 L 8: a dummy, five fingers of xmo, xmd2, five fingers of xmo and a dummy; xmd1 follows |
+| Triode pair and replica | Dummy, A, B, the replica's seven units in one stack, B, A and a dummy in one nwell on mid, each of xmta and xmtb as two halves of W 1.5; the reference resistor stands beside them |
+| Follower pair | Four nwells in the order sp, sn, sp, sn, each with one half of xmf1 or xmf2 (W 3), because each device's well is its own source |
+| Cascode | xmcas as two fingers of W 5 in an HVI region of its own, with its own tap |
+| Resistors | res_high_po segments in series, as the schematic lists them |
+
 ## Open items
 
 Every row that is not met yet, and every part that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list at the end of every run. The main ones:
@@ -105,7 +132,8 @@ Every row that is not met yet, and every part that is not built yet, stands in `
 | Simulation accuracy and cost | xtrtol=7 and device bypass moved the typical staircase by 0.083 dB and 0.52 points against the reference at reltol=1e-4 (commit 4afd4d1). Without them a staircase run passes signoff's 30-minute limit. One pulse takes 15 to 19 minutes of a core in the sign-off run, against 8. |
 | Triode device | The triode pair is pfet_01v8_lvt, where the specification names pfet_01v8, because a pfet_01v8 pair left the gate at 0.068 V at the fast corner. |
 | Planted fault mirror_into_vdd | Not caught, because the LDO passes the signal current on to VRECT. The fault short_sense_sink is caught by rectifier_vrect (1.81 V at slow against 2.1 V). |
-| Model, agreement, sequencer bench, flow, layouts, and the model, layout and logic faults | Not built yet |
+| ssf_stability with the drawn modulator | Not measured. The ssf_loop bench opens its break points inside the res_high_po subcircuits by instance name, and the extracted netlist has the resistors as renumbered devices with no node inside them (loop-probes-layout). |
+| Model, agreement, sequencer bench, flow, the comparator's layout, and the model and logic faults | Not built yet |
 
 The crossed corners of `design/crossed.toml` (`make crossed`) were run once for every block bench. Every bench met its bar at every crossed corner, and the figures are in `doc/simulation.md`.
 
@@ -123,6 +151,12 @@ Run the tests and the whole sign-off, as CI does:
 
 ```
 make check
+```
+
+Draw the core into `build/gds/` (`make layout`), and plot it into `doc/`:
+
+```
+make layout-plots
 ```
 
 These targets run the recorded sweeps, which are not part of the sign-off. Their results are in `doc/simulation.md` and under Open items.
@@ -147,4 +181,5 @@ These targets run the recorded sweeps, which are not part of the sign-off. Their
 | `design/` | The gm/ID table generator and the crossed-corner configuration |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `tests/` | Unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `layout/` | The drawing script of the core and the script that plots it |
 | `doc/` | The design review, the design failures met so far, and the simulation settings and their cost |

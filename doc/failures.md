@@ -141,3 +141,11 @@ xtrtol=7 with device bypass moved the typical staircase from 18.407 dB and 0.229
 ## Wake-up slower with the new modulator
 
 The wakeup row, met at 45 to 49 cycles by the first circuit, gave 193 cycles at tt and 256 at fast (sign-off run on 868f095). The replica loop of the new modulator has a 10 pF Miller capacitor and settles in about 25 to 30 us after the enable, and the envelope still moves by more than 2% late in the pulse. Not mended yet.
+
+## First-stage pair too far from its tap
+
+The first-stage pair (xma1, xma2) was first drawn as two fingers of W 15 um each, and Magic's full rules found six places where the N diffusion lay more than 15 um from a p-tap (LU.2), because the row's only tap strip runs along the gate side of the devices. Three fingers of W 10 um keep all of the diffusion within about 11.5 um of the strip, and the modulator passes DRC (modulator layout, `signoff run --only drc`).
+
+## Shortened resistor segments failed LVS
+
+A long res_high_po resistor is drawn as straight segments in series, because a bent one extracts longer than it simulates. Each added segment also adds a contact head, about 0.97 um of equivalent length at W 0.35. Segments shortened to keep the total resistance, against a single device in the schematic, failed LVS, because netgen merges series resistors and compares their total length (a scratch cell gave L 20 in the layout against 25 in the schematic). The schematic now lists the segments that the layout draws, each shortened so that the total keeps the single device's value. The modulator bench gives the same k/R_tri as before within 0.02 uA/V at all three corners (schematic).
