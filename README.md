@@ -104,7 +104,7 @@ The figures come from `signoff run` of each configuration on the extracted layou
 
 ![Bridge layout](doc/bridge_layout.png)
 
-Each bridge device is ten fingers of W 10 um at L 0.5 um in its own guard ring, p+ around the ground pair and n+ inside the nwell around the pass pair. Sources and drains are first-metal strips, which carry at most 0.14 mA each of the 0.7 mA peak, joined by second-metal buses over each half of the device. A third-metal plate in each column carries pzp or pzn from the pass device to the ground device below it, and VRECT and ground leave on third-metal straps 7 um wide across the whole block.
+Each bridge device is ten fingers of W 10 um at L 0.5 um in its own guard ring, p+ around the ground pair and n+ inside the nwell around the pass pair. Sources and drains are first-metal strips, which carry at most 0.14 mA each of the 0.7 mA peak, joined by second-metal buses over each half of the device. A third-metal plate in each column carries pzp or pzn from the pass device to the ground device below it, and VRECT and ground leave on third-metal straps 7.2 and 8.8 um wide across the whole block.
 
 ![Modulator layout](doc/modulator_layout.png)
 
