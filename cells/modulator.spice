@@ -102,8 +102,8 @@ xmosa td nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 xmosb td nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmosc td nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmosd td nref gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcc cz td sky130_fd_pr__cap_mim_m3_1 w=71 l=71 $ 10 pF: crossover 16 to 34 kHz, the replica's input pole far above
-* 200 kOhm, zero in the left half plane near the crossover
+xcc cz td sky130_fd_pr__cap_mim_m3_1 w=41 l=41 $ 3.4 pF: crossover 77 to 128 kHz, below the replica input pole, for 6 us settling after the enable
+* about 800 kOhm in 32 segments, zero in the left half plane near the crossover
 xrz1 a1 rz1 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
 xrz2 rz1 rz2 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
 xrz3 rz2 rz3 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
@@ -111,7 +111,31 @@ xrz4 rz3 rz4 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
 xrz5 rz4 rz5 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
 xrz6 rz5 rz6 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
 xrz7 rz6 rz7 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
-xrz8 rz7 cz gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz8 rz7 rz8 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz9 rz8 rz9 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz10 rz9 rz10 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz11 rz10 rz11 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz12 rz11 rz12 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz13 rz12 rz13 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz14 rz13 rz14 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz15 rz14 rz15 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz16 rz15 rz16 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz17 rz16 rz17 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz18 rz17 rz18 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz19 rz18 rz19 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz20 rz19 rz20 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz21 rz20 rz21 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz22 rz21 rz22 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz23 rz22 rz23 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz24 rz23 rz24 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz25 rz24 rz25 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz26 rz25 rz26 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz27 rz26 rz27 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz28 rz27 rz28 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz29 rz28 rz29 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz30 rz29 rz30 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz31 rz30 rz31 gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
+xrz32 rz31 cz gnd sky130_fd_pr__res_high_po w=0.35 l=24.155
 xrgt td tg gnd sky130_fd_pr__res_high_po w=1.41 l=3
 
 * While disabled, the triode gates are held low and the first stage is shorted

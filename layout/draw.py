@@ -587,7 +587,7 @@ def modulator():
     row_p3 = [group([dummy, triode, triode_b, pmos(3, 4, "tg", "mid", "rt", stack=7, **lvt),
                      triode_b, triode, dummy], "mid", well=True),
               res(0.35, [24.095] * 16, "mid", "rw"),
-              res(0.35, [24.155] * 8, "a1", "cz"),
+              res(0.35, [24.155] * 32, "a1", "cz"),
               res(0.69, [20.945] * 2, "sp", "ap"),
               res(0.69, [20.945] * 2, "sn", "an"),
               res(1.41, [3], "xp", "gp"),
@@ -618,7 +618,7 @@ def modulator():
     x_mim = max(end for pair in drawn for _, _, _, end in pair) + 6.0
     mim(cell, x_mim, 2.0, 4, spines, reach, ("xn", "gnd"))
     mim(cell, x_mim, 12.0, 22, spines, reach, ("xp", "gnd"))
-    mim(cell, x_mim, 40.0, 71, spines, reach, ("cz", "td"))
+    mim(cell, x_mim, 40.0, 41, spines, reach, ("cz", "td"))
 
     # spines, ports labelled on them
     for net, xs in spines.items():

@@ -149,3 +149,7 @@ The first-stage pair (xma1, xma2) was first drawn as two fingers of W 15 um each
 ## Shortened resistor segments failed LVS
 
 A long res_high_po resistor is drawn as straight segments in series, because a bent one extracts longer than it simulates. Each added segment also adds a contact head, about 0.97 um of equivalent length at W 0.35. Segments shortened to keep the total resistance, against a single device in the schematic, failed LVS, because netgen merges series resistors and compares their total length (a scratch cell gave L 20 in the layout against 25 in the schematic). The schematic now lists the segments that the layout draws, each shortened so that the total keeps the single device's value. The modulator bench gives the same k/R_tri as before within 0.02 uA/V at all three corners (schematic).
+
+## Replica loop too slow for the wake-up
+
+After the enable, the triode gate took 11 to 16 us to settle within 1% in block runs, and in the channel the envelope at cycle 46 was still 10% high, so the wakeup row missed. The loop settles linearly at its 25 to 31 kHz crossover, and the first stage's weak-inversion pair ties slew rate to gain-bandwidth. A 3.4 pF Miller capacitor with an 800 kOhm zero resistor raises the crossover to 77 to 128 kHz at 53 to 70 degrees (ssf_loop, extracted modulator, three corners), and the gate settles within 1% in 3.6 to 6.4 us after the enable with no overshoot (block transient with a 2 us supply ramp). The earlier start-up kick with a large zero resistor does not return, because the first stage now waits at its diode level.
