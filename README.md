@@ -180,6 +180,6 @@ These targets run the recorded sweeps, which are not part of the sign-off. Their
 | `measure/` | Envelope and rectifier measurements from transient runs, and the envelope plot |
 | `design/` | The gm/ID table generator and the crossed-corner configuration |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tests/` | Unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `tests/` | Unit tests and test inputs (`tests/cases/`), planted faults among them |
 | `layout/` | The drawing script of the core and the script that plots it |
 | `doc/` | The design review, the design failures met so far, and the simulation settings and their cost |
