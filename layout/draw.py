@@ -595,13 +595,58 @@ def modulator():
               res(1.41, [3], "td", "tg")]
 
     pairs = [(row_n1, row_p1), (row_n2, row_p2), (row_n3, row_p3)]
+    ports = ["inp", "inn", "vrect", "vdd", "ib", "en", "gnd"]
+    mims = [(2.0, 4, ("xn", "gnd")), (12.0, 22, ("xp", "gnd")), (40.0, 41, ("cz", "td"))]
+    assemble(cell, pairs, ports, ["xp", "xn", "cz", "td"], mims)
+    return cell
+
+
+def comparator():
+    """Sinks and logic nmos below one channel, the common-gate pair and pmos above, all thick oxide."""
+    cell = gdstk.Cell("comparator")
+    hv = {"hv": True}
+
+    # sinks from nb: reference and steered sink split in halves about the bias diode
+    sinks = [nmos(1, 8, "gnd", "gnd", "gnd", **hv),
+             nmos(2.8, 8, "nb", "gnd", "ns", **hv), nmos(3, 8, "nb", "gnd", "na", **hv),
+             nmos(1, 8, "nb", "gnd", "no", **hv), nmos(2, 8, "nb", "gnd", "nb", **hv),
+             nmos(1.5, 4, "nb", "gnd", "ma", **hv),
+             nmos(3, 8, "nb", "gnd", "na", **hv), nmos(2.8, 8, "nb", "gnd", "ns", **hv),
+             nmos(1, 8, "gnd", "gnd", "gnd", **hv)]
+    logic_n = [nmos(1, 0.5, "hold", "ns", "no", **hv), nmos(1, 0.5, "holdb", "ns", "na", **hv),
+               nmos(2, 0.5, "no", "gnd", "n1", **hv), nmos(0.42, 0.5, "n1", "gnd", "drv", **hv),
+               nmos(0.42, 0.5, "drv", "ma", "armed", **hv), nmos(0.42, 1, "armed", "gnd", "hold", **hv),
+               nmos(0.42, 1, "hold", "gnd", "holdb", **hv), nmos(6, 0.5, "drv", "gnd", "gate", **hv)]
+    row_n = [group(sinks, "gnd"), group(logic_n, "gnd")]
+
+    # common-gate pair as A B B A A B B A between dummies, then bias and logic pmos
+    side_a = pmos(4, 2, "na", "vrect", "na")
+    side_b = pmos(4, 2, "na", "pz", "no")
+    dummy = pmos(4, 2, "vrect", "vrect", "vrect")
+    pair = [dummy, side_a, side_b, side_b, side_a, side_a, side_b, side_b, side_a, dummy]
+    logic_p = [pmos(1, 2, "ib", "vrect", "ib"), pmos(1, 2, "ib", "vrect", "nb"),
+               pmos(1, 0.5, "no", "vrect", "n1"), pmos(1, 0.5, "n1", "vrect", "drv"),
+               pmos(0.42, 1, "pz", "vrect", "armed"), pmos(0.42, 1, "armed", "vrect", "hold"),
+               pmos(0.42, 1, "hold", "vrect", "holdb"), pmos(8, 0.5, "drv", "vrect", "gate")]
+    row_p = [group(pair + logic_p, "vrect", well=True)]
+
+    ports = ["pz", "vrect", "gate", "ib", "gnd"]
+    top = assemble(cell, [(row_n, row_p)], ports, ["armed"], [(2.0, 3.5, ("armed", "gnd"))])
+
+    # thick-oxide marker over every device
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    rect(cell, HVI, x0 - 1.0, y0 - 1.0, x1 + 1.0, max(y1, top) + 1.0)
+    return cell
+
+
+def assemble(cell, pairs, ports, plate_nets, mims):
+    """Stack row pairs around their channels, MIMs in a column on the right, spines on the left."""
     drawn = [(row(low), row(high)) for low, high in pairs]
 
     # spines: ports, capacitor plates and nets that reach more than one channel
-    ports = ["inp", "inn", "vrect", "vdd", "ib", "en", "gnd"]
     per_channel = [{n for _, n in low[1] + high[1]} for low, high in drawn]
     shared = {n for s in per_channel for n in s if sum(n in t for t in per_channel) > 1}
-    names = ports + [n for n in ["xp", "xn", "cz", "td"] if n not in ports] + sorted(shared - set(ports) - {"xp", "xn", "cz", "td"})
+    names = ports + [n for n in plate_nets if n not in ports] + sorted(shared - set(ports) - set(plate_nets))
     spines = {net: -1.0 - i * SPINE for i, net in enumerate(names)}
     reach = {}
 
@@ -616,9 +661,8 @@ def modulator():
 
     # capacitors in a column right of the rows
     x_mim = max(end for pair in drawn for _, _, _, end in pair) + 6.0
-    mim(cell, x_mim, 2.0, 4, spines, reach, ("xn", "gnd"))
-    mim(cell, x_mim, 12.0, 22, spines, reach, ("xp", "gnd"))
-    mim(cell, x_mim, 40.0, 41, spines, reach, ("cz", "td"))
+    for y_mim, side, nets in mims:
+        mim(cell, x_mim, y_mim, side, spines, reach, nets)
 
     # spines, ports labelled on them
     for net, xs in spines.items():
@@ -630,10 +674,10 @@ def modulator():
             label(cell, MET3, net, xs - 0.2, low, xs + 0.2, high)
         else:
             rect(cell, MET3, xs - 0.2, low, xs + 0.2, high)
-    return cell
+    return y
 
 
-BLOCKS = {"bridge": bridge, "modulator": modulator}
+BLOCKS = {"bridge": bridge, "modulator": modulator, "comparator": comparator}
 
 
 def main(names):
