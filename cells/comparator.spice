@@ -2,71 +2,55 @@
 .subckt comparator pz vrect gate ib gnd
 
 * bias from the 1 uA sink at ib
+* The sinks are long single-finger devices in strong inversion, so that their current
+* mismatch adds little to the pair's offset and their drains stay small.
 xmpb ib ib vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmpm nb ib vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ 1 uA
-xmnd nb nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmnd nb nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ 0.5 uA per um at L 8
 
-* reference sink, three 1 uA fingers
-xmr1 na nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 nf=3 ad=1.2 as=1.8 pd=5.2 ps=7.8
+* reference sink
+xmr1 na nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ 3 uA
 
 * sense sinks
-* The sense device is twice the reference. While off, one 1 uA finger against 2 x 3 uA
-* sets the turn-on threshold about 95 mV below VRECT, ahead of the comparator and driver
-* delay on the rising terminal. While on, five more fingers balance the pair, and the
-* decision delay on the slowly falling current turns the pass device off on the reverse
-* side of zero current.
-xms1 no nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xms2 ns nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=5 ad=1.8 as=2.4 pd=7.8 ps=10.4
-xms3 no drv ns gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* The steered sink draws its 2.8 uA from the reference while the arm node is high and
+* from the decision node once the hold node has risen. Armed, 0.5 uA of sense current
+* against 5.8 uA of reference puts the turn-on threshold below VRECT and lets the sense
+* device carry about 6 uA as pz reaches VRECT. On, 3.3 uA against 3 uA balance the pair,
+* and the decision delay on the slowly falling current opens the pass device on the
+* reverse side of zero current. The steered sink never stops, so its drain does not
+* collapse and no charge is taken from the decision node when the hold node rises.
+xms1 no nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ 0.5 uA
+xms2 ns nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5.6 l=8 ad=3.4 as=3.4 pd=12.4 ps=12.4 $ 2.8 uA, steered
+xms3 no hold ns gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xms4 na armed ns gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* common-gate pair, vrect against pz, sense twice the reference
-* W 4 and 8 at L 1 keep the pair in weak inversion, so Vsg stays near 1 V and the ratios set the offsets
-xmp1 na na vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmp2a no na pz vrect sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmp2b no na pz vrect sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
+* common-gate pair, vrect against pz
+* 32 um2 a side for about 3 mV of pair offset (one sigma); four fingers share their
+* drains to keep the decision node small
+xmp1 na na vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=4 ad=4.8 as=7.2 pd=11.2 ps=18.4
+xmp2 no na pz vrect sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=4 ad=4.8 as=7.2 pd=11.2 ps=18.4
 
-* decision, above while pz is over the threshold
+* decision, high while pz is over the threshold
+* The wide pull-down puts the first trip point near 1 V, low on the decision node's swing.
 xmi1p n1 no vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmi1n n1 no gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
-xmi2p above n1 vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.5 as=0.5 pd=2.9 ps=2.9
-xmi2n above n1 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xmi1n n1 no gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xmi2p drv n1 vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmi2n drv n1 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 
-* arm node: charged while pz is below about 1 V, cleared once the driver has turned the
-* pass device on, so there is one turn-on per carrier cycle. It has no feedback, and its
-* 25 fF hold the state for the half cycle between the two events.
+* arm node and minimum on-time
+* The arm node is charged while pz is below about 1 V and ramps down at 1.5 uA while the
+* pass device is on. Until it has fallen through the hold inverter, about 30 ns at
+* 2.2 V, the armed threshold stays in force and holds the decision high. The one-shot
+* is this ramp on about 30 fF, not a latch, so no positive feedback loop closes inside
+* the comparator.
 xmac armed pz vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
-xmad armed drv gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xmad armed drv ma gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xmal ma nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=4 ad=0.9 as=0.9 pd=4.2 ps=4.2 $ 1.5 uA
 xca armed gnd sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-
-* on latch
-* off = not((above and armed) or on)
-xmf1 mf1 above vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-xmf2 mf1 armed vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-xmf3 off on mf1 vrect sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-xmf4 off above mf2 gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmf5 mf2 armed gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmf6 off on gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-* on = not(off or (n1 and expired)); the timer node drives the expired inputs directly
-xmn1 mn1 n1 vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmn2 mn1 timer vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmn3 on off mn1 vrect sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmn4 on n1 mn2 gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-xmn5 mn2 timer gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-xmn6 on off gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-* The on node holds about 25 fF, so that a change of state moves enough charge for the
-* solver's truncation error control to see it, whatever the time step.
-xco on gnd sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-
-* minimum on-time: 1 uA charges the timer node while on, and it is cleared while off, so
-* the turn-off decision is masked for about 25 ns after turn-on
-xmt1 mt1 ib vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmt2 timer off mt1 vrect sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmt3 timer off gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-xct timer gnd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xmhp hold armed vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
+xmhn hold armed gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
 
 * gate driver, 200 fF of pass gate
-xmd1p drv off vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-xmd1n drv off gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmd2p gate drv vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
 xmd2n gate drv gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2
 
@@ -75,16 +59,9 @@ cw1 na gnd 3f
 cw2 no gnd 3f
 cw3 nb gnd 3f
 cw4 ns gnd 2f
-cw6 n1 gnd 2f
-cw7 above gnd 2f
-cw8 armed gnd 2f
-cw9 off gnd 3f
-cw10 on gnd 2f
-cw11 mf1 gnd 1f
-cw12 mf2 gnd 1f
-cw13 mn1 gnd 1f
-cw14 mn2 gnd 1f
-cw15 timer gnd 2f
-cw16 mt1 gnd 1f
-cw17 drv gnd 3f
+cw5 n1 gnd 2f
+cw6 drv gnd 3f
+cw7 armed gnd 2f
+cw8 hold gnd 2f
+cw9 ma gnd 1f
 .ends comparator

@@ -141,3 +141,19 @@ xtrtol=7 with device bypass moved the typical staircase from 18.407 dB and 0.229
 ## Wake-up slower with the new modulator
 
 The wakeup row, met at 45 to 49 cycles by the first circuit, gave 193 cycles at tt and 256 at fast (sign-off run on 868f095). The replica loop of the new modulator has a 10 pF Miller capacitor and settles in about 25 to 30 us after the enable, and the envelope still moves by more than 2% late in the pulse. Not mended yet.
+
+## Matched comparator pair turned on late
+
+A common-gate pair of W 16, L 2 a side (32 um2 each) with long single-finger sinks cut the on-state offset from 6.7 to 2.6 mV one sigma in a scratch bench that drives pz of one comparator with a slow ramp (tt, 16 to 20 mismatch draws). With the sense device equal to the reference and 3 uA in the reference, it turned on about 80 mV of pz later than the first comparator in the same bench at 25 mV/ns. The sense current as pz reaches VRECT sets the turn-on time, not the armed threshold. In weak inversion a lower threshold current only adds the time the current needs to grow back, so moving the threshold did not help. The sense device now carries about 6 uA at VRECT while armed (see the steered sink below), and the first trip point is near 1 V.
+
+## Switched sense sink pulled the decision node at the hold edge
+
+With the on-state sink switched in at its drain, the drain sat at 0 V while armed. When the hold node closed the switch, the long device's drain charge and the step of sink current pulled the decision node down by up to 1.4 V. With a clamp on the decision node (fast corner, 4.5 V peak) it crossed the first trip point: the pass device opened on +280 uA of forward current and closed again 1 ns later, with two gate pulses a half cycle and 47 edge-peak cycles. The same deck stopped at cycle 50 showed none, so the glitch also followed the time step. A 5 uA reference without the clamp did the same in the forced-ramp bench, and a faster arm discharge (2 uA) gave forward turn-off at +202 uA at tt and 3.2 V peak. With the switch at the sink's source instead, the sink had to charge its own source node at every turn-on, and turn-on moved to +51 mV at the fast corner (84 edge-peak cycles, VRECT 2.088 V). The sink is now steered between the reference and the decision node, so it never stops and its drain stays near 1 V (rectifier bench, schematic).
+
+## Long sinks with narrow fingers stopped the simulator
+
+nfet_g5v0d10v5 at L 8 with fingers of 1.5, 2 or 3 um stopped ngspice with "Pclm is not positive", with and without mismatch, while the same widths in one finger ran. The long sinks are single-finger devices.
+
+## Turn-off delay of the matched comparator
+
+The larger pair and its 3 uA of on-state current decide more slowly than the first comparator's small pair at 6 uA. The pass device now opens at -177 uA at 3.2 V peak and -393 uA at 4.5 V peak against -86 and -185 uA before, and VRECT sits 67 mV (3.2 V) and 179 mV (4.5 V) lower (rectifier bench, tt, schematic). A second trip point for the on state, a smaller first inverter and a pair at L 1 each gained at most 2.6 mV of the 20 mV of delay in the slow-ramp bench and were not kept. More on-state current would exceed the comparators' 16 uA budget.
