@@ -44,6 +44,20 @@ The comparison was made on the carrier-timed POR revision (commit 4afd4d1, schem
 
 The faster settings miss the bar of 0.05 dB and 0.05 points, on gain by a little and on nonlinearity by ten times. They are kept all the same, because without them a staircase run passes signoff's 30-minute limit of a bench run, and the miss stands in the pending list. The nonlinearity rows of the sign-off therefore carry an error of about half a point. The reference run took about 75 minutes of one core. The 1 ns maximum-step run of the same revision was stopped unfinished to free its core for the sign-off run, so the step check has not been made. The settings were not compared on the final circuit, which differs from that revision in the POR, the LDO and the bias cell.
 
+### Comparator step check
+
+The rectifier bench isolates the comparators, which drive the cost and the step dependence of the channel. `benches/rectifier_fine.sp` runs it at a 1 ns maximum step with `reltol=1e-4 xtrtol=1 bypass=0`, and you run it with `signoff sim signoff/backscatter.toml rectifier_fine --corner tt --at vpk=4.5 --samples 0`. The channel's settings are the plain rectifier bench (Gear, xtrtol=7) and the same deck with the fixture's `bypass=1` added. The table compares them at tt and 4.5 V peak over the 87 settled cycles (schematic, commit 782a69b for the matched comparator, 9856fbd for the first one).
+
+| Comparator | Settings | Gate pulses a half cycle | Edge-peak cycles | Turn-off current, mean / highest (uA) | Scatter, rms (uA) | CPU ms a cycle |
+|---|---|---|---|---|---|---|
+| Matched, no latch | 1 ns, reltol=1e-4, xtrtol=1 | 1 | 0 | -451.2 / -440.5 | 8.7 | 545 |
+| Matched, no latch | xtrtol=7 | 1 | 0 | -435.8 / -393.4 | 19.9 | 352 |
+| Matched, no latch | xtrtol=7, bypass=1 | 1 | 0 | -433.6 / -393.4 | 18.1 | 278 |
+| First, with latch | 1 ns, reltol=1e-4, xtrtol=1 | 1 | 0 | -268.5 / -263.4 | 4.0 | 1165 |
+| First, with latch | xtrtol=7 | 1 | 0 | -215.1 / -184.5 | 14.5 | 537 |
+
+Pulses and edge peaks agree. The mean turn-off current of the matched comparator moves by 16 to 18 uA (about 2 ns of its decision) with the loose step, against 53 uA for the first comparator, and the loose step adds about 18 uA rms of scatter from one half cycle to the next. The scatter falls toward less reverse current, so the highest value moves more than the mean.
+
 Attempts on the cost, each recorded above: xtrtol=7 alone on the first circuit (figures moved by 0.47 dB and 2.5 points), xtrtol=7 with a 20 ns maximum step (rejected), and xtrtol=7 with device bypass (kept, 0.083 dB and 0.52 points).
 
 ## Pulse time
