@@ -12,17 +12,18 @@ xmnd nb nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1.2 as=1.2 pd=5.2 ps=
 xmr1 na nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ 3 uA
 
 * sense sinks
-* The steered sink draws its 2.8 uA from the reference while the arm node is high and
-* from the decision node once the hold node has risen. Armed, 0.5 uA of sense current
+* The steered sink draws its 2.8 uA from the reference until the hold node has risen
+* and from the decision node after that. Armed, 0.5 uA of sense current
 * against 5.8 uA of reference puts the turn-on threshold below VRECT and lets the sense
 * device carry about 6 uA as pz reaches VRECT. On, 3.3 uA against 3 uA balance the pair,
 * and the decision delay on the slowly falling current opens the pass device on the
-* reverse side of zero current. The steered sink never stops, so its drain does not
-* collapse and no charge is taken from the decision node when the hold node rises.
+* reverse side of zero current. The reference switch opens one inverter delay after
+* the sense switch has closed, so the steered sink never stops, its drain stays near
+* 1 V, and the decision node hardly moves when the hold node rises.
 xms1 no nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ 0.5 uA
 xms2 ns nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5.6 l=8 ad=3.4 as=3.4 pd=12.4 ps=12.4 $ 2.8 uA, steered
 xms3 no hold ns gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xms4 na armed ns gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xms4 na holdb ns gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * common-gate pair, vrect against pz
 * 32 um2 a side for about 3 mV of pair offset (one sigma); four fingers share their
@@ -49,6 +50,8 @@ xmal ma nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=4 ad=0.9 as=0.9 pd=4.2 p
 xca armed gnd sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xmhp hold armed vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
 xmhn hold armed gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
+xmbp holdb hold vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
+xmbn holdb hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
 
 * gate driver, 200 fF of pass gate
 xmd2p gate drv vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
@@ -64,4 +67,5 @@ cw6 drv gnd 3f
 cw7 armed gnd 2f
 cw8 hold gnd 2f
 cw9 ma gnd 1f
+cw10 holdb gnd 2f
 .ends comparator

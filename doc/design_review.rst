@@ -194,16 +194,20 @@ none, and the run that covers it.
      - Without hysteresis, 7 uA after turn-on is below a forward turn-off
        level, and the comparator fires a burst.
      - serious
-     - A timer masks the turn-off decision for about 30 ns after turn-on.
+     - The arm node ramps down for about 30 ns after turn-on, and until it
+       has passed the hold inverter the armed threshold holds the decision
+       high. The ramp is not a latch.
      - rectifier_pulses row over mismatch, chop_slips
    * - C8
      - A forward turn-off makes pz step up above the plateau, up to 550 mV in
        the worst sample.
      - serious
-     - Turn-off on the reverse side of zero current. The offset of about
-       9.5 mV one sigma still turns one sample off on forward current.
+     - Turn-off on the reverse side of zero current. A matched pair with
+       about 2.6 mV of offset one sigma turns all five samples off at -160
+       to -215 uA in the rectifier bench.
      - rectifier_turnoff and rectifier_turnoff_mismatch rows (the second
-       listed as pending); the 1 ns step check was not finished
+       listed as pending until a sign-off run); the rectifier bench at a
+       1 ns step (doc/simulation.md)
    * - C9
      - A pulse cannot cost less than about 6.5 CPU minutes at a 5 ns maximum
        step.

@@ -148,7 +148,11 @@ A common-gate pair of W 16, L 2 a side (32 um2 each) with long single-finger sin
 
 ## Switched sense sink pulled the decision node at the hold edge
 
-With the on-state sink switched in at its drain, the drain sat at 0 V while armed. When the hold node closed the switch, the long device's drain charge and the step of sink current pulled the decision node down by up to 1.4 V. With a clamp on the decision node (fast corner, 4.5 V peak) it crossed the first trip point: the pass device opened on +280 uA of forward current and closed again 1 ns later, with two gate pulses a half cycle and 47 edge-peak cycles. The same deck stopped at cycle 50 showed none, so the glitch also followed the time step. A 5 uA reference without the clamp did the same in the forced-ramp bench, and a faster arm discharge (2 uA) gave forward turn-off at +202 uA at tt and 3.2 V peak. With the switch at the sink's source instead, the sink had to charge its own source node at every turn-on, and turn-on moved to +51 mV at the fast corner (84 edge-peak cycles, VRECT 2.088 V). The sink is now steered between the reference and the decision node, so it never stops and its drain stays near 1 V (rectifier bench, schematic).
+With the on-state sink switched in at its drain, the drain sat at 0 V while armed. When the hold node closed the switch, the long device's drain charge and the step of sink current pulled the decision node down by up to 1.4 V. With a clamp on the decision node (fast corner, 4.5 V peak) it crossed the first trip point: the pass device opened on +280 uA of forward current and closed again 1 ns later, with two gate pulses a half cycle and 47 edge-peak cycles. The same deck stopped at cycle 50 showed none, so the glitch also followed the time step. A 5 uA reference without the clamp did the same in the forced-ramp bench, and a faster arm discharge (2 uA) gave forward turn-off at +202 uA at tt and 3.2 V peak. With the switch at the sink's source instead, the sink had to charge its own source node at every turn-on, and turn-on moved to +51 mV at the fast corner (84 edge-peak cycles, VRECT 2.088 V). The sink is now steered between the reference and the decision node (rectifier bench, schematic).
+
+## Steering pair with a gap
+
+The first steered sink had its reference switch on the arm node and its sense switch on the hold node. The reference switch opened as soon as the arm node fell below about 1.9 V, some 4 ns after turn-on, while the hold node rose only after about 28 ns. In between, neither switch conducted, the sink's drain fell to 0.07 to 0.7 V, and at the hold edge the decision node dipped to 1.45 to 1.59 V against a trip point near 1 V (tt, 3.2 V peak). The reference switch is now driven by the inverse of the hold node, so it opens one inverter delay after the sense switch has closed. The sink's drain then stays at 0.74 V or more and the decision node at 2.03 V or more through the hold edge, with the rectifier figures unchanged (-175.6 against -176.9 uA, VRECT 2.205 V).
 
 ## Long sinks with narrow fingers stopped the simulator
 

@@ -79,6 +79,8 @@ The run below used the command of `make crossed` on one core, on commit 868f095 
 | modulator, k/R_tri (uA/V) | 105.5 | 117.2 | 131.2 | 93.9 | 113.4 | 106.3 |
 | modulator, triode gate (V) | 0.457 | 0.248 | 0.394 | 0.334 | 0.470 | 0.252 |
 | rectifier, pulses per half cycle / edge-peak cycles | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
-| rectifier, turn-off current (uA) / mean VRECT (V) | -176.9 / 3.30 | -83.8 / 2.28 | -85.9 / 2.28 | -193.6 / 3.28 | -100.3 / 2.27 | -162.6 / 3.30 |
+| rectifier, turn-off current (uA) / mean VRECT (V) | -376.8 / 3.13 | -184.6 / 2.20 | -170.3 / 2.22 | -400.9 / 3.09 | -182.8 / 2.20 | -381.0 / 3.12 |
+
+The rectifier rows come from a rerun with the matched comparator (commit 782a69b, `signoff sim design/crossed.toml rectifier`). The first comparator gave -83.8 to -193.6 uA and 2.27 to 3.30 V.
 
 k/R_tri moves with the resistor corner against the transistors, as the replica intends: 131 uA/V with slow transistors and low passives, 94 uA/V with fast transistors and high passives, about +19 and -15% from typical. That is about 1.5 dB of envelope gain each way, inside the 17 to 23 dB rows from a typical 18.5 to 19 dB.
