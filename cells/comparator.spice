@@ -12,16 +12,18 @@ xmnd nb nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1.2 as=1.2 pd=5.2 ps=
 xmr1 na nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ 3 uA
 
 * sense sinks
-* The steered sink draws its 2.8 uA from the reference until the hold node has risen
-* and from the decision node after that. Armed, 0.5 uA of sense current
-* against 5.8 uA of reference puts the turn-on threshold below VRECT and lets the sense
-* device carry about 6 uA as pz reaches VRECT. On, 3.3 uA against 3 uA balance the pair,
-* and the decision delay on the slowly falling current opens the pass device on the
-* reverse side of zero current. The reference switch opens one inverter delay after
-* the sense switch has closed, so the steered sink never stops, its drain stays near
-* 1 V, and the decision node hardly moves when the hold node rises.
+* The steered sink draws its 3 uA from the reference until the hold node has risen and
+* from the decision node after that. Armed, 0.5 uA of sense current against 6 uA of
+* reference puts the turn-on threshold below VRECT and lets the sense device carry
+* about 6 uA as pz reaches VRECT. On, 3.5 uA against 3 uA set the threshold about 5 mV
+* forward, so that the decision delay on the slowly falling current, and not a static
+* offset, opens the pass device on the reverse side of zero current. A static reverse
+* offset would make the lost charge grow with VRECT and lower the envelope gain. The
+* reference switch opens one inverter delay after the sense switch has closed, so the
+* steered sink never stops, its drain stays near 1 V, and the decision node hardly
+* moves when the hold node rises.
 xms1 no nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ 0.5 uA
-xms2 ns nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5.6 l=8 ad=3.4 as=3.4 pd=12.4 ps=12.4 $ 2.8 uA, steered
+xms2 ns nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=6.1 l=8 ad=3.7 as=3.7 pd=13.4 ps=13.4 $ 3 uA, steered
 xms3 no hold ns gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xms4 na holdb ns gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
@@ -30,6 +32,12 @@ xms4 na holdb ns gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2
 * drains to keep the decision node small
 xmp1 na na vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=4 ad=4.8 as=7.2 pd=11.2 ps=18.4
 xmp2 no na pz vrect sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=4 ad=4.8 as=7.2 pd=11.2 ps=18.4
+
+* clamp, two diodes
+* The decision node stops near 1.6 V while on, whatever VRECT, so the turn-off delay
+* does not grow with VRECT.
+xmc1 no no mc gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
+xmc2 mc mc gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
 
 * decision, high while pz is over the threshold
 * The wide pull-down puts the first trip point near 1 V, low on the decision node's swing.
@@ -68,4 +76,5 @@ cw7 armed gnd 2f
 cw8 hold gnd 2f
 cw9 ma gnd 1f
 cw10 holdb gnd 2f
+cw11 mc gnd 1f
 .ends comparator
