@@ -15,7 +15,7 @@ xmr1 na nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=3.6 as=3.6 pd=13.2 ps
 * The steered sink draws its 3 uA from the reference until the hold node has risen and
 * from the decision node after that. Armed, 0.5 uA of sense current against 6 uA of
 * reference puts the turn-on threshold below VRECT and lets the sense device carry
-* about 6 uA as pz reaches VRECT. On, 3.5 uA against 3 uA set the threshold about 5 mV
+* about 6 uA as pz reaches VRECT. On, 3.5 uA against 3 uA set the threshold about 6 mV
 * forward, so that the decision delay on the slowly falling current, and not a static
 * offset, opens the pass device on the reverse side of zero current. A static reverse
 * offset would make the lost charge grow with VRECT and lower the envelope gain. The

@@ -158,6 +158,12 @@ The first steered sink had its reference switch on the arm node and its sense sw
 
 nfet_g5v0d10v5 at L 8 with fingers of 1.5, 2 or 3 um stopped ngspice with "Pclm is not positive", with and without mismatch, while the same widths in one finger ran. The long sinks are single-finger devices.
 
+## Envelope gain fell with the matched comparator
+
+The first matched comparator (commit 782a69b) balanced its pair to about 0 mV while on and relied on the larger pair's slower decision for the reverse turn-off. The pass device then opened at -177 uA at 3.2 V peak and -393 uA at 4.5 V peak against -86 and -185 uA before, and the typical staircase at 4.5 V peak gave 16.69 dB against the 17 dB floor, with 1.31% of nonlinearity and no edge-peak cycle (schematic, one staircase run). The rectifier bench shows the same loss in its VRECT modulation for the 26 to 48 uA load step, which follows the rectifier's output resistance: 136.9 and 124.8 mV at 3.2 and 4.5 V peak against 165.6 and 152.7 mV with the first comparator, about 1.7 dB. About 10 pC a half cycle flowed back at 4.5 V peak, and how much of it flowed back depended on VRECT.
+
+Three changes were tried in the rectifier bench at tt. A static reverse offset of about 5 mV lowered the VRECT modulation further (157.9 to 144.3 mV at 3.2 V peak with a smaller pair), because the charge lost at a fixed reverse voltage falls as VRECT falls. A smaller pair (W 8 and 16 at L 1, 4.4 mV one sigma) kept 156 to 158 mV at 3.2 V peak, but one of the five samples turned off at -39 uA and had 58 cycles with the peak on an edge. A clamp of two diodes on the decision node and an on-state threshold about 6 mV forward of the balance kept the matched pair and gave 155.4 and 137.2 mV at 3.2 and 4.5 V peak, with turn-off at -106 and -188 uA. The last one is the comparator now. Its VRECT modulation is still 0.6 and 0.9 dB below the first comparator's, and the staircase has not been rerun with it.
+
 ## Turn-off delay of the matched comparator
 
-The larger pair and its 3 uA of on-state current decide more slowly than the first comparator's small pair at 6 uA. The pass device now opens at -177 uA at 3.2 V peak and -393 uA at 4.5 V peak against -86 and -185 uA before, and VRECT sits 67 mV (3.2 V) and 179 mV (4.5 V) lower (rectifier bench, tt, schematic). A second trip point for the on state, a smaller first inverter and a pair at L 1 each gained at most 2.6 mV of the 20 mV of delay in the slow-ramp bench and were not kept. More on-state current would exceed the comparators' 16 uA budget.
+The larger pair and its 3 uA of on-state current decide more slowly than the first comparator's small pair at 6 uA, about 20 mV of pz against 14 mV in the slow-ramp bench. A second trip point for the on state, a smaller first inverter and a pair at L 1 each gained at most 2.6 mV of it and were not kept. More on-state current would exceed the comparators' 16 uA budget, because the steered sink flows at all times.
