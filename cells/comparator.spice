@@ -20,8 +20,7 @@ xmr1 na nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=3.6 as=3.6 pd=13.2 ps
 * offset, opens the pass device on the reverse side of zero current. A static reverse
 * offset would make the lost charge grow with VRECT and lower the envelope gain. The
 * reference switch opens one inverter delay after the sense switch has closed, so the
-* steered sink never stops, its drain stays near 1 V, and the decision node hardly
-* moves when the hold node rises.
+* steered sink never stops and the decision node hardly moves when the hold node rises.
 xms1 no nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ 0.5 uA
 xms2 ns nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=6.1 l=8 ad=3.7 as=3.7 pd=13.4 ps=13.4 $ 3 uA, steered
 xms3 no hold ns gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
@@ -34,14 +33,15 @@ xmp1 na na vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=4 ad=4.8 as=7.2 
 xmp2 no na pz vrect sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=4 ad=4.8 as=7.2 pd=11.2 ps=18.4
 
 * clamp, two diodes
-* The decision node stops near 1.6 V while on, whatever VRECT, so the turn-off delay
-* does not grow with VRECT.
+* The decision node stops near 2 V while on (2.0 to 2.3 V for VRECT of 2.2 to 3.2 V),
+* so the turn-off delay grows little with VRECT.
 xmc1 no no mc gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
 xmc2 mc mc gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
 
 * decision, high while pz is over the threshold
-* The wide pull-down puts the first trip point near 1 V, low on the decision node's swing.
-xmi1p n1 no vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* The weak pull-up and the wide pull-down put the first trip point below 1 V, low on the
+* decision node's swing, and keep the current small while the clamp holds it near 2 V.
+xmi1p n1 no vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
 xmi1n n1 no gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xmi2p drv n1 vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmi2n drv n1 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2

@@ -16,7 +16,7 @@ touchless-backscatter is the record-and-uplink channel of an ultrasonically powe
 
 ## Design
 
-The rectifier is a cross-coupled pair of nfet_g5v0d10v5 devices to ground and two pfet_g5v0d10v5 pass devices to VRECT, each driven by a common-gate comparator of its terminal against VRECT. The comparator's pair is 32 um2 a side with long strong-inversion sinks, for about 2.6 mV of offset one sigma. While an arm node is high, a steered sink adds to the reference current, so the turn-on threshold lies below VRECT and the sense device already carries about 6 uA as the terminal reaches VRECT. The decision and driver delay are then spent while the terminal is still rising, and the pass device closes within a few millivolts of VRECT. The per-cycle peak of the piezo voltage lies on the rectifier's conduction plateau (VRECT plus the pass and ground drops), not on a comparator spike. Once the pass device is on, the arm node ramps down at 1.5 uA, and after about 30 ns the hold inverter steers the sink to the sense side, which puts the threshold about 6 mV forward of the balance. A clamp holds the decision node near 1.6 V while the pass device is on, so the decision delay on the slowly falling current hardly depends on VRECT, and that delay opens the pass device on the reverse side of zero current. The terminal then steps down rather than up. The arm node is charged again only while the terminal is low, which allows one turn-on per carrier cycle. The comparator holds no latch, so no feedback loop inside it can flip within one time step of the solver. The pzp comparator's gate drive also feeds `clockshift`, which makes the 1.8 V carrier clock.
+The rectifier is a cross-coupled pair of nfet_g5v0d10v5 devices to ground and two pfet_g5v0d10v5 pass devices to VRECT, each driven by a common-gate comparator of its terminal against VRECT. The comparator's pair is 32 um2 a side with long strong-inversion sinks, for about 2.6 mV of offset one sigma. While an arm node is high, a steered sink adds to the reference current, so the turn-on threshold lies below VRECT and the sense device already carries about 6 uA as the terminal reaches VRECT. The decision and driver delay are then spent while the terminal is still rising, and the pass device closes within a few millivolts of VRECT. The per-cycle peak of the piezo voltage lies on the rectifier's conduction plateau (VRECT plus the pass and ground drops), not on a comparator spike. Once the pass device is on, the arm node ramps down at 1.5 uA, and after about 30 ns the hold inverter steers the sink to the sense side, which puts the threshold about 6 mV forward of the balance. A clamp holds the decision node near 2 V while the pass device is on, so the decision delay on the slowly falling current hardly depends on VRECT, and that delay opens the pass device on the reverse side of zero current. The terminal then steps down rather than up. The arm node is charged again only while the terminal is low, which allows one turn-on per carrier cycle. The comparator holds no latch, so no feedback loop inside it can flip within one time step of the solver. The pzp comparator's gate drive also feeds `clockshift`, which makes the 1.8 V carrier clock.
 
 The 130 pF store (72 MIM units) holds VRECT, and a two-stage LDO with a pfet_g5v0d10v5 pass device makes VDD = 1.5 VREF from it. A delayed PMOS holds the pass gate at VRECT for about 1 us after a fast VRECT edge, so VDD cannot overshoot at pulse arrival. The POR compares VRECT with VDD through two res_high_po dividers, so that its release level does not move with threshold voltages. A carrier detector that runs from its own hold capacitor discharges VRECT and VDD below 0.1 V within about 1.2 us of the carrier stopping. Some internal nodes of the LDO and POR still keep charge through the gap, so the second pulse does not yet start from exactly the same state (see chopper_phase under Open items).
 
@@ -97,9 +97,9 @@ Every row that is not met yet, and every part that is not built yet, stands in `
 
 | Item | State |
 |---|---|
-| nonlinearity, edge_peaks | 10.1% at tt and 4.5 V peak, where the pzp comparator gave a 1.5 ns runt gate pulse in four of 240 cycles. The first circuit met this row at every point (1.31% at worst), so this is a regression. A rerun with the comparator's nodes saved shows its latch moving within one time step faster than its devices can, with and without device bypass, so the runts are most likely an artifact of xtrtol=7. That is not confirmed at tight tolerance. |
+| nonlinearity, edge_peaks | 10.1% at tt and 4.5 V peak with the first comparator, whose latch gave a 1.5 ns runt gate pulse in four of 240 cycles. The typical staircase at 4.5 V peak with the first matched comparator revision (782a69b) gave 1.31% and no edge-peak cycle, but 16.69 dB against 17 dB. The present comparator restores most of the rectifier's output resistance in the rectifier bench, and the staircase has not been rerun with it. |
 | wakeup | 193 cycles at tt and 256 at fast against 160, where the first circuit took 45 to 49. The envelope with the new modulator drifts by more than 2% late in the pulse. |
-| gain_mismatch, nonlinearity_mismatch, rectifier_turnoff_mismatch, overdrive_share | With the first comparator, sample 4 turned off on 180 uA of forward current and gave 10.67 dB and 15.4%. With the matched comparator the rectifier bench turns off at -160 to -215 uA in all five samples (782a69b). The staircase over mismatch has not been rerun. |
+| gain_mismatch, nonlinearity_mismatch, rectifier_turnoff_mismatch, overdrive_share | With the first comparator, sample 4 turned off on 180 uA of forward current and gave 10.67 dB and 15.4%. With the matched comparator the rectifier bench turns off at -121 to -90 uA in all five samples (0d735f7). The staircase over mismatch has not been rerun. |
 | chopper_phase, short_gap_phase, capture_margin, release residuals | 1.0 cycle at slow and fast, 0.005 at tt. LDO nodes keep 0.35 to 0.81 V through the gap. A carrier-timed POR that cleared its nodes was built and still moved by one cycle (see `doc/failures.md`). |
 | Amplitude phase | 0.77 cycle at tt, 0.00 and 1.00 at slow, 1.76 and 2.76 at fast between 3.2 and 4.5 V pulses (`make amplitude-phase`, 868f095). |
 | Simulation accuracy and cost | xtrtol=7 and device bypass moved the typical staircase by 0.083 dB and 0.52 points against the reference at reltol=1e-4 (commit 4afd4d1). Without them a staircase run passes signoff's 30-minute limit. One pulse takes 15 to 19 minutes of a core in the sign-off run, against 8. |

@@ -164,6 +164,10 @@ The first matched comparator (commit 782a69b) balanced its pair to about 0 mV wh
 
 Three changes were tried in the rectifier bench at tt. A static reverse offset of about 5 mV lowered the VRECT modulation further (157.9 to 144.3 mV at 3.2 V peak with a smaller pair), because the charge lost at a fixed reverse voltage falls as VRECT falls. A smaller pair (W 8 and 16 at L 1, 4.4 mV one sigma) kept 156 to 158 mV at 3.2 V peak, but one of the five samples turned off at -39 uA and had 58 cycles with the peak on an edge. A clamp of two diodes on the decision node and an on-state threshold about 6 mV forward of the balance kept the matched pair and gave 155.4 and 137.2 mV at 3.2 and 4.5 V peak, with turn-off at -106 and -188 uA. The last one is the comparator now. Its VRECT modulation is still 0.6 and 0.9 dB below the first comparator's, and the staircase has not been rerun with it.
 
+## Clamped decision node drew current at 4.5 V peak
+
+With the decision node clamped near 2 V while on, the first inverter's pull-up (W 1, L 0.5) conducted whenever VRECT stood more than a threshold above it. One comparator drew 12.6 uA from VRECT at 4.5 V peak against 8.6 uA at 3.2 V (rectifier bench, tt, gate charging included). A pull-up of W 0.42, L 1 brought it to 10.3 uA.
+
 ## Turn-off delay of the matched comparator
 
 The larger pair and its 3 uA of on-state current decide more slowly than the first comparator's small pair at 6 uA, about 20 mV of pz against 14 mV in the slow-ramp bench. A second trip point for the on state, a smaller first inverter and a pair at L 1 each gained at most 2.6 mV of it and were not kept. More on-state current would exceed the comparators' 16 uA budget, because the steered sink flows at all times.
