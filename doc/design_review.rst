@@ -203,8 +203,8 @@ none, and the run that covers it.
        the worst sample.
      - serious
      - Turn-off on the reverse side of zero current. A matched pair with
-       about 2.6 mV of offset one sigma turns all five samples off at -90
-       to -121 uA in the rectifier bench.
+       about 2.6 mV of offset one sigma turns all five samples off at -123
+       to -157 uA in the rectifier bench.
      - rectifier_turnoff and rectifier_turnoff_mismatch rows (the second
        listed as pending until a sign-off run); the rectifier bench at a
        1 ns step (doc/simulation.md)

@@ -99,12 +99,12 @@ Every row that is not met yet, and every part that is not built yet, stands in `
 |---|---|
 | nonlinearity, edge_peaks | 10.1% at tt and 4.5 V peak with the first comparator, whose latch gave a 1.5 ns runt gate pulse in four of 240 cycles. The typical staircase at 4.5 V peak with the first matched comparator revision (782a69b) gave 1.31% and no edge-peak cycle, but 16.69 dB against 17 dB. The present comparator restores most of the rectifier's output resistance in the rectifier bench, and the staircase has not been rerun with it. |
 | wakeup | 193 cycles at tt and 256 at fast against 160, where the first circuit took 45 to 49. The envelope with the new modulator drifts by more than 2% late in the pulse. |
-| gain_mismatch, nonlinearity_mismatch, rectifier_turnoff_mismatch, overdrive_share | With the first comparator, sample 4 turned off on 180 uA of forward current and gave 10.67 dB and 15.4%. With the matched comparator the rectifier bench turns off at -121 to -90 uA in all five samples (0d735f7). The staircase over mismatch has not been rerun. |
+| gain_mismatch, nonlinearity_mismatch, rectifier_turnoff_mismatch, overdrive_share | With the first comparator, sample 4 turned off on 180 uA of forward current and gave 10.67 dB and 15.4%. With the matched comparator the rectifier bench turns off at -157 to -123 uA in all five samples (4654ab3). The staircase over mismatch has not been rerun. |
 | chopper_phase, short_gap_phase, capture_margin, release residuals | 1.0 cycle at slow and fast, 0.005 at tt. LDO nodes keep 0.35 to 0.81 V through the gap. A carrier-timed POR that cleared its nodes was built and still moved by one cycle (see `doc/failures.md`). |
 | Amplitude phase | 0.77 cycle at tt, 0.00 and 1.00 at slow, 1.76 and 2.76 at fast between 3.2 and 4.5 V pulses (`make amplitude-phase`, 868f095). |
 | Simulation accuracy and cost | xtrtol=7 and device bypass moved the typical staircase by 0.083 dB and 0.52 points against the reference at reltol=1e-4 (commit 4afd4d1). Without them a staircase run passes signoff's 30-minute limit. One pulse takes 15 to 19 minutes of a core in the sign-off run, against 8. |
 | Triode device | The triode pair is pfet_01v8_lvt, where the specification names pfet_01v8, because a pfet_01v8 pair left the gate at 0.068 V at the fast corner. |
-| Planted fault mirror_into_vdd | Not caught, because the LDO passes the signal current on to VRECT. The fault short_sense_sink is caught by rectifier_vrect (1.43 V at slow against 2.1 V). |
+| Planted fault mirror_into_vdd | Not caught, because the LDO passes the signal current on to VRECT. The fault short_sense_sink is caught by rectifier_vrect (1.31 V at slow against 2.1 V). |
 | Model, agreement, sequencer bench, flow, layouts, and the model, layout and logic faults | Not built yet |
 
 The crossed corners of `design/crossed.toml` (`make crossed`) were run once for every block bench. Every bench met its bar at every crossed corner, and the figures are in `doc/simulation.md`.

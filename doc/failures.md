@@ -144,11 +144,11 @@ The wakeup row, met at 45 to 49 cycles by the first circuit, gave 193 cycles at 
 
 ## Matched comparator pair turned on late
 
-A common-gate pair of W 16, L 2 a side (32 um2 each) with long single-finger sinks cut the on-state offset from 6.7 to 2.6 mV one sigma in a scratch bench that drives pz of one comparator with a slow ramp (tt, 16 to 20 mismatch draws). With the sense device equal to the reference and 3 uA in the reference, it turned on about 80 mV of pz later than the first comparator in the same bench at 25 mV/ns. The sense current as pz reaches VRECT sets the turn-on time, not the armed threshold. In weak inversion a lower threshold current only adds the time the current needs to grow back, so moving the threshold did not help. The sense device now carries about 6 uA at VRECT while armed (see the steered sink below), and the first trip point is near 1 V.
+A common-gate pair of W 16, L 2 a side (32 um2 each) with long single-finger sinks cut the on-state offset from 6.7 to 2.6 mV one sigma in a scratch bench that drives pz of one comparator with a slow ramp (tt, 16 to 20 mismatch draws). With the sense device equal to the reference and 3 uA in the reference, it turned on about 80 mV of pz later than the first comparator in the same bench at 25 mV/ns. The sense current as pz reaches VRECT sets the turn-on time, not the armed threshold. In weak inversion a lower threshold current only adds the time the current needs to grow back, so moving the threshold did not help. The sense device now carries about 6 uA at VRECT while armed (see the steered sink below), and the first trip point is below 1 V.
 
 ## Switched sense sink pulled the decision node at the hold edge
 
-With the on-state sink switched in at its drain, the drain sat at 0 V while armed. When the hold node closed the switch, the long device's drain charge and the step of sink current pulled the decision node down by up to 1.4 V. With a clamp on the decision node (fast corner, 4.5 V peak) it crossed the first trip point: the pass device opened on +280 uA of forward current and closed again 1 ns later, with two gate pulses a half cycle and 47 edge-peak cycles. The same deck stopped at cycle 50 showed none, so the glitch also followed the time step. A 5 uA reference without the clamp did the same in the forced-ramp bench, and a faster arm discharge (2 uA) gave forward turn-off at +202 uA at tt and 3.2 V peak. With the switch at the sink's source instead, the sink had to charge its own source node at every turn-on, and turn-on moved to +51 mV at the fast corner (84 edge-peak cycles, VRECT 2.088 V). The sink is now steered between the reference and the decision node (rectifier bench, schematic).
+With the on-state sink switched in at its drain, the drain sat at 0 V while armed. When the hold node closed the switch, the long device's drain charge and the step of sink current pulled the decision node down by up to 1.4 V. With a clamp on the decision node (fast corner, 4.5 V peak) it crossed the first trip point: the pass device opened on +280 uA of forward current and closed again 1 ns later, with two gate pulses a half cycle and 47 edge-peak cycles. The same deck stopped at cycle 50 showed none, so the glitch also followed the time step. A 5 uA reference without the clamp did the same in the scratch ramp bench, and a faster arm discharge (2 uA) gave forward turn-off at +202 uA at tt and 3.2 V peak. With the switch at the sink's source instead, the sink had to charge its own source node at every turn-on, and turn-on moved to +51 mV at the fast corner (84 edge-peak cycles, VRECT 2.088 V). The sink is now steered between the reference and the decision node (rectifier bench, schematic).
 
 ## Steering pair with a gap
 
@@ -162,7 +162,7 @@ nfet_g5v0d10v5 at L 8 with fingers of 1.5, 2 or 3 um stopped ngspice with "Pclm 
 
 The first matched comparator (commit 782a69b) balanced its pair to about 0 mV while on and relied on the larger pair's slower decision for the reverse turn-off. The pass device then opened at -177 uA at 3.2 V peak and -393 uA at 4.5 V peak against -86 and -185 uA before, and the typical staircase at 4.5 V peak gave 16.69 dB against the 17 dB floor, with 1.31% of nonlinearity and no edge-peak cycle (schematic, one staircase run). The rectifier bench shows the same loss in its VRECT modulation for the 26 to 48 uA load step, which follows the rectifier's output resistance: 136.9 and 124.8 mV at 3.2 and 4.5 V peak against 165.6 and 152.7 mV with the first comparator, about 1.7 dB. About 10 pC a half cycle flowed back at 4.5 V peak, and how much of it flowed back depended on VRECT.
 
-Three changes were tried in the rectifier bench at tt. A static reverse offset of about 5 mV lowered the VRECT modulation further (157.9 to 144.3 mV at 3.2 V peak with a smaller pair), because the charge lost at a fixed reverse voltage falls as VRECT falls. A smaller pair (W 8 and 16 at L 1, 4.4 mV one sigma) kept 156 to 158 mV at 3.2 V peak, but one of the five samples turned off at -39 uA and had 58 cycles with the peak on an edge. A clamp of two diodes on the decision node and an on-state threshold about 6 mV forward of the balance kept the matched pair and gave 155.4 and 137.2 mV at 3.2 and 4.5 V peak, with turn-off at -106 and -188 uA. The last one is the comparator now. Its VRECT modulation is still 0.6 and 0.9 dB below the first comparator's, and the staircase has not been rerun with it.
+Three changes were tried in the rectifier bench at tt. A static reverse offset of about 5 mV lowered the VRECT modulation further (157.9 to 144.3 mV at 3.2 V peak with a smaller pair), because the charge lost at a fixed reverse voltage falls as VRECT falls. A smaller pair (W 8 and 16 at L 1, 4.4 mV one sigma) kept 156 to 158 mV at 3.2 V peak, but one of the five samples turned off at -39 uA and had 58 cycles with the peak on an edge. A clamp of two diodes on the decision node and an on-state threshold about 6 mV forward of the balance kept the matched pair and gave 155.4 and 137.2 mV at 3.2 and 4.5 V peak, with turn-off at -106 and -188 uA. With the weaker first pull-up of the next entry it gives 154.5 and 144.5 mV, with turn-off at -141 and -252 uA, and that is the comparator now. Its VRECT modulation is still 0.6 and 0.5 dB below the first comparator's, and the staircase has not been rerun with it.
 
 ## Clamped decision node drew current at 4.5 V peak
 
@@ -170,4 +170,4 @@ With the decision node clamped near 2 V while on, the first inverter's pull-up (
 
 ## Turn-off delay of the matched comparator
 
-The larger pair and its 3 uA of on-state current decide more slowly than the first comparator's small pair at 6 uA, about 20 mV of pz against 14 mV in the slow-ramp bench. A second trip point for the on state, a smaller first inverter and a pair at L 1 each gained at most 2.6 mV of it and were not kept. More on-state current would exceed the comparators' 16 uA budget, because the steered sink flows at all times.
+The larger pair and its 3 uA of on-state current decide more slowly than the first comparator's small pair at 6 uA, about 20 mV of pz against 14 mV in the scratch ramp bench. A second trip point for the on state, a smaller first inverter and a pair at L 1 each gained at most 2.6 mV of it and were not kept. More on-state current would exceed the comparators' 16 uA budget, because the steered sink flows at all times.

@@ -46,17 +46,17 @@ The faster settings miss the bar of 0.05 dB and 0.05 points, on gain by a little
 
 ### Comparator step check
 
-The rectifier bench isolates the comparators, which drive the cost and the step dependence of the channel. `benches/rectifier_fine.sp` runs it at a 1 ns maximum step with `reltol=1e-4 xtrtol=1 bypass=0`, and you run it with `signoff sim signoff/backscatter.toml rectifier_fine --corner tt --at vpk=4.5 --samples 0`. The channel's settings are the plain rectifier bench (Gear, xtrtol=7) and the same deck with the fixture's `bypass=1` added. The table compares them at tt and 4.5 V peak over the 87 settled cycles (schematic, commit 0d735f7 for the matched comparator, 9856fbd for the first one).
+The rectifier bench isolates the comparators, which drive the cost and the step dependence of the channel. `benches/rectifier_fine.sp` runs it at a 1 ns maximum step with `reltol=1e-4 xtrtol=1 bypass=0`, and you run it with `signoff sim signoff/backscatter.toml rectifier_fine --corner tt --at vpk=4.5 --samples 0`. The channel's settings are the plain rectifier bench (Gear, xtrtol=7) and the same deck with the fixture's `bypass=1` added. The table compares them at tt and 4.5 V peak over the 87 settled cycles (schematic, commit 4654ab3 for the matched comparator, 9856fbd for the first one).
 
 | Comparator | Settings | Gate pulses a half cycle | Edge-peak cycles | Turn-off current, mean / highest (uA) | Scatter, rms (uA) | CPU ms a cycle |
 |---|---|---|---|---|---|---|
-| Matched, no latch | 1 ns, reltol=1e-4, xtrtol=1 | 1 | 0 | -239.8 / -237.5 | 1.8 | 750 |
-| Matched, no latch | xtrtol=7 | 1 | 0 | -213.9 / -187.8 | 16.8 | 370 |
-| Matched, no latch | xtrtol=7, bypass=1 | 1 | 0 | -213.2 / -187.2 | 17.7 | 305 |
+| Matched, no latch | 1 ns, reltol=1e-4, xtrtol=1 | 1 | 0 | -299.0 / -297.9 | 0.9 | 662 |
+| Matched, no latch | xtrtol=7 | 1 | 0 | -280.1 / -251.7 | 18.2 | 332 |
+| Matched, no latch | xtrtol=7, bypass=1 | 1 | 0 | -277.2 / -250.2 | 19.1 | 333 |
 | First, with latch | 1 ns, reltol=1e-4, xtrtol=1 | 1 | 0 | -268.5 / -263.4 | 4.0 | 1165 |
 | First, with latch | xtrtol=7 | 1 | 0 | -215.1 / -184.5 | 14.5 | 537 |
 
-Pulses and edge peaks agree. The mean turn-off current of the matched comparator moves by 26 uA (about 3 ns of its decision) with the loose step, against 53 uA for the first comparator. The loose step adds about 17 uA rms of scatter from one half cycle to the next, all toward less reverse current, so the highest value moves by 50 uA. Every half cycle still opens the pass device at -187 uA or below.
+Pulses and edge peaks agree. The mean turn-off current of the matched comparator moves by 19 to 22 uA (about 2 ns of its decision) with the loose step, against 53 uA for the first comparator. The loose step adds about 18 uA rms of scatter from one half cycle to the next, all toward less reverse current, so the highest value moves by 46 to 48 uA. Every half cycle still opens the pass device at -250 uA or below.
 
 Attempts on the cost, each recorded above: xtrtol=7 alone on the first circuit (figures moved by 0.47 dB and 2.5 points), xtrtol=7 with a 20 ns maximum step (rejected), and xtrtol=7 with device bypass (kept, 0.083 dB and 0.52 points).
 
@@ -79,8 +79,8 @@ The run below used the command of `make crossed` on one core, on commit 868f095 
 | modulator, k/R_tri (uA/V) | 105.5 | 117.2 | 131.2 | 93.9 | 113.4 | 106.3 |
 | modulator, triode gate (V) | 0.457 | 0.248 | 0.394 | 0.334 | 0.470 | 0.252 |
 | rectifier, pulses per half cycle / edge-peak cycles | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
-| rectifier, turn-off current (uA) / mean VRECT (V) | -219.5 / 3.24 | -94.8 / 2.25 | -110.5 / 2.25 | -149.0 / 3.21 | -100.3 / 2.25 | -201.9 / 3.23 |
+| rectifier, turn-off current (uA) / mean VRECT (V) | -271.2 / 3.22 | -131.8 / 2.24 | -148.1 / 2.23 | -226.9 / 3.24 | -132.5 / 2.24 | -269.9 / 3.22 |
 
-The rectifier rows come from a rerun with the matched comparator (commit 0d735f7, `signoff sim design/crossed.toml rectifier`). The first comparator gave -83.8 to -193.6 uA and 2.27 to 3.30 V.
+The rectifier rows come from a rerun with the matched comparator (commit 4654ab3, `signoff sim design/crossed.toml rectifier`). The first comparator gave -83.8 to -193.6 uA and 2.27 to 3.30 V.
 
 k/R_tri moves with the resistor corner against the transistors, as the replica intends: 131 uA/V with slow transistors and low passives, 94 uA/V with fast transistors and high passives, about +19 and -15% from typical. That is about 1.5 dB of envelope gain each way, inside the 17 to 23 dB rows from a typical 18.5 to 19 dB.
