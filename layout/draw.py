@@ -608,12 +608,13 @@ def comparator():
 
     # sinks from nb: reference and steered sink split in halves about the bias diode
     sinks = [nmos(1, 8, "gnd", "gnd", "gnd", **hv),
-             nmos(2.8, 8, "nb", "gnd", "ns", **hv), nmos(3, 8, "nb", "gnd", "na", **hv),
+             nmos(3.05, 8, "nb", "gnd", "ns", **hv), nmos(3, 8, "nb", "gnd", "na", **hv),
              nmos(1, 8, "nb", "gnd", "no", **hv), nmos(2, 8, "nb", "gnd", "nb", **hv),
              nmos(1.5, 4, "nb", "gnd", "ma", **hv),
-             nmos(3, 8, "nb", "gnd", "na", **hv), nmos(2.8, 8, "nb", "gnd", "ns", **hv),
+             nmos(3, 8, "nb", "gnd", "na", **hv), nmos(3.05, 8, "nb", "gnd", "ns", **hv),
              nmos(1, 8, "gnd", "gnd", "gnd", **hv)]
     logic_n = [nmos(1, 0.5, "hold", "ns", "no", **hv), nmos(1, 0.5, "holdb", "ns", "na", **hv),
+               nmos(0.42, 1, "no", "mc", "no", **hv), nmos(0.42, 1, "mc", "gnd", "mc", **hv),
                nmos(2, 0.5, "no", "gnd", "n1", **hv), nmos(0.42, 0.5, "n1", "gnd", "drv", **hv),
                nmos(0.42, 0.5, "drv", "ma", "armed", **hv), nmos(0.42, 1, "armed", "gnd", "hold", **hv),
                nmos(0.42, 1, "hold", "gnd", "holdb", **hv), nmos(6, 0.5, "drv", "gnd", "gate", **hv)]
@@ -625,7 +626,7 @@ def comparator():
     dummy = pmos(4, 2, "vrect", "vrect", "vrect")
     pair = [dummy, side_a, side_b, side_b, side_a, side_a, side_b, side_b, side_a, dummy]
     logic_p = [pmos(1, 2, "ib", "vrect", "ib"), pmos(1, 2, "ib", "vrect", "nb"),
-               pmos(1, 0.5, "no", "vrect", "n1"), pmos(1, 0.5, "n1", "vrect", "drv"),
+               pmos(0.42, 1, "no", "vrect", "n1"), pmos(1, 0.5, "n1", "vrect", "drv"),
                pmos(0.42, 1, "pz", "vrect", "armed"), pmos(0.42, 1, "armed", "vrect", "hold"),
                pmos(0.42, 1, "hold", "vrect", "holdb"), pmos(8, 0.5, "drv", "vrect", "gate")]
     row_p = [group(pair + logic_p, "vrect", well=True)]
