@@ -286,6 +286,7 @@ TRACK = 0.6
 SPINE = 0.7
 TAP_LO, TAP_HI = -1.9, -1.45
 ROW_FOOT = 2.6       # everything of a row lies above -ROW_FOOT
+PAIR_OFFSET = 38.0   # moves the comparator's pmos row over the middle of its sinks
 
 
 def mos(cell, x0, spec, top):
@@ -443,10 +444,14 @@ def resistor(cell, x, width, lengths, nets, top):
 def row(groups):
     """Draw groups left to right in a row's own frame; the channel is above."""
     cell = gdstk.Cell("row")
-    top = TOP_GAP + max(g.get("height", max(s["w"] for s in g.get("devices", [{"w": 0}]))) for g in groups)
+    top = TOP_GAP + max(g.get("height", max(s["w"] for s in g.get("devices", [{"w": 0}]))) for g in groups
+                        if g["type"] != "gap")
     pins = []
     x = -GROUP_GAP
     for group in groups:
+        if group["type"] == "gap":
+            x += group["width"]
+            continue
         if group["type"] == "mos":
             x += GROUP_GAP
             group_pins, x = mos_group(cell, x, group["devices"], top, group["body"],
@@ -602,37 +607,41 @@ def modulator():
 
 
 def comparator():
-    """Sinks and logic nmos below one channel, the common-gate pair and pmos above, all thick oxide."""
+    """Sinks and logic nmos below one channel, the common-gate pair and pmos above, all thick oxide.
+
+    The pair stands over the middle of the sinks and the logic sits at the
+    right end of both rows, so the decision and drive nets keep short tracks.
+    """
     cell = gdstk.Cell("comparator")
     hv = {"hv": True}
 
-    # sinks from nb: reference and steered sink split in halves about the bias diode
-    sinks = [nmos(1, 8, "gnd", "gnd", "gnd", **hv),
+    # sinks from nb: steered sink and reference in halves about the sense sink, between dummies
+    sinks = [nmos(1.5, 4, "nb", "gnd", "ma", **hv), nmos(2, 8, "nb", "gnd", "nb", **hv),
+             nmos(1, 8, "gnd", "gnd", "gnd", **hv),
              nmos(3.05, 8, "nb", "gnd", "ns", **hv), nmos(3, 8, "nb", "gnd", "na", **hv),
-             nmos(1, 8, "nb", "gnd", "no", **hv), nmos(2, 8, "nb", "gnd", "nb", **hv),
-             nmos(1.5, 4, "nb", "gnd", "ma", **hv),
+             nmos(1, 8, "nb", "gnd", "no", **hv),
              nmos(3, 8, "nb", "gnd", "na", **hv), nmos(3.05, 8, "nb", "gnd", "ns", **hv),
              nmos(1, 8, "gnd", "gnd", "gnd", **hv)]
     logic_n = [nmos(1, 0.5, "hold", "ns", "no", **hv), nmos(1, 0.5, "holdb", "ns", "na", **hv),
                nmos(0.42, 1, "no", "mc", "no", **hv), nmos(0.42, 1, "mc", "gnd", "mc", **hv),
                nmos(2, 0.5, "no", "gnd", "n1", **hv), nmos(0.42, 0.5, "n1", "gnd", "drv", **hv),
-               nmos(0.42, 0.5, "drv", "ma", "armed", **hv), nmos(0.42, 1, "armed", "gnd", "hold", **hv),
-               nmos(0.42, 1, "hold", "gnd", "holdb", **hv), nmos(6, 0.5, "drv", "gnd", "gate", **hv)]
+               nmos(6, 0.5, "drv", "gnd", "gate", **hv), nmos(0.42, 1, "hold", "gnd", "holdb", **hv),
+               nmos(0.42, 1, "armed", "gnd", "hold", **hv), nmos(0.42, 0.5, "drv", "ma", "armed", **hv)]
     row_n = [group(sinks, "gnd"), group(logic_n, "gnd")]
 
-    # common-gate pair as A B B A A B B A between dummies, then bias and logic pmos
-    side_a = pmos(4, 2, "na", "vrect", "na")
-    side_b = pmos(4, 2, "na", "pz", "no")
-    dummy = pmos(4, 2, "vrect", "vrect", "vrect")
-    pair = [dummy, side_a, side_b, side_b, side_a, side_a, side_b, side_b, side_a, dummy]
-    logic_p = [pmos(1, 2, "ib", "vrect", "ib"), pmos(1, 2, "ib", "vrect", "nb"),
-               pmos(0.42, 1, "no", "vrect", "n1"), pmos(1, 0.5, "n1", "vrect", "drv"),
-               pmos(0.42, 1, "pz", "vrect", "armed"), pmos(0.42, 1, "armed", "vrect", "hold"),
-               pmos(0.42, 1, "hold", "vrect", "holdb"), pmos(8, 0.5, "drv", "vrect", "gate")]
-    row_p = [group(pair + logic_p, "vrect", well=True)]
+    # common-gate pair as A B B A between dummies, W 8 a finger, bias pmos before it, logic after
+    side_a = pmos(8, 2, "na", "vrect", "na")
+    side_b = pmos(8, 2, "na", "pz", "no")
+    dummy = pmos(8, 2, "vrect", "vrect", "vrect")
+    bias = [pmos(1, 2, "ib", "vrect", "ib"), pmos(1, 2, "ib", "vrect", "nb")]
+    pair = [dummy, side_a, side_b, side_b, side_a, dummy]
+    logic_p = [pmos(0.42, 1, "no", "vrect", "n1"), pmos(1, 0.5, "n1", "vrect", "drv"),
+               pmos(8, 0.5, "drv", "vrect", "gate"), pmos(0.42, 1, "hold", "vrect", "holdb"),
+               pmos(0.42, 1, "armed", "vrect", "hold"), pmos(0.42, 1, "pz", "vrect", "armed")]
+    row_p = [dict(type="gap", width=PAIR_OFFSET), group(bias + pair + logic_p, "vrect", well=True)]
 
     ports = ["pz", "vrect", "gate", "ib", "gnd"]
-    top = assemble(cell, [(row_n, row_p)], ports, ["armed"], [(2.0, 3.5, ("armed", "gnd"))])
+    top = assemble(cell, [(row_n, row_p)], ports, [], [(2.0, 3.5, ("armed", "gnd"))], local=["armed"])
 
     # thick-oxide marker over every device
     (x0, y0), (x1, y1) = cell.bounding_box()
@@ -640,15 +649,22 @@ def comparator():
     return cell
 
 
-def assemble(cell, pairs, ports, plate_nets, mims):
-    """Stack row pairs around their channels, MIMs in a column on the right, spines on the left."""
+def assemble(cell, pairs, ports, plate_nets, mims, local=()):
+    """Stack row pairs around their channels, MIMs in a column on the right, spines on the left.
+
+    Nets in local get their spine between the rows and the MIMs, so that a
+    plate that only one channel needs is not led across the block.
+    """
     drawn = [(row(low), row(high)) for low, high in pairs]
+    x_end = max(end for pair in drawn for _, _, _, end in pair)
 
     # spines: ports, capacitor plates and nets that reach more than one channel
     per_channel = [{n for _, n in low[1] + high[1]} for low, high in drawn]
     shared = {n for s in per_channel for n in s if sum(n in t for t in per_channel) > 1}
-    names = ports + [n for n in plate_nets if n not in ports] + sorted(shared - set(ports) - set(plate_nets))
+    names = ports + [n for n in plate_nets if n not in ports and n not in local]
+    names += sorted(shared - set(ports) - set(plate_nets))
     spines = {net: -1.0 - i * SPINE for i, net in enumerate(names)}
+    spines.update({net: x_end + 2.0 + i * SPINE for i, net in enumerate(local)})
     reach = {}
 
     # rows and channels, bottom up
@@ -661,7 +677,7 @@ def assemble(cell, pairs, ports, plate_nets, mims):
         y = top + high_top + ROW_FOOT + 1.0 + ROW_FOOT
 
     # capacitors in a column right of the rows
-    x_mim = max(end for pair in drawn for _, _, _, end in pair) + 6.0
+    x_mim = x_end + 6.0 + len(local) * SPINE
     for y_mim, side, nets in mims:
         mim(cell, x_mim, y_mim, side, spines, reach, nets)
 
