@@ -13,15 +13,18 @@ xmr1 na nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=3.6 as=3.6 pd=13.2 ps
 
 * sense sinks
 * The steered sink draws its 3 uA from the reference until the hold node has risen and
-* from the decision node after that. Armed, 0.5 uA of sense current against 6 uA of
+* from the decision node after that. Armed, 0.75 uA of sense current against 6 uA of
 * reference puts the turn-on threshold below VRECT and lets the sense device carry
-* about 6 uA as pz reaches VRECT. On, 3.5 uA against 3 uA set the threshold about 6 mV
-* forward, so that the decision delay on the slowly falling current, and not a static
-* offset, opens the pass device on the reverse side of zero current. A static reverse
+* about 6 uA as pz reaches VRECT. On, 3.75 uA against 3 uA set the threshold forward,
+* so that the decision delay on the slowly falling current, and not a static offset,
+* opens the pass device on the reverse side of zero current. The drawn decision node
+* carries about 23 fF of wiring, which lengthens that delay. The 0.75 uA sense sink
+* (0.5 uA before the layout) brings the turn-off back from about 370 to 270 uA of
+* reverse current. At 1 uA the pass device opened on forward current in some cycles. A static reverse
 * offset would make the lost charge grow with VRECT and lower the envelope gain. The
 * reference switch opens one inverter delay after the sense switch has closed, so the
 * steered sink never stops and the decision node hardly moves when the hold node rises.
-xms1 no nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ 0.5 uA
+xms1 no nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=8 ad=0.9 as=0.9 pd=4.2 ps=4.2 $ 0.75 uA, so the turn-off comes before the drawn decision node has slowed it
 xms2 ns nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=6.1 l=8 ad=3.7 as=3.7 pd=13.4 ps=13.4 $ 3 uA, steered
 xms3 no hold ns gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xms4 na holdb ns gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2

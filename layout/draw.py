@@ -615,24 +615,24 @@ def comparator():
     cell = gdstk.Cell("comparator")
     hv = {"hv": True}
 
-    # sinks from nb: steered sink and reference in halves about the sense sink, between dummies
-    sinks = [nmos(1.5, 4, "nb", "gnd", "ma", **hv), nmos(2, 8, "nb", "gnd", "nb", **hv),
-             nmos(1, 8, "gnd", "gnd", "gnd", **hv),
-             nmos(3.05, 8, "nb", "gnd", "ns", **hv), nmos(3, 8, "nb", "gnd", "na", **hv),
-             nmos(1, 8, "nb", "gnd", "no", **hv),
-             nmos(3, 8, "nb", "gnd", "na", **hv), nmos(3.05, 8, "nb", "gnd", "ns", **hv),
-             nmos(1, 8, "gnd", "gnd", "gnd", **hv)]
-    logic_n = [nmos(1, 0.5, "hold", "ns", "no", **hv), nmos(1, 0.5, "holdb", "ns", "na", **hv),
-               nmos(0.42, 1, "no", "mc", "no", **hv), nmos(0.42, 1, "mc", "gnd", "mc", **hv),
-               nmos(2, 0.5, "no", "gnd", "n1", **hv), nmos(0.42, 0.5, "n1", "gnd", "drv", **hv),
-               nmos(6, 0.5, "drv", "gnd", "gate", **hv), nmos(0.42, 1, "hold", "gnd", "holdb", **hv),
-               nmos(0.42, 1, "armed", "gnd", "hold", **hv), nmos(0.42, 0.5, "drv", "ma", "armed", **hv)]
+    # sinks from nb: steered sink and reference in halves about the decision node's devices
+    decision = [nmos(1.5, 8, "nb", "gnd", "no", **hv), nmos(1, 0.5, "hold", "ns", "no", **hv),
+                nmos(0.42, 1, "no", "mc", "no", **hv), nmos(0.42, 1, "mc", "gnd", "mc", **hv),
+                nmos(2, 0.5, "no", "gnd", "n1", **hv), nmos(1, 0.5, "holdb", "ns", "na", **hv)]
+    sinks = ([nmos(1.5, 4, "nb", "gnd", "ma", **hv), nmos(2, 8, "nb", "gnd", "nb", **hv),
+              nmos(1, 8, "gnd", "gnd", "gnd", **hv),
+              nmos(3.05, 8, "nb", "gnd", "ns", **hv), nmos(3, 8, "nb", "gnd", "na", **hv)] + decision +
+             [nmos(3, 8, "nb", "gnd", "na", **hv), nmos(3.05, 8, "nb", "gnd", "ns", **hv),
+              nmos(1, 8, "gnd", "gnd", "gnd", **hv)])
+    logic_n = [nmos(0.42, 0.5, "n1", "gnd", "drv", **hv), nmos(6, 0.5, "drv", "gnd", "gate", **hv),
+               nmos(0.42, 1, "hold", "gnd", "holdb", **hv), nmos(0.42, 1, "armed", "gnd", "hold", **hv),
+               nmos(0.42, 0.5, "drv", "ma", "armed", **hv)]
     row_n = [group(sinks, "gnd"), group(logic_n, "gnd")]
 
-    # common-gate pair as A B B A between dummies, W 8 a finger, bias pmos before it, logic after
-    side_a = pmos(8, 2, "na", "vrect", "na")
-    side_b = pmos(8, 2, "na", "pz", "no")
-    dummy = pmos(8, 2, "vrect", "vrect", "vrect")
+    # common-gate pair as A B B A between dummies, two fingers of W 4 about a shared drain each
+    side_a = pmos(4, 2, "na", "vrect", "na", fingers=2)
+    side_b = pmos(4, 2, "na", "pz", "no", fingers=2)
+    dummy = pmos(4, 2, "vrect", "vrect", "vrect")
     bias = [pmos(1, 2, "ib", "vrect", "ib"), pmos(1, 2, "ib", "vrect", "nb")]
     pair = [dummy, side_a, side_b, side_b, side_a, dummy]
     logic_p = [pmos(0.42, 1, "no", "vrect", "n1"), pmos(1, 0.5, "n1", "vrect", "drv"),
