@@ -183,3 +183,7 @@ With the decision node clamped near 2 V while on, the first inverter's pull-up (
 ## Turn-off delay of the matched comparator
 
 The larger pair and its 3 uA of on-state current decide more slowly than the first comparator's small pair at 6 uA, about 20 mV of pz against 14 mV in the scratch ramp bench. A second trip point for the on state, a smaller first inverter and a pair at L 1 each gained at most 2.6 mV of it and were not kept. More on-state current would exceed the comparators' 16 uA budget, because the steered sink flows at all times.
+
+## Drawn comparator turned off late
+
+With the matched comparator drawn and extracted, the pass device opened on 370 to 520 uA of reverse current against 132 to 271 uA on the schematic, and the mean VRECT of the rectifier bench fell to 2.015 V at the slow corner and 2.050 V at tt, under the 2.1 V of rectifier_vrect (rectifier bench, extracted comparator, tt, slow and fast). The first arrangement ran every net's track across the whole 137 um row and gave the decision node 43 fF of wiring against the 3 fF estimate, and in a schematic run with the extracted capacitances added by hand the decision node alone moved the turn-off from -173 to -305 uA (comparator bench, tt). The sense sink's devices now stand under the pair in the middle of the sinks, the pair's fingers share their drains, and the arm node's MIM has its own plate lead beside the rows, which left 23 fF on the decision node. The remaining delay is taken back in the circuit: the sense sink went from 0.5 to 0.75 uA, which gives 155 mV of VRECT modulation, 2.141 V at tt and 2.108 V at slow, and no edge peaks at tt (rectifier bench, extracted). At 1 uA the pass device opened on forward current in some cycles, with 41 and 69 edge-peak cycles at tt and slow.
