@@ -72,14 +72,14 @@ xnzp nzb pzn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 p
 xvip okq validb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.25 as=0.25 pd=1.44 ps=1.44
 xvip3 ok nzb okq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * okq carries a capacitor so that its clear device cannot kick it below
-* ground at the window's end, about 60 mV on the bare node
+* ground at the window's end, about 50 mV on the bare node
 xcokq okq gnd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcok ok gnd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xvin ok validb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=2.6 ps=2.6
 xvin2 ok lowb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkill rel validb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=2.6 ps=2.6
 
-* reset-dominant latch, qb = not(ok and (above or q))
+* reset-dominant latch, qb = not(ok and (above or rel))
 xln1 qb ok x gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xln2 x above gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xln3 x rel gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
