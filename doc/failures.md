@@ -153,3 +153,17 @@ A long res_high_po resistor is drawn as straight segments in series, because a b
 ## Replica loop too slow for the wake-up
 
 After the enable, the triode gate took 11 to 16 us to settle within 1% in block runs, and in the channel the envelope at cycle 46 was still 10% high, so the wakeup row missed. The loop settles linearly at its 25 to 31 kHz crossover, and the first stage's weak-inversion pair ties slew rate to gain-bandwidth. A 3.4 pF Miller capacitor with an 800 kOhm zero resistor raises the crossover to 77 to 128 kHz at 53 to 70 degrees (ssf_loop, extracted modulator, three corners), and the gate settles within 1% in 3.6 to 6.4 us after the enable with no overshoot (block transient with a 2 us supply ramp). The earlier start-up kick with a large zero resistor does not return, because the first stage now waits at its diode level.
+
+## Release request on the edge of its sampling window
+
+The third restart attempt kept the level-timed POR and added two things. The rail discharge's gate now also drives small NMOS clears on every LDO and POR node that times the release, and the latch output (now rel) passes through two set-only latches before it becomes por_n: the first takes rel while pzp is high, the second passes it on while pzn is high. With only the LDO clears and the two latches, both pulses of the restart bench at tt and 3.2 V peak released at cycle 9.55, 0.40 cycle from the nearest clk edge, against 9.38 and 9.10 before (restart bench, schematic with the extracted bridge and modulator). rel itself still rose at cycle 9.38 on the first pulse and 9.19 on the second, with every POR node cleared as well, because VRECT charged faster in the second pulse from cycle 1.5 on (1.29 V against 1.19 V at cycle 2). That difference comes from the rectifier's own state, not from the LDO or the POR. At the slow corner rel rose at cycle 12.449 on the first pulse, within a thousandth of a cycle of the end of the pzp window, and 0.56 cycle later on the second. Both happened to miss that window and released together, but the continuous rel could fall on either side of it at any corner.
+
+The enable ok is now charged only while pzn is high: a 5 V inverter on pzn switches a PMOS in ok's pull-up, and the pull-up's length went from 20 to 8 um to keep the mean ramp. The latch can then only start to set in the pzn half cycle, well away from the end of the pzp window that samples rel. In the restart runs of the final circuit rel rose between 0.64 and 0.94 cycle into its carrier period, or up to 0.24 cycle into the next one where a packet had left ok just past the latch's threshold and the latch took longer to regenerate (slow corner, 3.2 V, first pulse). It would have to take half a cycle to miss the pzp window. The PMOS of the VDD-low detector in ok's pull-up was dropped, because xvin2 already holds ok down while VDD is low.
+
+## Clear devices kicked small nodes below ground
+
+With the clears driven straight from the discharge gate, the node between ok's two pull-up devices sat at -57 mV and the VDD-low detector's output at 55 mV at the next arrival (restart bench, tt, 3.2 V). A weaker pull-down on the discharge gate slowed its edge, but at the slow corner it also held the discharge on into the next pulse, and the release moved by 4.0 cycles. The strong pull-down is back. The clears now take their gate through 1 MOhm, the detector output has its own clear, and ok's pull-up has a single inner node with a 3 x 3 um MIM capacitor, because the RC alone still left that node at -50 mV.
+
+## Discharge still on at the next arrival at the slow corner
+
+At the slow corner and 3.2 V peak the rail discharge starts about 1.8 us after the last pzp peak, against about 0.9 us at tt, and its window has not closed when a pulse follows a 3 us gap. The discharge then holds VRECT near 0.4 V for about four cycles of the next pulse, because pzp cannot rise far enough to refresh the carrier detector, and the second pulse released at cycle 14.56 against 11.56 (restart bench, schematic). The circuit of main shows the same late discharge (VRECT still at 0.85 V at the second arrival in an earlier restart run of main at slow). Earlier runs of this attempt matched at slow (cycle 13.56 on both pulses) with VRECT at 0.30 V at the arrival, so the result depends on how far the discharge has got. The carrier and window time constants must be set so that the discharge ends within the shortest gap at the slow corner. This is not mended yet.
