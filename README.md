@@ -18,7 +18,7 @@ touchless-backscatter is the record-and-uplink channel of an ultrasonically powe
 
 The rectifier is a cross-coupled pair of nfet_g5v0d10v5 devices to ground and two pfet_g5v0d10v5 pass devices to VRECT, each driven by a common-gate comparator of its terminal against VRECT. The comparator arms its turn-on about 96 mV below VRECT while the pass device is off, so that its decision and driver delay are spent while the terminal is still rising, and the pass device closes within a few tens of millivolts of VRECT. The per-cycle peak of the piezo voltage then lies on the rectifier's conduction plateau (VRECT plus the pass and ground drops), not on a comparator spike. While the pass device is on, a switched sink balances the common-gate pair, so that the decision delay on the slowly falling current opens the pass device on the reverse side of zero current, about 86 to 190 uA at the three corners, and the terminal steps down rather than up. A timer masks the turn-off decision for about 30 ns after turn-on, and an arm node that is charged only while the terminal is low allows one turn-on per carrier cycle. The pzp comparator's gate drive also feeds `clockshift`, which makes the 1.8 V carrier clock.
 
-The 130 pF store (72 MIM units) holds VRECT, and a two-stage LDO with a pfet_g5v0d10v5 pass device makes VDD = 1.5 VREF from it. A delayed PMOS holds the pass gate at VRECT for about 1 us after a fast VRECT edge, so VDD cannot overshoot at pulse arrival. The POR compares VRECT with VDD through two res_high_po dividers, so that its release level does not move with threshold voltages. It draws 0.5 uA from VRECT at 2.0 V and 1.8 uA at 4.5 V, most of it in the dividers and the carrier detector, and 0.8 uA from VDD, against about 1 uA in the plan. Its ratio comparator trips at VRECT = 1.222 VDD, 2.2 V by design, and at 2.255 V at all three corners in block runs. The 55 mV above the divider's ratio has not been traced to a device. The latch then sets only after a slowly rising enable, so that the comparator has settled first. The enable is charged only while pzn is high, the latch output is taken while pzp is high, and it is passed on as por_n while pzn is high. por_n therefore rises on the pzn edge, about 0.55 cycle into a carrier period and 0.38 to 0.40 cycle from the nearest clk edge, two to three cycles after VRECT passes the trip level. Both values are kept: a lower-current POR that released at 2.18 V (0.76 to 1.30 uA) was built with a carrier-timed release, and it was kept out of the channel because it still moved the release by one cycle between pulses and doubled the channel's transistor count (see `doc/failures.md`). A carrier detector that runs from its own hold capacitor discharges VRECT and VDD below 0.1 V within about 1.2 us of the carrier stopping at the typical corner. The same gate clears the LDO's bias, cascode, tail, mirror, gate and start-up hold nodes and the POR's logic nodes through small NMOS devices. At the slow corner the discharge starts late and is still on when a pulse follows a 3 us gap (see `doc/failures.md`).
+The 130 pF store (72 MIM units) holds VRECT, and a two-stage LDO with a pfet_g5v0d10v5 pass device makes VDD = 1.5 VREF from it. A delayed PMOS holds the pass gate at VRECT for about 1 us after a fast VRECT edge, so VDD cannot overshoot at pulse arrival. The POR compares VRECT with VDD through two res_high_po dividers, so that its release level does not move with threshold voltages. It draws 0.5 uA from VRECT at 2.0 V and 1.8 uA at 4.5 V, most of it in the dividers and the carrier detector, and 0.8 uA from VDD, against about 1 uA in the plan. Its ratio comparator trips at VRECT = 1.222 VDD, 2.2 V by design, and at 2.255 V at all three corners in block runs. The 55 mV above the divider's ratio has not been traced to a device. The latch then sets only after a slowly rising enable, so that the comparator has settled first. The enable is charged only while pzn is high, the latch output is taken while pzp is high, and it is passed on as por_n while pzn is high. por_n therefore rises on the pzn edge, about 0.55 cycle into a carrier period and 0.38 to 0.41 cycle from the nearest clk edge, two to three cycles after VRECT passes the trip level. Both values are kept: a lower-current POR that released at 2.18 V (0.76 to 1.30 uA) was built with a carrier-timed release, and it was kept out of the channel because it still moved the release by one cycle between pulses and doubled the channel's transistor count (see `doc/failures.md`). A carrier detector that runs from its own hold capacitor discharges VRECT and VDD below 0.1 V within about 1.2 us of the carrier stopping at the typical corner. The same gate clears the LDO's bias, cascode, tail, mirror, gate and start-up hold nodes and the POR's logic nodes through small NMOS devices. At the slow corner the discharge starts late and is still on when a pulse follows a 3 us gap (see `doc/failures.md`).
 
 The sequencer (`rtl/sequencer.sv`) runs inside ngspice through d_cosim with Icarus. After the POR release and a two-flop synchronizer, it precharges the OTA inputs (phi1, 4 cycles), resets the feedback capacitors while the chopper grounds the electrode side of Cin (phi2, 12 cycles), and then chops at f_r/32 with half a carrier cycle between chopa and chopb. Its five-bit counter restarts from START = 6 on every release, which puts each chop edge 14 carrier cycles after a staircase step at the typical corner.
 

@@ -158,7 +158,7 @@ After the enable, the triode gate took 11 to 16 us to settle within 1% in block 
 
 The third restart attempt kept the level-timed POR and added two things. The rail discharge's gate now also drives small NMOS clears on every LDO and POR node that times the release, and the latch output (now rel) passes through two set-only latches before it becomes por_n: the first takes rel while pzp is high, the second passes it on while pzn is high. With only the LDO clears and the two latches, both pulses of the restart bench at tt and 3.2 V peak released at cycle 9.55, 0.40 cycle from the nearest clk edge, against 9.38 and 9.10 before (restart bench, schematic with the extracted bridge and modulator). rel itself still rose at cycle 9.38 on the first pulse and 9.19 on the second, with every POR node cleared as well, because VRECT charged faster in the second pulse from cycle 1.5 on (1.29 V against 1.19 V at cycle 2). That difference comes from the rectifier's own state, not from the LDO or the POR. At the slow corner rel rose at cycle 12.449 on the first pulse, within a thousandth of a cycle of the end of the pzp window, and 0.56 cycle later on the second. Both happened to miss that window and released together, but the continuous rel could fall on either side of it at any corner.
 
-The enable ok is now charged only while pzn is high: a 5 V inverter on pzn switches a PMOS in ok's pull-up, and the pull-up's length went from 20 to 8 um to keep the mean ramp. The latch can then only start to set in the pzn half cycle, well away from the end of the pzp window that samples rel. In the restart runs of the final circuit rel rose between 0.64 and 0.94 cycle into its carrier period, or up to 0.24 cycle into the next one where a packet had left ok just past the latch's threshold and the latch took longer to regenerate (slow corner, 3.2 V, first pulse). It would have to take half a cycle to miss the pzp window. The PMOS of the VDD-low detector in ok's pull-up was dropped, because xvin2 already holds ok down while VDD is low.
+The enable ok is now charged only while pzn is high: a 5 V inverter on pzn switches a PMOS in ok's pull-up, and the pull-up's length went from 20 to 8 um to keep the mean ramp. The latch can then only start to set in the pzn half cycle, well away from the end of the pzp window that samples rel. In the restart runs of commit 6ede270 rel rose between 0.64 and 0.94 cycle into its carrier period, or up to 0.24 cycle into the next one where a packet had left ok just past the latch's threshold and the latch took longer to regenerate (slow corner, 3.2 V, first pulse). It would have to take half a cycle to miss the pzp window. The PMOS of the VDD-low detector in ok's pull-up was dropped, because xvin2 already holds ok down while VDD is low. In all, the attempt adds 34 transistors to the channel (28 in the POR, 6 in the LDO), most of them clears, so each channel run costs more, not less.
 
 ## Clear devices kicked small nodes below ground
 
@@ -166,4 +166,8 @@ With the clears driven straight from the discharge gate, the node between ok's t
 
 ## Discharge still on at the next arrival at the slow corner
 
-At the slow corner and 3.2 V peak the rail discharge starts about 1.8 us after the last pzp peak, against about 0.9 us at tt, and its window has not closed when a pulse follows a 3 us gap. The discharge then holds VRECT near 0.4 V for about four cycles of the next pulse, because pzp cannot rise far enough to refresh the carrier detector, and the second pulse released at cycle 14.56 against 11.56 (restart bench, schematic). The circuit of main shows the same late discharge (VRECT still at 0.85 V at the second arrival in an earlier restart run of main at slow). Earlier runs of this attempt matched at slow (cycle 13.56 on both pulses) with VRECT at 0.30 V at the arrival, so the result depends on how far the discharge has got. The carrier and window time constants must be set so that the discharge ends within the shortest gap at the slow corner. This is not mended yet.
+At the slow corner and 3.2 V peak the rail discharge starts about 1.8 us after the last pzp peak, against about 0.9 us at tt, and its window has not closed when a pulse follows a 3 us gap. The discharge then holds VRECT near 0.4 V for about four cycles of the next pulse, because pzp cannot rise far enough to refresh the carrier detector, and the second pulse released at cycle 14.56 against 11.56 (restart bench, schematic, commit 6ede270). The circuit of main shows the same late discharge (VRECT still at 0.85 V at the second arrival in an earlier restart run of main at slow). Earlier runs of this attempt matched at slow (cycle 13.56 on both pulses) with VRECT at 0.30 V at the arrival, so the result depends on how far the discharge has got. The carrier and window time constants must be set so that the discharge ends within the shortest gap at the slow corner. This is not mended yet.
+
+## Release on the pzp edge after a long gap
+
+In the wakeup bench at tt the first pulse released at cycle 9.56, but the second, after the 20 us gap, released at 9.05, and the chopper phase moved by 1.0 cycle with a capture margin of 0.10 (weak keepers, commit 6ede270). The second stage had passed the moment the first set, at the start of the pzp window, although pzn should then be near ground. After a long gap the floating piezo's common mode has moved, and near the zero crossing the low terminal is not yet held down, so a pzn NMOS with a weak keeper against it already conducted enough. The same circuit at slow released both pulses at 11.56. The keepers are now as strong as the set stacks (L 0.5 instead of 2), so a stage sets only once pzp or pzn has risen well above the NMOS threshold.
