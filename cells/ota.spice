@@ -2,10 +2,13 @@
 .subckt ota inp inn outp outn vdd ib phi1 phi2 gnd
 
 * input and feedback capacitors
+* 3.22 pF against 0.249 pF, a gain of 13: the drawn comparator's reverse turn-off
+* lowers the rectifier's output resistance at 4.5 V peak, and the gain of 11 left
+* the envelope gain under 17 dB at the slow corner
 xcin1 inp gp sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xcin2 inn gn sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcf1 outn fa sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
-xcf2 outp fb sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+xcf1 outn fa sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcf2 outp fb sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * Series resistors here and at the tail gate give the loop bench its break points.
 xrfa fa gp gnd sky130_fd_pr__res_high_po w=1.41 l=3

@@ -205,3 +205,7 @@ At the slow corner and 3.2 V peak the rail discharge starts about 1.8 us after t
 ## Release on the pzp edge after a long gap
 
 In the wakeup bench at tt the first pulse released at cycle 9.56, but the second, after the 20 us gap, released at 9.05, and the chopper phase moved by 1.0 cycle with a capture margin of 0.10 (weak keepers, commit 6ede270). The second stage had passed the moment the first set, at the start of the pzp window, although pzn should then be near ground. After a long gap the floating piezo's common mode has moved, and near the zero crossing the low terminal is not yet held down, so a pzn NMOS with a weak keeper against it already conducted enough. The same circuit at slow released both pulses at 11.56. The keepers are now as strong as the set stacks (L 0.5 instead of 2), so a stage sets only once pzp or pzn has risen well above the NMOS threshold.
+
+## Envelope gain under 17 dB at the slow corner with the drawn comparator
+
+With the drawn comparator and its 0.75 uA sense sink, the staircase at the slow corner and 4.5 V peak gave 16.31 dB against the 17 dB floor, and 18.15 dB at 3.2 V (staircase, extracted bridge, modulator and comparator, schematic elsewhere). The reverse current at turn-off grows with VRECT and lowers the rectifier's output resistance, and the first comparator's 17.9 dB at that point had left little margin. The OTA's feedback capacitors went from 0.290 to 0.249 pF, a closed-loop gain of 13 against 11, which adds about 1.3 dB at every corner. The OTA loop keeps 107 degrees and the common-mode loop 65 degrees, and the input noise falls to 49 to 54 nV/rtHz (ota_loop and noise benches, three corners). The sign-off run is the first channel run with this ratio.
