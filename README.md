@@ -22,7 +22,7 @@ The 130 pF store (72 MIM units) holds VRECT, and a two-stage LDO with a pfet_g5v
 
 The sequencer (`rtl/sequencer.sv`) runs inside ngspice through d_cosim with Icarus. After the POR release and a two-flop synchronizer, it precharges the OTA inputs (phi1, 4 cycles), resets the feedback capacitors while the chopper grounds the electrode side of Cin (phi2, 12 cycles), and then chops at f_r/32 with half a carrier cycle between chopa and chopb. Its five-bit counter restarts from START = 6 on every release, which puts each chop edge 14 carrier cycles after a staircase step at the typical corner.
 
-The OTA is a current-reuse pair of pfet_01v8_lvt and nfet_01v8 devices with capacitive feedback (Cin/Cf = 13, 3.22 pF against 0.249 pF) and a CMFB loop. The plan's ratio of 10 (11 as first drawn) left the envelope gain at 16.3 dB at the slow corner and 4.5 V peak once the drawn comparator's reverse turn-off had lowered the rectifier's output resistance (staircase, extracted core), so the ratio was raised to centre the gain in its window. The modulator forces the OTA output across a triode pair through pfet_01v8_lvt super source followers, in series with res_high_po resistors that take about half of the voltage. A replica of fourteen triode units in series and a res_high_po reference each sink about 0.35 uA from the follower sources, so 125 to 151 mV lie across each, and an amplifier with about 1 mV of offset (three sigma, input pair of 360 um2 per side) sets the triode gates so that k/R_tri tracks the reference: 105 to 118 uA/V over the corners and within 1% over the five mismatch samples (modulator bench). A 3.4 pF Miller capacitor with an 800 kOhm zero resistor puts that loop's crossover at 77 to 128 kHz with 53 to 70 degrees of margin (ssf_loop, extracted modulator), and the triode gate settles within 1% in 3.6 to 6.4 us after the enable (block transient, schematic). The triode pair and replica are pfet_01v8_lvt, like the followers, so that the gate stays at 0.25 to 0.46 V at every corner. The follower branch current is mirrored ten times and sunk from VRECT through an nfet_g5v0d10v5 cascode, so that I_m = k (I_B + v_od/R_tri) reaches VRECT alone and the VDD load does not depend on the signal.
+The OTA is a current-reuse pair of pfet_01v8_lvt and nfet_01v8 devices with capacitive feedback (Cin/Cf = 13, 3.22 pF against 0.249 pF) and a CMFB loop. The first ratio of about 11 (the plan names 10) left the envelope gain at 16.3 dB at the slow corner and 4.5 V peak once the drawn comparator's reverse turn-off had lowered the rectifier's output resistance (staircase, extracted core), so the ratio was raised to centre the gain in its window. The modulator forces the OTA output across a triode pair through pfet_01v8_lvt super source followers, in series with res_high_po resistors that take about half of the voltage. A replica of fourteen triode units in series and a res_high_po reference each sink about 0.35 uA from the follower sources, so 125 to 151 mV lie across each, and an amplifier with about 1 mV of offset (three sigma, input pair of 360 um2 per side) sets the triode gates so that k/R_tri tracks the reference: 105 to 118 uA/V over the corners and within 1% over the five mismatch samples (modulator bench). A 3.4 pF Miller capacitor with an 800 kOhm zero resistor puts that loop's crossover at 77 to 128 kHz with 53 to 70 degrees of margin (ssf_loop, extracted modulator), and the triode gate settles within 1% in 3.6 to 6.4 us after the enable (block transient, schematic). The triode pair and replica are pfet_01v8_lvt, like the followers, so that the gate stays at 0.25 to 0.46 V at every corner. The follower branch current is mirrored ten times and sunk from VRECT through an nfet_g5v0d10v5 cascode, so that I_m = k (I_B + v_od/R_tri) reaches VRECT alone and the VDD load does not depend on the signal.
 
 Devices were sized from gm/ID tables that `design/gmid.py` makes from ngspice sweeps of the kit's devices. Each device carries its reason in a comment beside it.
 
