@@ -209,3 +209,7 @@ In the wakeup bench at tt the first pulse released at cycle 9.56, but the second
 ## Envelope gain under 17 dB at the slow corner with the drawn comparator
 
 With the drawn comparator and its 0.75 uA sense sink, the staircase at the slow corner and 4.5 V peak gave 16.31 dB against the 17 dB floor, and 18.15 dB at 3.2 V (staircase, extracted bridge, modulator and comparator, schematic elsewhere). The reverse current at turn-off grows with VRECT and lowers the rectifier's output resistance, and the first comparator's 17.9 dB at that point had left little margin. The OTA's feedback capacitors went from 0.290 to 0.249 pF, a closed-loop gain of 13 against 11, which adds about 1.3 dB at every corner. The OTA loop keeps 107 degrees and the common-mode loop 65 degrees, and the input noise falls to 49 to 54 nV/rtHz (ota_loop and noise benches, three corners). The sign-off run is the first channel run with this ratio.
+
+## Carrier-timed release reset the channel during a pulse
+
+The third restart attempt (the packet-charged enable, the two set-only stages on pzp and pzn, and the node clears above) met capture_margin and release_residual at every point of the restart bench, but in the sign-off run's record bench por_n fell again during the pulse: at cycles 35, 81, 199 and 282 at tt and 3.2 V peak and six times at the slow corner and 4.5 V peak, so the sequencer restarted, five chop edges fell out of place and the record gain fell to 14.59 dB at the slow corner (record bench, extracted bridge, modulator and comparator, clean clone of 1c0fab1, run stopped once this was seen). The restart and wakeup benches hold a static input for at most 256 cycles and never showed it. The cause was not traced. The attempt is taken out of the channel, which keeps the level-timed POR and the first LDO, and the restart rows stand in the pending list with the figures of the sign-off run.
