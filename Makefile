@@ -4,7 +4,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 CROSSED_BENCHES := ldo_loop ota_loop ssf_loop noise modulator rectifier
-DRAWN := bridge modulator
+DRAWN := bridge modulator comparator
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 

@@ -93,7 +93,7 @@ The plot shows the per-cycle peak of the piezo voltage in the staircase bench at
 
 ## Layout
 
-`layout/draw.py` draws the bridge and the modulator from rectangles on the kit's layers with gdstk, one function per block, and `make layout` writes them to `build/gds/`. CI draws them from source before the sign-off. Each drawn block has a configuration of its own (`signoff/bridge.toml`, `signoff/modulator.toml`) with one row on its extracted netlist, and `signoff/backscatter.toml` simulates both blocks from their extraction. The comparator is still simulated from its schematic.
+`layout/draw.py` draws the bridge, the modulator and the comparator from rectangles on the kit's layers with gdstk, one function per block, and `make layout` writes them to `build/gds/`. CI draws them from source before the sign-off. Each drawn block has a configuration of its own (`signoff/bridge.toml`, `signoff/modulator.toml`, `signoff/comparator.toml`) with one row on its extracted netlist, and `signoff/backscatter.toml` simulates all three from their extraction, with capacitance only.
 
 | Block | Area | DRC, KLayout and Magic | LVS | Wiring | Row on the extracted layout | tt | slow | fast | `signoff run` |
 |---|---|---|---|---|---|---|---|---|---|
@@ -117,6 +117,10 @@ The modulator's devices stand in rows that face three routing channels. Every de
 | Follower pair | Four nwells in the order sp, sn, sp, sn, each with one half of xmf1 or xmf2 (W 3), because each device's well is its own source |
 | Cascode | xmcas as two fingers of W 5 in an HVI region of its own, with its own tap |
 | Resistors | res_high_po segments in series, as the schematic lists them |
+
+![Comparator layout](doc/comparator_layout.png)
+
+The comparator is drawn in the modulator's style, with one channel between an nmos row and a pmos row, all of it under one thick-oxide marker. The common-gate pair stands as A B B A between dummies, each unit two fingers of W 4 um about a shared drain, in one nwell with the bias and logic pmos. The nmos row holds the long sinks with the steered sink and the reference each split in halves about the devices of the decision node, so that their ratio holds against gradients and the decision node's track stays short. The arm node's MIM stands beside the rows with its own plate lead. The decision node still carries about 23 fF of wiring against the 3 fF of the first estimate, which lengthens the turn-off delay (see `doc/failures.md`).
 
 ## Open items
 
