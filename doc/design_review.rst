@@ -145,10 +145,12 @@ none, and the run that covers it.
        VRECT. Mismatch samples 4 and 5 of the typical staircase reached 25.05
        and 26.07 dB.
      - serious
-     - The comparator arms its turn-on about 96 mV below VRECT, so the peak
-       lies on the conduction plateau at every corner without mismatch. Three
-       of five samples still have cycles with the peak on an edge, and runt
-       gate pulses at tt and 4.5 V peak put four peaks on an edge.
+     - A steered sink lets the sense device carry about 6 uA as pz reaches
+       VRECT, so the decision and driver delay are spent while pz still rises
+       and the peak lies on the conduction plateau. The comparator holds no
+       latch, so no runt pulse can come from a flip within one time step.
+       With the drawn comparator the rectifier bench shows no edge-peak
+       cycle at tt and 7 at the slow corner (extracted comparator).
      - edge_peaks and overdrive_share rows (both listed as pending), test of
        the envelope measurement with a spike-shaped peak
    * - C2
@@ -165,7 +167,10 @@ none, and the run that covers it.
        pulse releases one cycle early.
      - serious
      - Not fixed. A POR that clears its nodes was built and still released one
-       cycle early (see the design failures).
+       cycle early. A third attempt, a release passed on the pzn edge after a
+       packet-charged enable with clears on every LDO and POR node, met the
+       restart bench at five of six points, but reset the channel during
+       modulated pulses and was taken out (see the design failures).
      - chopper_phase, release_residual_long_gap; listed as pending
    * - C4
      - One staircase pulse costs 26 CPU minutes, and bench runs pass the
@@ -203,8 +208,10 @@ none, and the run that covers it.
        the worst sample.
      - serious
      - Turn-off on the reverse side of zero current. A matched pair with
-       about 2.6 mV of offset one sigma turns all five samples off at -123
-       to -157 uA in the rectifier bench.
+       about 2.6 mV of offset one sigma turns all five samples off on reverse
+       current. Drawn, its decision node carries 23 fF of wiring, and a
+       0.75 uA sense sink keeps the turn-off at -271 uA at tt and -290 uA at
+       the slow corner (rectifier bench, extracted comparator).
      - rectifier_turnoff and rectifier_turnoff_mismatch rows (the second
        listed as pending until a sign-off run); the rectifier bench at a
        1 ns step (doc/simulation.md)
@@ -218,7 +225,9 @@ none, and the run that covers it.
    * - C10
      - The release lands within 0.1 cycle of the clock edge that captures it.
      - serious
-     - Not fixed in the channel (see C3).
+     - Not fixed in the channel. The third attempt of C3 put the release
+       0.38 to 0.41 cycle from the capturing edge at every point of the
+       restart bench and was taken out with it.
      - capture_margin row; listed as pending
    * - C11
      - The POR's own hold, window and carrier nodes cannot be cleared.
