@@ -128,17 +128,15 @@ Every row that is not met yet, and every part that is not built yet, stands in `
 
 | Item | State |
 |---|---|
-| nonlinearity, edge_peaks | 10.1% at tt and 4.5 V peak with the first comparator, whose latch gave a 1.5 ns runt gate pulse in four of 240 cycles. The typical staircase at 4.5 V peak with the first matched comparator revision (782a69b) gave 1.31% and no edge-peak cycle, but 16.69 dB against 17 dB. The present comparator restores most of the rectifier's output resistance in the rectifier bench, and the staircase has not been rerun with it. |
-| wakeup | 193 cycles at tt and 256 at fast against 160, where the first circuit took 45 to 49. The envelope with the new modulator drifts by more than 2% late in the pulse. |
-| gain_mismatch, nonlinearity_mismatch, rectifier_turnoff_mismatch, overdrive_share | With the first comparator, sample 4 turned off on 180 uA of forward current and gave 10.67 dB and 15.4%. With the matched comparator the rectifier bench turns off at -157 to -123 uA in all five samples (4654ab3). The staircase over mismatch has not been rerun. |
-| chopper_phase, short_gap_phase, capture_margin, release residuals | 1.0 cycle at slow and fast, 0.005 at tt. LDO nodes keep 0.35 to 0.81 V through the gap. A carrier-timed POR that cleared its nodes was built and still moved by one cycle (see `doc/failures.md`). |
-| Amplitude phase | 0.77 cycle at tt, 0.00 and 1.00 at slow, 1.76 and 2.76 at fast between 3.2 and 4.5 V pulses (`make amplitude-phase`, 868f095). |
-| Simulation accuracy and cost | xtrtol=7 and device bypass moved the typical staircase by 0.083 dB and 0.52 points against the reference at reltol=1e-4 (commit 4afd4d1). Without them a staircase run passes signoff's 30-minute limit. One pulse takes 15 to 19 minutes of a core in the sign-off run, against 8. |
+| chop_slips, edge_peaks | At full-scale input VRECT falls to about 2.04 V in the deepest chop phase at 3.2 V peak, and the POR resets the sequencer for about two cycles (staircase at tt, one edge out of place). The drawn comparator's reverse turn-off lowers VRECT and the OTA gain of 13 deepens the modulation, so the headroom under full-scale modulation must be restored. A few cycles at 3.2 V peak have their peak on an edge. |
+| chopper_phase, short_gap_phase, capture_margin, release residuals | The level-timed POR is in the channel. A third attempt, a release passed on the pzn edge after a packet-charged enable with clears on every LDO and POR node, met the restart bench at five of six points and was taken out because it reset the channel during modulated pulses (see `doc/failures.md`). |
+| Amplitude phase | Not rerun on this circuit. 0.77 cycle at tt, 0.00 and 1.00 at slow, 1.76 and 2.76 at fast between 3.2 and 4.5 V pulses (`make amplitude-phase`, 868f095). |
+| Simulation accuracy and cost | xtrtol=7 and device bypass were compared with the reference only on an earlier revision (0.083 dB and 0.52 points against 0.05 and 0.05). The rectifier bench at a 1 ns step agrees on pulses and edge peaks with the matched comparator. `make pulse-time` was not rerun on this circuit. |
 | Triode device | The triode pair is pfet_01v8_lvt, where the specification names pfet_01v8, because a pfet_01v8 pair left the gate at 0.068 V at the fast corner. |
-| Planted fault mirror_into_vdd | Not caught, because the LDO passes the signal current on to VRECT. The fault short_sense_sink is caught by rectifier_vrect (1.31 V at slow against 2.1 V). |
+| Planted fault mirror_into_vdd | Not caught, because the LDO passes the signal current on to VRECT. |
 | Model, agreement, sequencer bench, flow, and the model and logic faults | Not built yet |
 
-The crossed corners of `design/crossed.toml` (`make crossed`) were run once for every block bench. Every bench met its bar at every crossed corner, and the figures are in `doc/simulation.md`.
+The crossed corners of `design/crossed.toml` (`make crossed`) were run once for every block bench on the first drawn revision, and the rectifier bench again with the matched comparator on its schematic. Every bench met its bar at every crossed corner, and the figures are in `doc/simulation.md`. They were not rerun with the drawn comparator.
 
 ## Set-up and use
 
