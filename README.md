@@ -38,58 +38,52 @@ The OTA and super source follower benches break their loops with a Tian probe, a
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads and junction areas, because no block was drawn at that commit. The drawn blocks' own figures are under Layout. The table is the `spec/table.md` that `signoff run` wrote in a run of `.ci/run` on a clean clone of commit 868f095, at the tt, slow and fast corners of the locked limits, with five fixed-seed mismatch samples at tt. The whole run took 59 minutes on 8 cores (3,537 s), and its longest bench run 19 minutes. The channel's transients ran with xtrtol=7 and device bypass, which moved the typical staircase by 0.08 dB and 0.5 points of nonlinearity against a reference run (see Open items). The noise figure is an estimate from `.noise` in one chop phase, because ngspice has no periodic noise analysis.
+The table is the `spec/table.md` that `signoff run` wrote in the run of `.ci/run` on a clean clone of commit f9726f0, at the tt, slow and fast corners of the locked limits, with five fixed-seed mismatch samples at tt. The bridge, the modulator and the comparator were simulated from their extracted layouts (capacitance only), and every other block from its schematic. signoff words a row "met on the schematic" wherever any block of its bench is not drawn, and "met" where every block is drawn (the modulator's own benches). The whole run took about 82 minutes on 8 cores (4,789 s for the channel, about 2 minutes for the three drawn blocks) and its longest bench run 23 minutes (the staircase at tt and 4.5 V peak). The channel's transients ran with xtrtol=7 and device bypass, whose error against a tight reference was measured only on an earlier revision (see Open items). The noise figure is an estimate from `.noise` in one chop phase, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 5 kHz sine carried end to end, typical corner | at least 17, at most 23 | 18.658 | dB | tt vpk=3.2 | 18.658 | 18.658 | met on the schematic |
-| 5 kHz sine carried end to end | at least 17, at most 23 | 17.447 | dB | slow vpk=4.5 | 17.447 | 18.904 | met on the schematic |
-| envelope gain, demodulated at the subcarrier | at least 17, at most 23 | 17.896 | dB | slow vpk=4.5 | 17.896 | 19.329 | met on the schematic |
-| static nonlinearity, share of full scale from the best-fit line | at most 2.5 | 10.111 | % | tt vpk=4.5 | 0.47389 | 10.111 | missed on the schematic |
-| pulse arrival to subcarrier envelope within 2% of final | at most 160 | 256 | cycles | fast vpk=3.2 | 81 | 256 | missed on the schematic |
-| chopper phase shift between two consecutive pulses | at most 0.1 | 1.0013 | cycles | slow vpk=3.2 | 0.0048551 | 1.0013 | missed on the schematic |
-| regulated supply after wake-up, lowest, under full-scale modulation | at least 1.71 | 1.7926 | V | fast vpk=4.5 | 1.7926 | 1.7953 | met on the schematic |
-| regulated supply after wake-up, highest, under full-scale modulation | at most 1.89 | 1.8098 | V | fast vpk=4.5 | 1.8057 | 1.8098 | met on the schematic |
-| input-referred noise over the subcarrier +-5 kHz, schematic, estimate from .noise | at most 120 | 57.108 | nV/rtHz | fast | 51.944 | 57.108 | met on the schematic |
+| 5 kHz sine carried end to end, typical corner | at least 17, at most 23 | 19.869 | dB | tt vpk=3.2 | 19.869 | 19.869 | met on the schematic |
+| 5 kHz sine carried end to end | at least 17, at most 23 | 17.531 | dB | slow vpk=4.5 | 17.531 | 20.001 | met on the schematic |
+| envelope gain, demodulated at the subcarrier | at least 17, at most 23 | 17.52 | dB | slow vpk=4.5 | 17.52 | 20.059 | met on the schematic |
+| static nonlinearity, share of full scale from the best-fit line | at most 2.5 | 1.605 | % | slow vpk=3.2 | 0.1888 | 1.605 | met on the schematic |
+| pulse arrival to subcarrier envelope within 2% of final | at most 160 | 68 | cycles | slow vpk=3.2 | 61 | 68 | met on the schematic |
+| chopper phase shift between two consecutive pulses | at most 0.1 | 9.0006 | cycles | slow vpk=3.2 | 0.00017552 | 9.0006 | missed on the schematic |
+| regulated supply after wake-up, lowest, under full-scale modulation | at least 1.71 | 1.7734 | V | tt vpk=3.2 | 1.7734 | 1.793 | met on the schematic |
+| regulated supply after wake-up, highest, under full-scale modulation | at most 1.89 | 1.8342 | V | tt vpk=3.2 | 1.8083 | 1.8342 | met on the schematic |
+| input-referred noise over the subcarrier +-5 kHz, schematic, estimate from .noise | at most 120 | 54.333 | nV/rtHz | fast | 49.012 | 54.333 | met on the schematic |
 | THD at 20 mVpp and 300 Hz, model with slow-corner parameters | at most -30 |  | dBc |  |  |  | not measured |
-| average power drawn from the piezo at 3.2 V peak | at most 300 | 141.9 | uW | tt vpk=3.2 | 141.9 | 141.9 | met on the schematic |
+| average power drawn from the piezo at 3.2 V peak | at most 300 | 141.97 | uW | tt vpk=3.2 | 141.97 | 141.97 | met on the schematic |
 | model against transistors on envelope gain | at most 0.5 |  | dB |  |  |  | not measured |
-| nonlinearity_stretch | at most 1.2 | 10.111 | % | tt vpk=4.5 | 0.47389 | 10.111 | missed on the schematic (stretch) |
+| nonlinearity_stretch | at most 1.2 | 1.605 | % | slow vpk=3.2 | 0.1888 | 1.605 | missed on the schematic (stretch) |
 | thd_stretch | at most -40 |  | dBc |  |  |  | not measured (stretch) |
-| gain_mismatch | at least 17, at most 23 | 10.671 | dB | tt vpk=3.2 sample 4 | 10.671 | 19.361 | missed on the schematic |
-| nonlinearity_mismatch | at most 2.5 | 15.4 | % | tt vpk=3.2 sample 4 | 1.1696 | 15.4 | missed on the schematic |
-| supply_min_mismatch | at least 1.71 | 1.788 | V | tt vpk=3.2 sample 5 | 1.788 | 1.8223 | met on the schematic |
+| gain_mismatch | at least 17, at most 23 | 20.213 | dB | tt vpk=3.2 sample 4 | 19.788 | 20.213 | met on the schematic |
+| nonlinearity_mismatch | at most 2.5 | 2.3949 | % | tt vpk=3.2 sample 1 | 0.24782 | 2.3949 | met on the schematic |
+| supply_min_mismatch | at least 1.71 | 1.7771 | V | tt vpk=3.2 sample 1 | 1.7771 | 1.8014 | met on the schematic |
 | LDO loop phase margin, worst of least and greatest load | at least 45 | 80.209 | deg | fast vrect=4.5 | 80.209 | 89.156 | met on the schematic |
-| OTA differential loop phase margin with its feedback and load | at least 45 | 107.37 | deg | fast | 107.37 | 108.73 | met on the schematic |
-| OTA common-mode loop phase margin | at least 45 | 65.428 | deg | fast | 65.428 | 69.291 | met on the schematic |
-| super source follower local loop phase margin | at least 45 | 68.036 | deg | slow | 68.036 | 73.022 | met on the schematic |
-| envelope gain at the end of a pulse whose amplitude ramps up over 200 cycles | at least 17, at most 23 | 17.282 | dB | slow | 17.282 | 18.714 | met on the schematic |
-| regulated supply over the last 100 cycles of the ramped pulse | at least 1.71 | 1.7867 | V | fast | 1.7867 | 1.7953 | met on the schematic |
+| OTA differential loop phase margin with its feedback and load | at least 45 | 107.09 | deg | tt | 107.09 | 107.91 | met on the schematic |
+| OTA common-mode loop phase margin | at least 45 | 64.784 | deg | fast | 64.784 | 68.508 | met on the schematic |
+| super source follower local loop phase margin | at least 45 | 52.704 | deg | slow | 52.704 | 70.077 | met |
+| envelope gain at the end of a pulse whose amplitude ramps up over 200 cycles | at least 17, at most 23 | 19.405 | dB | fast | 19.405 | 19.819 | met on the schematic |
+| regulated supply over the last 100 cycles of the ramped pulse | at least 1.71 | 1.7904 | V | fast | 1.7904 | 1.7931 | met on the schematic |
 | self-checking sequencer bench around the model | at most 0 |  | errors |  |  |  | not measured |
 | outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing DRC and antenna violations after the stock flow | at most 0 |  | violations |  |  |  | not measured |
-| highest VDD from pulse arrival on, including the start-up of the regulator | at most 1.95 | 1.8378 | V | fast vpk=3.2 | 1.8195 | 1.8378 | met on the schematic |
-| chop edges in a pulse that are not 16 carrier cycles apart, as a double-fired comparator makes | at most 0 | 0 | edges | tt vpk=3.2 | 0 | 0 | met on the schematic |
-| carrier cycles from 160 on whose piezo peak lies outside the conduction plateau | at most 0 | 4 | cycles | tt vpk=4.5 | 0 | 4 | missed on the schematic |
-| share of the demodulated envelope carried by the peak's excess over VRECT | at most 5 | 13.346 | % | tt vpk=3.2 sample 5 | 0.7773 | 13.346 | missed on the schematic |
-| pass current at turn-off, highest of the settled half cycles (negative is reverse) | at most 0 | -85.876 | uA | tt | -194.06 | -85.876 | met on the schematic |
-| pass current at turn-off over mismatch (negative is reverse) | at most 0 | 180.1 | uA | tt sample 4 | -96.159 | 180.1 | missed on the schematic |
-| mean VRECT under the bench's 49 uA mean load, headroom above the regulator's 1.9 V | at least 2.1 | 2.2572 | V | slow | 2.2572 | 3.2982 | met on the schematic |
+| highest VDD from pulse arrival on, including the start-up of the regulator | at most 1.95 | 1.8602 | V | fast vpk=3.2 | 1.8243 | 1.8602 | met on the schematic |
+| chop edges in a pulse that are not 16 carrier cycles apart, as a double-fired comparator makes | at most 0 | 1 | edges | tt vpk=3.2 | 0 | 1 | missed on the schematic |
+| carrier cycles from 160 on whose piezo peak lies outside the conduction plateau | at most 0 | 3 | cycles | tt vpk=3.2 | 0 | 3 | missed on the schematic |
+| share of the demodulated envelope carried by the peak's excess over VRECT | at most 5 | 10.879 | % | tt vpk=3.2 sample 1 | 2.27 | 10.879 | missed on the schematic |
+| pass current at turn-off, highest of the settled half cycles (negative is reverse) | at most 0 | -270.76 | uA | tt | -408.37 | -270.76 | met on the schematic |
+| pass current at turn-off over mismatch (negative is reverse) | at most 0 | -133.19 | uA | tt sample 3 | -282.32 | -133.19 | met on the schematic |
+| mean VRECT under the bench's 49 uA mean load, headroom above the regulator's 1.9 V | at least 2.1 | 2.1084 | V | slow | 2.1084 | 3.1264 | met on the schematic |
 | pass-gate pulses in one half cycle, most of the settled cycles, over mismatch | at most 1 | 1 | pulses | tt sample 1 | 1 | 1 | met on the schematic |
-| lowest triode gate voltage over the input range, clear of ground | at least 0.05 | 0.24809 | V | fast | 0.24809 | 0.45754 | met on the schematic |
-| lowest triode gate voltage over mismatch | at least 0.05 | 0.36776 | V | tt sample 3 | 0.36776 | 0.38693 | met on the schematic |
-| chopper phase shift after the shortest gap that asserts the reset, against a pulse from 0 V | at most 0.1 | 2.9999 | cycles | slow vpk=4.5 | 0.99587 | 2.9999 | missed on the schematic |
-| distance of the por_n release from the nearest clk rising edge | at least 0.25 | 0.025408 | cycles | tt vpk=4.5 | 0.025408 | 0.28778 | missed on the schematic |
-| largest node that times the release, at the arrival after the shortest gap | at most 50 | 809.46 | mV | slow vpk=3.2 | 442.44 | 809.46 | missed on the schematic |
-| largest node that times the release, at the arrival after a 20 us gap | at most 50 | 528.48 | mV | slow vpk=3.2 | 351.01 | 528.48 | missed on the schematic |
-
-The five mismatch samples of the typical staircase gave 19.10, 18.02, 18.65, 10.67 and 19.36 dB, with 1.21, 2.11, 1.68, 15.40 and 1.17% nonlinearity (same run). In sample 4 the pzp comparator turns off on forward current.
-
-![Per-cycle piezo peak in the staircase bench](doc/staircase_tt.png)
-
-The plot shows the per-cycle peak of the piezo voltage in the staircase bench at tt and 3.2 V peak of the first circuit (commit 271db71), drawn by `measure/plot_envelope.py`. It has not been redrawn for this circuit. The chop phases are shaded, and the read windows are marked in red. The staircase steps from -10 to +10 mV at cycles 232, 264, 296 and 328, so the subcarrier amplitude shrinks, vanishes and returns with the opposite sign.
+| lowest triode gate voltage over the input range, clear of ground | at least 0.05 | 0.22115 | V | fast | 0.22115 | 0.43176 | met |
+| lowest triode gate voltage over mismatch | at least 0.05 | 0.33498 | V | tt sample 3 | 0.33498 | 0.36261 | met |
+| chopper phase shift after the shortest gap that asserts the reset, against a pulse from 0 V | at most 0.1 | 10 | cycles | slow vpk=3.2 | 0.00011304 | 10 | missed on the schematic |
+| distance of the por_n release from the nearest clk rising edge | at least 0.25 | 0.10522 | cycles | tt vpk=3.2 | 0.10522 | 0.30372 | missed on the schematic |
+| largest node that times the release, at the arrival after the shortest gap | at most 50 | 1744.4 | mV | slow vpk=3.2 | 443.05 | 1744.4 | missed on the schematic |
+| largest node that times the release, at the arrival after a 20 us gap | at most 50 | 1117.4 | mV | slow vpk=3.2 | 351.42 | 1117.4 | missed on the schematic |
 
 ## Layout
 
@@ -97,10 +91,11 @@ The plot shows the per-cycle peak of the piezo voltage in the staircase bench at
 
 | Block | Area | DRC, KLayout and Magic | LVS | Wiring | Row on the extracted layout | tt | slow | fast | `signoff run` |
 |---|---|---|---|---|---|---|---|---|---|
-| bridge | 1,038 um2 | clean | 4 devices, 6 ports | 177.5 fF | forward drop at 0.5 mA, at most 100 mV | 54.7 | 74.8 | 38.6 | 14 s |
-| modulator | 29,858 um2 | clean | 88 devices, 7 ports | 2,112 fF | k/R_tri, 95 to 125 uA/V | 110.9 | 104.4 | 121.4 | 53 s |
+| bridge | 1,038 um2 | clean | 4 devices, 6 ports | 177.5 fF | forward drop at 0.5 mA, at most 100 mV | 54.7 | 74.8 | 38.6 | 18 s |
+| modulator | 25,385 um2 | clean | 112 devices, 7 ports | 1,813 fF | k/R_tri, 95 to 125 uA/V | 110.9 | 104.4 | 121.4 | 78 s |
+| comparator | 4,935 um2 | clean | 26 devices, 5 ports | 336 fF | turn-off current with one pass device on a held VRECT, at most 0 uA | -231.7 | -245.1 | -363.3 | 16 s |
 
-The figures come from `signoff run` of each configuration on the extracted layout, with capacitance only. The schematic gives 54.2, 74.0 and 38.5 mV for the bridge and 109.8, 105.2 and 118.3 uA/V for the modulator at the same corners (`signoff sim --schematic`). The forward drop is the pass device's drop from pzp to VRECT with its gate at ground plus the ground device's drop, both at 0.5 mA. Its limit of 100 mV is 5% of the 4 kOhm source at that current. The k/R_tri limit is the 110 uA/V of the gain budget, widened by the reference resistor's corners of about 13%.
+The figures come from `signoff run` of each configuration on the extracted layout, with capacitance only, run on f9726f0 (the commit of the final sign-off run). The schematic gives 54.2, 74.0 and 38.5 mV for the bridge and 109.8, 105.2 and 118.3 uA/V for the modulator at the same corners (`signoff sim --schematic`, before the replica loop's new compensation, which leaves k/R_tri unchanged). The forward drop is the pass device's drop from pzp to VRECT with its gate at ground plus the ground device's drop, both at 0.5 mA. Its limit of 100 mV is 5% of the 4 kOhm source at that current. The k/R_tri limit is the 110 uA/V of the gain budget, widened by the reference resistor's corners of about 13%. The comparator's turn-off is taken where its gate has risen through a tenth of VRECT, with the terminal driven 0.8 V above a held VRECT through 2 kOhm (`benches/comparator.sp`).
 
 ![Bridge layout](doc/bridge_layout.png)
 
@@ -133,7 +128,7 @@ Every row that is not met yet, and every part that is not built yet, stands in `
 | Amplitude phase | Not rerun on this circuit. 0.77 cycle at tt, 0.00 and 1.00 at slow, 1.76 and 2.76 at fast between 3.2 and 4.5 V pulses (`make amplitude-phase`, 868f095). |
 | Simulation accuracy and cost | xtrtol=7 and device bypass were compared with the reference only on an earlier revision (0.083 dB and 0.52 points against 0.05 and 0.05). The rectifier bench at a 1 ns step agrees on pulses and edge peaks with the matched comparator. `make pulse-time` was not rerun on this circuit. |
 | Triode device | The triode pair is pfet_01v8_lvt, where the specification names pfet_01v8, because a pfet_01v8 pair left the gate at 0.068 V at the fast corner. |
-| Planted fault mirror_into_vdd | Not caught, because the LDO passes the signal current on to VRECT. |
+| Planted faults | mirror_into_vdd is not caught, because the LDO passes the signal current on to VRECT. short_sense_sink, now patched into the schematic and the drawing together, was not caught in the sign-off run: at the fast corner the rectifier bench's measurement stopped, so rectifier_vrect had no value there. The layout fault open_cross_gate is caught by LVS. |
 | Model, agreement, sequencer bench, flow, and the model and logic faults | Not built yet |
 
 The crossed corners of `design/crossed.toml` (`make crossed`) were run once for every block bench on the first drawn revision, and the rectifier bench again with the matched comparator on its schematic. Every bench met its bar at every crossed corner, and the figures are in `doc/simulation.md`. They were not rerun with the drawn comparator.
