@@ -73,7 +73,7 @@ amplitude-phase: sequencer
 	done
 
 # Block benches at the crossed corners, outside the sign-off
-crossed: sequencer
+crossed: sequencer layout
 	signoff sim design/crossed.toml $(CROSSED_BENCHES) -j 2 --samples 0 --out $(BUILD)/crossed
 
 clean:

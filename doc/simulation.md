@@ -66,21 +66,21 @@ Attempts on the cost, each recorded above: xtrtol=7 alone on the first circuit (
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest bench at the corners of `design/crossed.toml`, which cross the locked ones: slow transistors cold at the top of supply and amplitude, fast transistors hot at the bottom, each process against the opposite passives, and both skewed processes. The results are in the README's open items and below.
+`make crossed` runs each block's shortest bench at the corners of `design/crossed.toml`, which cross the locked ones: slow transistors cold at the top of supply and amplitude, fast transistors hot at the bottom, each process against the opposite passives, and both skewed processes. The configuration takes the bridge, the modulator and the comparator from their extracted layout, as the sign-off does.
 
-The run below used the command of `make crossed` on one core, on commit 868f095 with the crossed-corner configuration of this revision (schematic, plain block benches, no mismatch). Every bench met its bar at every crossed corner, so nothing was mended.
+The run below is `make crossed` on the circuit of commit f9726f0 (extracted bridge, modulator and comparator, schematic elsewhere, plain block benches, no mismatch), two runs at a time. Every bench met its bar at every crossed corner, so nothing had to be mended.
 
 | Bench, figure | slow_cold_high | fast_hot_low | slow_passives_low | fast_passives_high | slow_n_fast_p | fast_n_slow_p |
 |---|---|---|---|---|---|---|
-| ldo_loop, phase margin (deg), worse of 2.0 and 4.5 V | 86.5 | 80.2 | 85.0 | 85.9 | 82.4 | 84.7 |
-| ota_loop, differential / common-mode margin (deg) | 108.8 / 68.8 | 107.5 / 66.6 | 108.2 / 64.8 | 107.8 / 69.9 | 108.6 / 72.2 | 108.0 / 63.5 |
-| ssf_loop, phase margin (deg) | 68.5 | 73.4 | 70.9 | 70.6 | 73.9 | 72.0 |
-| noise, input-referred (nV/rtHz, estimate from .noise) | 52.0 | 57.2 | 50.5 | 58.7 | 51.3 | 58.7 |
-| modulator, k/R_tri (uA/V) | 105.5 | 117.2 | 131.2 | 93.9 | 113.4 | 106.3 |
-| modulator, triode gate (V) | 0.457 | 0.248 | 0.394 | 0.334 | 0.470 | 0.252 |
+| ldo_loop, phase margin (deg), worse of 2.0 and 4.5 V | 86.5 | 80.2 | 80.9 | 85.9 | 82.4 | 84.7 |
+| ota_loop, differential / common-mode margin (deg) | 108.0 / 68.0 | 107.3 / 65.9 | 107.4 / 64.1 | 107.4 / 69.2 | 107.8 / 71.5 | 107.9 / 62.8 |
+| ssf_loop, phase margin (deg) | 51.6 | 70.4 | 68.3 | 68.9 | 62.2 | 72.5 |
+| noise, input-referred (nV/rtHz, estimate from .noise) | 49.0 | 54.4 | 48.0 | 55.4 | 48.2 | 55.8 |
+| modulator, k/R_tri (uA/V) | 106.4 | 119.3 | 129.9 | 96.6 | 114.8 | 105.4 |
+| modulator, triode gate (V) | 0.432 | 0.221 | 0.368 | 0.307 | 0.439 | 0.226 |
 | rectifier, pulses per half cycle / edge-peak cycles | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
-| rectifier, turn-off current (uA) / mean VRECT (V) | -271.2 / 3.22 | -131.8 / 2.24 | -148.1 / 2.23 | -226.9 / 3.24 | -132.5 / 2.24 | -269.9 / 3.22 |
+| rectifier, turn-off current (uA) / mean VRECT (V) | -459.3 / 3.08 | -246.7 / 2.16 | -284.8 / 2.13 | -420.0 / 3.10 | -275.1 / 2.14 | -447.7 / 3.09 |
 
-The rectifier rows come from a rerun with the matched comparator (commit 4654ab3, `signoff sim design/crossed.toml rectifier`). The first comparator gave -83.8 to -193.6 uA and 2.27 to 3.30 V.
+The lowest follower margin, 51.6 degrees, is at slow transistors, cold, with the modulator drawn. The lowest mean VRECT, 2.13 V with slow transistors and low passives, keeps 0.03 V above the 2.1 V bar of the rectifier row.
 
-k/R_tri moves with the resistor corner against the transistors, as the replica intends: 131 uA/V with slow transistors and low passives, 94 uA/V with fast transistors and high passives, about +19 and -15% from typical. That is about 1.5 dB of envelope gain each way, inside the 17 to 23 dB rows from a typical 18.5 to 19 dB.
+An earlier run of the same command on commit 868f095, with every block from its schematic, also met every bar. k/R_tri moves with the resistor corner against the transistors, as the replica intends: 130 uA/V with slow transistors and low passives, 97 uA/V with fast transistors and high passives, about +17 and -13% from typical. That is about 1.4 dB of envelope gain each way, inside the 17 to 23 dB rows from a typical 18.5 to 19 dB.
