@@ -79,6 +79,11 @@ xlp2 y above vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 xlp3 qb por_n y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xon por_n qb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xop por_n qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 50 fF on each latch node to hold the state while VRECT dips below the trip
+* level. Without them the latch flipped within one time step of the channel's
+* transient (device bypass on), with no input moving.
+xhq qb gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xhp por_n gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * hold supply, charged from pzp through the source junction
 xhd pzp hold hold hold sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=4.6 ps=4.6
