@@ -8,7 +8,7 @@ DRAWN := bridge modulator comparator
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: all sequencer gmid test layout layout-plots check typical pulse-time step-check reference amplitude-phase crossed clean
+.PHONY: all sequencer gmid test layout reduce layout-plots check typical pulse-time step-check reference amplitude-phase crossed clean
 
 all: sequencer
 
@@ -33,12 +33,20 @@ test: sequencer
 layout:
 	$(PYTHON) layout/draw.py
 
+# Extract the drawn blocks and merge their fingers into build/reduced
+reduce: layout
+	@for cell in $(DRAWN); do \
+		echo "reduce: signoff extract signoff/$$cell.toml $$cell"; \
+		signoff extract -D netlist= signoff/$$cell.toml $$cell || exit 1; \
+	done
+	$(PYTHON) layout/reduce.py $(DRAWN)
+
 # Plot the drawn blocks into doc/ for the README
 layout-plots: layout
 	$(PYTHON) layout/plot.py $(DRAWN)
 
 # Run the tests, then the sign-off of every configuration
-check: test layout
+check: test reduce
 	@for config in $(CONFIGS); do \
 		echo "check: signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -47,13 +55,13 @@ check: test layout
 	@cat signoff/pending
 
 # Run the channel at the typical corner and plot its piezo envelope
-typical: sequencer
+typical: sequencer reduce
 	signoff sim signoff/backscatter.toml record --corner tt --at vpk=3.2 --samples 0
 	$(PYTHON) measure/plot_envelope.py build/signoff/backscatter.sim.record/spec/record/tt_vpk_3.2/channel.txt $(BUILD)/typical_envelope.png --arrivals 2e-6
 	@echo "typical: envelope plotted in $(BUILD)/typical_envelope.png"
 
 # Time the staircase and the wakeup deck at the slow corner, one core each
-pulse-time: sequencer
+pulse-time: sequencer reduce
 	@for bench in staircase wakeup; do \
 		/usr/bin/time -f "pulse-time: $$bench %U s user, %S s system" \
 			signoff sim signoff/backscatter.toml $$bench --corner slow --at vpk=3.2 --samples 0 \
@@ -61,12 +69,12 @@ pulse-time: sequencer
 	done
 
 # Compare the staircase at tt with a 1 ns maximum step and with a tight reference
-step-check reference: sequencer
+step-check reference: sequencer reduce
 	signoff sim signoff/backscatter.toml $(if $(filter step-check,$@),staircase_fine,staircase_reference) \
 		--corner tt --at vpk=3.2 --samples 0 --out $(BUILD)/$@
 
 # Shift of the chopper phase between pulses of 3.2 and 4.5 V peak
-amplitude-phase: sequencer
+amplitude-phase: sequencer reduce
 	@for corner in tt slow fast; do \
 		signoff sim signoff/backscatter.toml amplitude --corner $$corner --samples 0 \
 			--out $(BUILD)/amplitude-phase/$$corner || exit 1; \

@@ -60,6 +60,21 @@ Pulses and edge peaks agree. The mean turn-off current of the matched comparator
 
 Attempts on the cost, each recorded above: xtrtol=7 alone on the first circuit (figures moved by 0.47 dB and 2.5 points), xtrtol=7 with a 20 ns maximum step (rejected), and xtrtol=7 with device bypass (kept, 0.083 dB and 0.52 points).
 
+## Reduced netlists
+
+`make reduce` merges the fingers of the three drawn blocks and drops their shorted dummies, and every configuration simulates the result (see the README's layout section). It cuts the transistors of the rectifier bench from 114 to 54 and those of the channel from 326 to 231. The table gives the rectifier bench at tt and 3.2 V peak with both netlists, run with `signoff sim signoff/backscatter.toml rectifier --corner tt --samples 0` and the same for `rectifier_fine`, on the reduce branch from 5903068. The Magic rows ran with the `extracted` keys taken out of `signoff/backscatter.toml`.
+
+| Bench | Netlist | Gate pulses a half cycle | Edge-peak cycles | Overdrive share (%) | Turn-off current, highest / mean (uA) | Mean VRECT (V) | Points a cycle | CPU ms a cycle |
+|---|---|---|---|---|---|---|---|---|
+| rectifier | Magic | 1 | 0 | 3.72 | -270.76 / -281.23 | 2.1412 | 181.2 | 680 |
+| rectifier | reduced | 1 | 1 | 3.87 | -270.75 / -281.18 | 2.1401 | 181.5 | 240 |
+| rectifier_fine | Magic | 1 | 26 | 128.4 | -283.74 / -290.64 | 2.1189 | 709.7 | 1644 |
+| rectifier_fine | reduced | 1 | 20 | 52.8 | -283.77 / -290.65 | 2.1227 | 709.8 | 780 |
+
+The two netlists give the same circuit. With its transient changed to a fixed 0.1 ns step, the comparator bench's deck from `signoff run` at tt gives -375.0 uA at every one of its ten turn-offs on both. In the two 1 ns runs VRECT differs by at most 0.12 mV and the piezo voltage by at most 6 mV at the switching edges. The edge-peak count, the overdrive share and the mean VRECT still differ, because in this bench the turn-on edge of the extracted comparator comes within a fraction of a millivolt of the plateau's crest. The highest sample then moves about 114 ns between the edge and the crest in 16 of the 176 settled half cycles at 1 ns, while the peak values differ by 0.44 mV at most. The plain bench at its 5 ns step shows 0 and 1 edge-peak cycles against 26 and 20 at 1 ns, so these two figures depend on the step far more than on the netlist.
+
+Note that the kit's mismatch term divides by sqrt(l w mult), and `m` does not set `mult`, so a merged device draws the mismatch of one finger. In 40 copies of a four-finger pfet_g5v0d10v5 at W 4 L 2 the current spread was 0.44 uA with `m=4` against 0.22 uA for four separate fingers and 0.22 uA with `m=4 mult=4`. The mismatch rows of the channel are therefore pessimistic for the comparator's pair (four fingers), its sinks (two) and the bridge (ten). signoff's LVS accepts `mult` beside `m`.
+
 ## Pulse time
 
 `make pulse-time` prints the CPU time of the staircase and the wakeup deck at the slow corner. The budget is 8 CPU minutes a 400-cycle pulse at the slowest corner. On commit 868f095 (schematic, the machine shared with three other runs) the staircase took 772 CPU seconds and the wakeup deck, 449 carrier cycles and a 20 us gap, 892 CPU seconds, so a pulse costs about 13 CPU minutes against 8. In the sign-off run each bench run of the channel took 15 to 19 minutes of wall time while eight ran at once.
