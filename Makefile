@@ -81,7 +81,7 @@ amplitude-phase: sequencer reduce
 	done
 
 # Block benches at the crossed corners, outside the sign-off
-crossed: sequencer layout
+crossed: sequencer reduce
 	signoff sim design/crossed.toml $(CROSSED_BENCHES) -j 2 --samples 0 --out $(BUILD)/crossed
 
 clean:

@@ -101,12 +101,14 @@ def merge(fingers):
     for name, setting in first.params:
         if name in JUNCTION:
             setting = number_text(sums[name] / total)
-        if name != "m":
+        if name not in ("m", "mult"):
             params.append(f"{name}={setting}")
     for name in JUNCTION:
         if first.param(name) is None and sums[name]:
             params.append(f"{name}={number_text(sums[name] / total)}")
+    # The kit's mismatch divides by sqrt(l w mult), so mult keeps each finger's share
     params.append(f"m={number_text(total)}")
+    params.append(f"mult={number_text(total)}")
 
     nets = f"{first.drain} {first.gate} {first.source} {first.bulk}"
     return f"{first.name} {nets} {first.model} {' '.join(params)}\n", swaps
