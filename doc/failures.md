@@ -213,3 +213,7 @@ With the drawn comparator and its 0.75 uA sense sink, the staircase at the slow 
 ## Carrier-timed release reset the channel during a pulse
 
 The third restart attempt (the packet-charged enable, the two set-only stages on pzp and pzn, and the node clears above) met capture_margin and release_residual at every point of the restart bench, but in the sign-off run's record bench por_n fell again during the pulse: at cycles 35, 81, 199 and 282 at tt and 3.2 V peak and six times at the slow corner and 4.5 V peak, so the sequencer restarted, five chop edges fell out of place and the record gain fell to 14.59 dB at the slow corner (record bench, extracted bridge, modulator and comparator, clean clone of 1c0fab1, run stopped once this was seen). The restart and wakeup benches hold a static input for at most 256 cycles and never showed it. The cause was not traced. The attempt is taken out of the channel, which keeps the level-timed POR and the first LDO, and the restart rows stand in the pending list with the figures of the sign-off run.
+
+## POR latch flipped within one time step
+
+In the sign-off run on f9726f0 the staircase at tt and 3.2 V peak had one chop edge out of place. At full-scale input VRECT fell to 2.04 V in the deepest chop phase, under the ratio comparator's trip level, so the latch held por_n on its own feedback. At cycle 196.12 qb went from 0 to 1.53 V and por_n from 1.80 to 0.10 V within one time step of 3.6 ns, with ok, above and VDD unchanged (1.80, 0.00 and 1.80 V), and the sequencer restarted two cycles later. Both latch nodes carried only a few femtofarads. The same deck with device bypass off kept por_n high, and so did the deck with 50 fF MIM capacitors on qb and por_n and bypass on (first 200 cycles of the staircase, tt, 3.2 V peak, extracted core). The capacitors stay in the POR. With them the staircase at tt and 3.2 V gave no chop edge out of place and 3.47% overdrive share, and mismatch sample 1, which had the same slip and 10.9%, gave 3.54% (signoff sim, staircase, tt, 3.2 V peak, samples 1 and 2, Magic's extraction of the drawn blocks).

@@ -73,7 +73,7 @@ Attempts on the cost, each recorded above: xtrtol=7 alone on the first circuit (
 
 The two netlists give the same circuit. With its transient changed to a fixed 0.1 ns step, the comparator bench's deck from `signoff run` at tt gives -375.0 uA at every one of its ten turn-offs on both. In the two 1 ns runs VRECT differs by at most 0.12 mV and the piezo voltage by at most 6 mV at the switching edges. The edge-peak count, the overdrive share and the mean VRECT still differ, because in this bench the turn-on edge of the extracted comparator comes within a fraction of a millivolt of the plateau's crest. The highest sample then moves about 114 ns between the edge and the crest in 16 of the 176 settled half cycles at 1 ns, while the peak values differ by 0.44 mV at most. The plain bench at its 5 ns step shows 0 and 1 edge-peak cycles against 26 and 20 at 1 ns, so these two figures depend on the step far more than on the netlist.
 
-Note that the kit's mismatch term divides by sqrt(l w mult), and `m` does not set `mult`, so a merged device draws the mismatch of one finger. In 40 copies of a four-finger pfet_g5v0d10v5 at W 4 L 2 the current spread was 0.44 uA with `m=4` against 0.22 uA for four separate fingers and 0.22 uA with `m=4 mult=4`. The mismatch rows of the channel are therefore pessimistic for the comparator's pair (four fingers), its sinks (two) and the bridge (ten). signoff's LVS accepts `mult` beside `m`.
+The kit's mismatch term divides by sqrt(l w mult), and `m` does not set `mult`, so a device merged with `m` alone would draw the mismatch of one finger. In 40 copies of a four-finger pfet_g5v0d10v5 at W 4 L 2 the current spread was 0.44 uA with `m=4` against 0.22 uA for four separate fingers and 0.22 uA with `m=4 mult=4`. `layout/reduce.py` therefore writes `mult` beside `m`, which signoff's LVS accepts, and a merged device carries the mismatch of its fingers together. The block configurations gave SIGNOFF PASS with these netlists.
 
 ## Pulse time
 
