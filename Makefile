@@ -61,12 +61,14 @@ typical: sequencer reduce
 	@echo "typical: envelope plotted in $(BUILD)/typical_envelope.png"
 
 # Time the staircase and the wakeup deck at the slow corner, one core each
+# A missed row still ends the run with a status of 1, so both benches run and
+# the target fails afterwards if either did.
 pulse-time: sequencer reduce
-	@for bench in staircase wakeup; do \
+	@status=0; for bench in staircase wakeup; do \
 		/usr/bin/time -f "pulse-time: $$bench %U s user, %S s system" \
 			signoff sim signoff/backscatter.toml $$bench --corner slow --at vpk=3.2 --samples 0 \
-			--out $(BUILD)/pulse-time/$$bench || exit 1; \
-	done
+			--out $(BUILD)/pulse-time/$$bench || status=1; \
+	done; exit $$status
 
 # Compare the staircase at tt with a 1 ns maximum step and with a tight reference
 step-check reference: sequencer reduce
