@@ -30,10 +30,16 @@ xms3 no hold ns gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 
 xms4 na holdb ns gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * common-gate pair, vrect against pz
-* 32 um2 a side for about 3 mV of pair offset (one sigma); four fingers share their
-* drains to keep the decision node small
-xmp1 na na vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=4 ad=4.8 as=7.2 pd=11.2 ps=18.4
-xmp2 no na pz vrect sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=4 ad=4.8 as=7.2 pd=11.2 ps=18.4
+* L 1 rather than 2 makes the sense current grow faster with pz, so the pass device opens
+* on the conduction plateau. At the slow corner it opened about 100 mV above VRECT at L 2
+* and about 50 mV above at L 1 (rectifier bench, 1 ns step). L 0.5 is not used, because the
+* sense device's drain sits at VRECT less the clamp and its output conductance then adds a
+* forward offset that grows with VRECT (about 1.3 mA of reverse current at turn-off in the
+* comparator bench at 4.5 V). 16 um2 a side give about 4 mV of pair offset (one sigma, the
+* 2.6 mV of L 2 scaled by area). Four fingers share their drains to keep the decision node
+* small.
+xmp1 na na vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=4 ad=4.8 as=7.2 pd=11.2 ps=18.4
+xmp2 no na pz vrect sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=4 ad=4.8 as=7.2 pd=11.2 ps=18.4
 
 * clamp, two diodes
 * The decision node stops near 2 V while on (2.0 to 2.3 V for VRECT of 2.2 to 3.2 V),
@@ -46,7 +52,7 @@ xmc2 mc mc gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 
 * decision node's swing, and keep the current small while the clamp holds it near 2 V.
 xmi1p n1 no vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
 xmi1n n1 no gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-xmi2p drv n1 vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmi2p drv n1 vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ W 2 for a faster turn-on edge at the driver
 xmi2n drv n1 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 
 * arm node and minimum on-time

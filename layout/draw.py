@@ -286,7 +286,7 @@ TRACK = 0.6
 SPINE = 0.7
 TAP_LO, TAP_HI = -1.9, -1.45
 ROW_FOOT = 2.6       # everything of a row lies above -ROW_FOOT
-PAIR_OFFSET = 38.0   # moves the comparator's pmos row over the middle of its sinks
+PAIR_OFFSET = 42.5   # moves the comparator's pmos row over the middle of its sinks
 
 
 def mos(cell, x0, spec, top):
@@ -630,12 +630,12 @@ def comparator():
     row_n = [group(sinks, "gnd"), group(logic_n, "gnd")]
 
     # common-gate pair as A B B A between dummies, two fingers of W 4 about a shared drain each
-    side_a = pmos(4, 2, "na", "vrect", "na", fingers=2)
-    side_b = pmos(4, 2, "na", "pz", "no", fingers=2)
-    dummy = pmos(4, 2, "vrect", "vrect", "vrect")
+    side_a = pmos(4, 1, "na", "vrect", "na", fingers=2)
+    side_b = pmos(4, 1, "na", "pz", "no", fingers=2)
+    dummy = pmos(4, 1, "vrect", "vrect", "vrect")
     bias = [pmos(1, 2, "ib", "vrect", "ib"), pmos(1, 2, "ib", "vrect", "nb")]
     pair = [dummy, side_a, side_b, side_b, side_a, dummy]
-    logic_p = [pmos(0.42, 1, "no", "vrect", "n1"), pmos(1, 0.5, "n1", "vrect", "drv"),
+    logic_p = [pmos(0.42, 1, "no", "vrect", "n1"), pmos(2, 0.5, "n1", "vrect", "drv"),
                pmos(8, 0.5, "drv", "vrect", "gate"), pmos(0.42, 1, "hold", "vrect", "holdb"),
                pmos(0.42, 1, "armed", "vrect", "hold"), pmos(0.42, 1, "pz", "vrect", "armed")]
     row_p = [dict(type="gap", width=PAIR_OFFSET), group(bias + pair + logic_p, "vrect", well=True)]
