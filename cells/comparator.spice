@@ -20,10 +20,11 @@ xmr1 na nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=3.6 as=3.6 pd=13.2 ps
 * opens the pass device on the reverse side of zero current. The drawn decision node
 * carries about 23 fF of wiring, which lengthens that delay. The 0.75 uA sense sink
 * (0.5 uA before the layout) brings the turn-off back from about 370 to 270 uA of
-* reverse current. At 1 uA the pass device opened on forward current in some cycles. A static reverse
-* offset would make the lost charge grow with VRECT and lower the envelope gain. The
-* reference switch opens one inverter delay after the sense switch has closed, so the
-* steered sink never stops and the decision node hardly moves when the hold node rises.
+* reverse current. At 1 uA the pass device opened on forward current in some cycles.
+* A static reverse offset would make the lost charge grow with VRECT and lower the
+* envelope gain. The reference switch opens one inverter delay after the sense switch
+* has closed, so the steered sink never stops and the decision node hardly moves when
+* the hold node rises.
 xms1 no nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=8 ad=0.9 as=0.9 pd=4.2 ps=4.2 $ 0.75 uA, so the turn-off comes before the drawn decision node has slowed it
 xms2 ns nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=6.1 l=8 ad=3.7 as=3.7 pd=13.4 ps=13.4 $ 3 uA, steered
 xms3 no hold ns gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
@@ -48,8 +49,9 @@ xmc1 no no mc gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 p
 xmc2 mc mc gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
 
 * decision, high while pz is over the threshold
-* The weak pull-up and the wide pull-down put the first trip point below 1 V, low on the
-* decision node's swing, and keep the current small while the clamp holds it near 2 V.
+* The weak pull-up and the wide pull-down put the first trip point low on the decision
+* node's swing (1.0 to 1.3 V at tt and VRECT of 2.1 V), and keep the current small
+* while the clamp holds the node near 2 V.
 xmi1p n1 no vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
 xmi1n n1 no gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xmi2p drv n1 vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ W 2 for a faster turn-on edge at the driver
