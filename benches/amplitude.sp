@@ -14,7 +14,7 @@ veln en 0 -5m
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pzp) v(pzn) v(xchip.vrect) v(xchip.vdd) v(xchip.chopa) v(xchip.chopb) v(xchip.por_n) i(vsense) v(ep) v(en) v(xchip.gatep) v(xchip.clk) v(xchip.xldo.nb) v(xchip.xldo.vb) v(xchip.xldo.gate) v(xchip.xldo.hold) v(xchip.xldo.tail) v(xchip.ib_ldo) v(xchip.xpor.qb) v(xchip.por_n) v(xchip.xpor.ok) v(xchip.xpor.okp) v(xchip.xpor.co) v(xchip.xpor.cd) v(xchip.xpor.above) v(xchip.xpor.validb) v(xchip.xpor.lowb)
+save v(pzp) v(pzn) v(xchip.vrect) v(xchip.vdd) v(xchip.chopa) v(xchip.chopb) v(xchip.por_n) i(vsense) v(ep) v(en) v(xchip.gatep) v(xchip.clk) v(xchip.xldo.nb) v(xchip.xldo.vb) v(xchip.xldo.gate) v(xchip.xldo.hold) v(xchip.xldo.tail) v(xchip.ib_ldo) v(xchip.xpor.qb) v(xchip.por_n) v(xchip.xpor.ok) v(xchip.xpor.okq) v(xchip.xpor.co) v(xchip.xpor.cd) v(xchip.xpor.above) v(xchip.xpor.validb) v(xchip.xpor.lowb) v(xchip.xldo.d) v(xchip.xpor.rel) v(xchip.xpor.ab) v(xchip.xpor.a) v(xchip.xpor.bb) v(xchip.xpor.nzb)
 tran 5n 124u
 let pz = v(pzp) - v(pzn)
 let vrect = v(xchip.vrect)
@@ -36,12 +36,18 @@ let res_ldo_bias_in = v(xchip.ib_ldo)
 let res_por_latch = v(xchip.xpor.qb)
 let res_por_output = v(xchip.por_n)
 let res_por_enable = v(xchip.xpor.ok)
-let res_por_enable_pullup = v(xchip.xpor.okp)
+let res_por_enable_pullup = v(xchip.xpor.okq)
 let res_por_compare = v(xchip.xpor.co)
 let res_por_compare_mirror = v(xchip.xpor.cd)
 let res_por_above = v(xchip.xpor.above)
 let res_por_valid = v(xchip.xpor.validb)
 let res_por_low = v(xchip.xpor.lowb)
-wrdata channel.txt pz vrect vdd chopa chopb porn ipz vin gatep clk res_ldo_bias res_ldo_cascode res_ldo_gate res_ldo_hold res_ldo_tail res_ldo_bias_in res_por_latch res_por_output res_por_enable res_por_enable_pullup res_por_compare res_por_compare_mirror res_por_above res_por_valid res_por_low
+let res_ldo_mirror = v(xchip.xldo.d)
+let res_por_release = v(xchip.xpor.rel)
+let res_por_sample = v(xchip.xpor.ab)
+let res_por_sampled = v(xchip.xpor.a)
+let res_por_pass = v(xchip.xpor.bb)
+let res_por_packet = v(xchip.xpor.nzb)
+wrdata channel.txt pz vrect vdd chopa chopb porn ipz vin gatep clk res_ldo_bias res_ldo_cascode res_ldo_gate res_ldo_hold res_ldo_tail res_ldo_bias_in res_por_latch res_por_output res_por_enable res_por_enable_pullup res_por_compare res_por_compare_mirror res_por_above res_por_valid res_por_low res_ldo_mirror res_por_release res_por_sample res_por_sampled res_por_pass res_por_packet
 .endc
 .end

@@ -12,7 +12,7 @@ ibias ib 0 1u
 * load sink, set per run
 iload vdd 0 5u
 
-xdut vrect vdd vref ib 0 ldo
+xdut vrect vdd vref ib 0 0 ldo
 
 * The feedback node is the only single-wire point of the loop, and it lies
 * inside the cell. The AC test signal therefore enters at the other input of

@@ -20,8 +20,8 @@ xcmpn pzn vrect gaten ib_cmp2 gnd comparator
 xstore vrect gnd store
 
 * supply, reset and bias
-xldo vrect vdd vref ib_ldo gnd ldo
-xpor vrect vdd pzp por_n gnd por
+xldo vrect vdd vref ib_ldo clear gnd ldo
+xpor vrect vdd pzp pzn por_n clear gnd por
 xbias ibias vrect vdd por_n ib_cmp1 ib_cmp2 ib_ldo ib_ota ib_mod gnd bias
 
 * carrier clock from the pzp pass gate
@@ -47,6 +47,7 @@ cw1 vrect gnd 100f
 cw2 vdd gnd 100f
 cw3 clk gnd 5f
 cw4 por_n gnd 5f
+cw9 clear gnd 20f
 cw5 cinp gnd 5f
 cw6 cinn gnd 5f
 cw7 outp gnd 10f

@@ -1,5 +1,5 @@
 * LDO regulator
-.subckt ldo vrect vdd vref ib gnd
+.subckt ldo vrect vdd vref ib clr gnd
 
 * bias from ib
 xpb ib ib vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=8.6 ps=8.6
@@ -37,6 +37,16 @@ xhold gate hold vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2
 xrh1 vrect h1 gnd sky130_fd_pr__res_high_po w=0.35 l=500
 xrh2 h1 hold gnd sky130_fd_pr__res_high_po w=0.35 l=500
 xch hold gnd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* clear from the POR's rail discharge
+* Left alone, the diode stack and the hold capacitor keep 0.4 to 0.8 V
+* through the gap, and the next start-up runs faster.
+xk1 nb clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xk2 vb clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xk3 tail clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xk4 d clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xk5 gate clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xk6 hold clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 
 * divider, VDD = 1.5 vref, 200 kOhm units
 xrt1 vdd t1 gnd sky130_fd_pr__res_high_po w=0.35 l=200
@@ -76,4 +86,5 @@ cw7 d gnd 3f
 cw8 gate gnd 8f
 cw9 fb gnd 5f
 cw10 hold gnd 3f
+cw11 clr gnd 5f
 .ends ldo

@@ -1,5 +1,5 @@
 * Power-on reset and rail discharge
-.subckt por vrect vdd pzp por_n gnd
+.subckt por vrect vdd pzp pzn por_n clear gnd
 
 * VRECT divider, tap 6/11 of VRECT, 600 kOhm units
 xrv1 vrect v1 gnd sky130_fd_pr__res_high_po w=0.35 l=600
@@ -50,7 +50,7 @@ xlp above co vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=2.6 p
 xln above co gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=2.6 ps=2.6
 
 * VDD valid detector, about 1.4 V, in the VRECT domain so that it holds
-* por_n low while VDD is too low to run logic
+* the release low while VDD is too low to run logic
 xvn validb valid gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=4.6 ps=4.6
 * pull-up gated by VDD, strong while VDD is low
 xvp validb vdd vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=1.44 ps=1.44
@@ -61,28 +61,69 @@ xlop1 lp1 gnd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42
 xlop2 lp2 gnd lp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlop3 lowb gnd lp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ok = nor(validb, lowb); ok rises slowly, so the ratio comparator settles
-* before the latch can set
-xvip okp validb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=1.44 ps=1.44
-xvip2 ok lowb okp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ok = nor(validb, lowb), charged only while pzn is high
+* While VDD is low, xvin2 holds ok down against the weak charging path.
+* ok rises slowly, so the ratio comparator settles before the latch can set.
+* The packets put the latch decision in the pzn half cycle, clear of the
+* pzp window that samples rel below.
+xnzn nzb pzn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xnzp nzb pzn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=1.44 ps=1.44
+* L 8 keeps the mean ramp of the former continuous charge at 40 % duty
+xvip okq validb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.25 as=0.25 pd=1.44 ps=1.44
+xvip3 ok nzb okq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* okq carries a capacitor so that its clear device cannot kick it below
+* ground at the window's end, about 50 mV on the bare node
+xcokq okq gnd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcok ok gnd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xvin ok validb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=2.6 ps=2.6
 xvin2 ok lowb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkill por_n validb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xkill rel validb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=2.6 ps=2.6
 
-* reset-dominant latch, qb = not(ok and (above or q))
+* reset-dominant latch, qb = not(ok and (above or rel))
 xln1 qb ok x gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xln2 x above gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xln3 x por_n gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xln3 x rel gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlp1 qb ok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlp2 y above vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlp3 qb por_n y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xon por_n qb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xop por_n qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 50 fF on each latch node to hold the state while VRECT dips below the trip
-* level. Without them the latch flipped within one time step of the channel's
-* transient (device bypass on), with no input moving.
+xlp3 qb rel y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn rel qb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp rel qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* carrier-timed release, rel sampled while pzp is high and passed on
+* while pzn is high
+* por_n therefore rises on the pzn edge, about half a cycle from the clk edge
+* that captures it, wherever in the cycle the latch sets. A falling rel
+* clears both stages at once, so the assert is not delayed.
+xap1 ab rel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* keepers as strong as the set stacks, so that pzp or pzn must rise well
+* above the NMOS threshold to set a stage
+* With weak keepers the second stage passed the moment the first had set, at
+* the start of the pzp window, and por_n rose at the pzp edge (second pulse
+* after a 20 us gap, when the floating piezo's common mode has moved).
+xap2 ab a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xan1 ab pzp sa gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xan2 ab a sa gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xan3 sa rel gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xain a ab gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xaip a ab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+xbp1 bb a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbp2 bb por_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbn1 bb pzn sb gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xbn2 bb por_n sb gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbn3 sb a gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output, sized as the latch's own inverter
+xon por_n bb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xop por_n bb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 50 fF on each node of the latch and the two stages, so that a stage holds
+* its state while VRECT dips below the trip level and while pzp and pzn couple
+* into the set stacks. Without them the level-timed latch flipped within one
+* time step of the channel's transient (device bypass on), with no input moving.
 xhq qb gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xhr rel gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xhab ab gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xha a gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xhbb bb gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xhp por_n gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * hold supply, charged from pzp through the source junction
@@ -125,11 +166,29 @@ xdn2 dgate windowb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 
 xdr vrect dgate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=40.6 ps=40.6
 xdd vdd dgate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=40.6 ps=40.6
 
-* clear the latch with the rail
-* Without these, por_n and ok keep about 0.5 V on their junctions once VDD is
-* gone, and the latch wakes up set on the next pulse.
-xclr1 por_n dgate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
-xclr2 ok dgate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+* clear the logic with the rail
+* Every node that times the release must be near 0 V at the next arrival.
+* Without these, the latch, enable, comparator and sampling nodes keep 0.2 to
+* 0.5 V of either sign on their junctions once the rails are gone, and the
+* next pulse releases earlier.
+* The clear line follows dgate through 1 MOhm, about 30 ns with its gates.
+* With the fast dgate edge, the channel charge of the clear devices left
+* their small nodes about 60 mV below ground.
+xrcl dgate clear gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+xclr1 rel clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xclr2 ok clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xclr3 qb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclr5 above clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclr6 co clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclr7 cd clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclr8 validb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclr9 ab clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclr10 a clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclr11 bb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclr12 por_n clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclr13 lowb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclr14 okq clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclr15 nzb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 
 * wire loads
 cw1 tap gnd 5f
@@ -142,7 +201,8 @@ cw7 above gnd 3f
 cw8 validb gnd 2f
 cw9 ok gnd 2f
 cw20 lowb gnd 2f
-cw21 okp gnd 1f
+cw31 okq gnd 1f
+cw32 nzb gnd 2f
 cw22 lp1 gnd 1f
 cw23 lp2 gnd 1f
 cw10 qb gnd 2f
@@ -151,8 +211,15 @@ cw12 y gnd 1f
 cw13 hold gnd 5f
 cw14 carrier gnd 3f
 cw15 dgate gnd 5f
+cw30 clear gnd 5f
 cw17 window gnd 3f
 cw18 windowb gnd 2f
 cw19 dp gnd 1f
 cw16 por_n gnd 5f
+cw24 rel gnd 3f
+cw25 ab gnd 2f
+cw26 a gnd 2f
+cw27 sa gnd 1f
+cw28 bb gnd 2f
+cw29 sb gnd 1f
 .ends por
