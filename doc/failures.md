@@ -217,3 +217,11 @@ The third restart attempt (the packet-charged enable, the two set-only stages on
 ## POR latch flipped within one time step
 
 In the sign-off run on f9726f0 the staircase at tt and 3.2 V peak had one chop edge out of place. At full-scale input VRECT fell to 2.04 V in the deepest chop phase, under the ratio comparator's trip level, so the latch held por_n on its own feedback. At cycle 196.12 qb went from 0 to 1.53 V and por_n from 1.80 to 0.10 V within one time step of 3.6 ns, with ok, above and VDD unchanged (1.80, 0.00 and 1.80 V), and the sequencer restarted two cycles later. Both latch nodes carried only a few femtofarads. The same deck with device bypass off kept por_n high, and so did the deck with 50 fF MIM capacitors on qb and por_n and bypass on (first 200 cycles of the staircase, tt, 3.2 V peak, extracted core). The capacitors stay in the POR. With them the staircase at tt and 3.2 V gave no chop edge out of place and 3.47% overdrive share, and mismatch sample 1, which had the same slip and 10.9%, gave 3.54% (signoff sim, staircase, tt, 3.2 V peak, samples 1 and 2, Magic's extraction of the drawn blocks).
+
+## Fourth restart attempt: the third with hold capacitors
+
+The carrier-timed release of the third attempt had reset the channel during modulated pulses. Its latch and its two set-only stages are small nodes like the level-timed latch that flipped within one time step (above), and the stages' set devices take pzp and pzn on their gates. The third attempt was merged again with a 50 fF MIM capacitor on qb, rel, ab, a, bb and por_n. The record bench then kept por_n high through the whole pulse at tt and 3.2 V peak (19.87 dB, no chop edge out of place) and at the slow corner and 4.5 V peak (17.52 dB), where the third attempt had reset four and six times (signoff sim, record, old comparator with the pair at L 2, reduced netlists, branch restart4). The restart bench at tt and 3.2 V gave a capture margin of 0.43 cycle and 23.9 mV of residual, both met, but the release moved from cycle 12.58 to 10.58 after the 3 us gap, two whole carrier cycles. The wakeup bench gave 1.0 cycle of phase shift and 34 mV of residual at tt, and 8.0 cycles and 1120 mV at the slow corner (same branch). The second pulse's VRECT rises faster because the rectifier and the floating piezo keep charge through the gap, and the slow corner's rail discharge fails (next note). The attempt stays in the channel, because it meets the capture margin and the residuals at tt and no longer resets during a pulse.
+
+## Rail discharge too weak at the slow corner
+
+At the slow corner and 0 C the discharge gate rises to only about 0.93 V, 1.5 to 2.5 us after the last pzp peak, and the 20 um discharge devices (nfet_g5v0d10v5) carry about 24 uA at that gate voltage against 79 uA at tt. VRECT then falls from 2.3 to about 1.04 V in 5 us and stays near 1.1 V through a 20 us gap (short wakeup deck, 40-cycle first pulse, slow, 3.2 V peak). The hold supply that feeds the gate reaches only about 1.47 V there, pzp's peak less a cold source junction, and the gate's two PMOS pull-ups run with less than a threshold of overdrive. Widening both discharge devices to 100 and 200 um made it worse: the larger gate load kept the gate at 0.47 and 0.25 V before the window closed, and VRECT still stood at 1.34 V after 7 us (same deck). The discharge needs a gate drive that does not depend on 5 V thresholds at 0 C, which is not built. chopper_phase and the residual rows at the slow corner stand in the pending list with this cause.
