@@ -42,7 +42,18 @@ The comparison was made on the carrier-timed POR revision (commit 4afd4d1, schem
 | staircase | xtrtol=7, bypass=1 | 18.490 | 0.748 | 0 | 3.05 |
 | Difference | | 0.083 | 0.519 | | |
 
-The faster settings miss the bar of 0.05 dB and 0.05 points, on gain by a little and on nonlinearity by ten times. They are kept all the same, because without them a staircase run passes signoff's 30-minute limit of a bench run, and the miss stands in the pending list. The nonlinearity rows of the sign-off therefore carry an error of about half a point. The reference run took about 75 minutes of one core. The 1 ns maximum-step run of the same revision was stopped unfinished to free its core for the sign-off run, so the step check has not been made. The settings were not compared on the final circuit, which differs from that revision in the POR, the LDO and the bias cell.
+The faster settings miss the bar of 0.05 dB and 0.05 points, on gain by a little and on nonlinearity by ten times. They are kept all the same, because without them a staircase run passes signoff's 30-minute limit of a bench run, and the miss stands in the pending list. The reference run took about 75 minutes of one core.
+
+Both comparisons were made again on the drawn core of commit f9726f0 (Magic's extraction of the bridge, modulator and comparator with the pair at L 2, schematic elsewhere, tt, 3.2 V peak). The staircase row is the sign-off run of that commit, which also had the POR latch flip of the design failures (one chop edge out of place), and the next row is the same deck with the 50 fF latch capacitors, which removed it.
+
+| Run | Settings | Gain (dB) | Nonlinearity (%) | Chop edges out of place | Edge-peak cycles | Overdrive share (%) |
+|---|---|---|---|---|---|---|
+| `make reference` | reltol=1e-4, trtol 1, no bypass | 19.932 | 0.473 | 0 | 52 | 30.66 |
+| `make step-check` | 1 ns maximum step, xtrtol=7, bypass=1 | 19.992 | 0.438 | 0 | 38 | 12.71 |
+| staircase, sign-off run | xtrtol=7, bypass=1 | 20.059 | 0.781 | 1 | 3 | 3.23 |
+| staircase with the latch capacitors | xtrtol=7, bypass=1 | 19.799 | 0.328 | 0 | 0 | 3.47 |
+
+Gain and nonlinearity move by 0.13 and 0.14 dB and by 0.31 and 0.15 points against the reference, so the bar is still missed. The edge-peak cycles and the overdrive share moved far more: at the channel's 5 ns step the spike before the pass device opened was under-resolved, and the rows on them passed where the reference shows 52 cycles and 30.7%. That comparator opened about 100 to 130 mV above VRECT (rectifier bench at a 1 ns step, tt and slow). The comparator now in the channel has its pair at L 1 and opens on the plateau: the rectifier bench at a 1 ns step and reltol=1e-4 gives no edge-peak cycle and 3.90 to 4.54% of overdrive share at tt, slow and fast and 3.2 V peak, against 3 to 84 cycles and up to 52.8% with the pair at L 2 (`rectifier_fine`, reduced netlists, branch turnon). The channel's reference and step-check runs were not repeated with it.
 
 ### Comparator step check
 
@@ -77,7 +88,7 @@ The kit's mismatch term divides by sqrt(l w mult), and `m` does not set `mult`, 
 
 ## Pulse time
 
-`make pulse-time` prints the CPU time of the staircase and the wakeup deck at the slow corner. The budget is 8 CPU minutes a 400-cycle pulse at the slowest corner. On commit 868f095 (schematic, the machine shared with three other runs) the staircase took 772 CPU seconds and the wakeup deck, 449 carrier cycles and a 20 us gap, 892 CPU seconds, so a pulse costs about 13 CPU minutes against 8. In the sign-off run each bench run of the channel took 15 to 19 minutes of wall time while eight ran at once.
+`make pulse-time` prints the CPU time of the staircase and the wakeup deck at the slow corner. The budget is 8 CPU minutes a 400-cycle pulse at the slowest corner. On commit 8e1c706 (reduced netlists of the drawn core, level-timed POR with its latch capacitors, the comparator's pair at L 2), with five to seven other runs on the eight cores, the staircase took 692.6 CPU seconds and the wakeup deck, 449 carrier cycles and a 20 us gap, 689.3 CPU seconds, so a pulse costs about 11.5 CPU minutes against 8. On commit 868f095 (schematic) they took 772 and 892 CPU seconds. The fourth restart attempt, merged after this run, adds about 35 transistors of POR and LDO logic to the channel, and its pulse time was not measured.
 
 ## Crossed corners
 
