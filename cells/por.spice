@@ -163,8 +163,11 @@ xdn1 dgate carrier gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 
 xdn2 dgate windowb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
 
 * discharge devices for the store and the LDO output
-xdr vrect dgate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=40.6 ps=40.6
-xdd vdd dgate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=40.6 ps=40.6
+* Native devices, because the gate reaches only about 0.9 V at the slow corner and
+* 0 C, where a 20 um nfet_g5v0d10v5 carried 24 uA and left VRECT near 1.1 V after a
+* 20 us gap. W 5 L 0.9 carries about 0.2 mA there and leaks about 1 uA at fast, 70 C.
+xdr vrect dgate gnd gnd sky130_fd_pr__nfet_05v0_nvt w=5 l=0.9 ad=3 as=3 pd=11.2 ps=11.2
+xdd vdd dgate gnd gnd sky130_fd_pr__nfet_05v0_nvt w=5 l=0.9 ad=3 as=3 pd=11.2 ps=11.2
 
 * clear the logic with the rail
 * Every node that times the release must be near 0 V at the next arrival.
