@@ -149,8 +149,12 @@ none, and the run that covers it.
        VRECT, so the decision and driver delay are spent while pz still rises
        and the peak lies on the conduction plateau. The comparator holds no
        latch, so no runt pulse can come from a flip within one time step.
-       With the drawn comparator the rectifier bench shows no edge-peak
-       cycle at tt and 7 at the slow corner (extracted comparator).
+       With the pair at L 2 the drawn comparator still opened 100 to 130 mV
+       above VRECT, which the channel's 5 ns step under-resolved: the
+       reference staircase showed 52 edge-peak cycles and 30.7% overdrive
+       share. With the pair at L 1 the rectifier bench at a 1 ns step shows
+       no edge-peak cycle and at most 4.54% at tt, slow and fast (reduced
+       netlists).
      - edge_peaks and overdrive_share rows (both listed as pending), test of
        the envelope measurement with a spike-shaped peak
    * - C2
@@ -166,20 +170,25 @@ none, and the run that covers it.
      - LDO and POR nodes keep 0.3 to 0.45 V through the gap, and the second
        pulse releases one cycle early.
      - serious
-     - Not fixed. A POR that clears its nodes was built and still released one
-       cycle early. A third attempt, a release passed on the pzn edge after a
-       packet-charged enable with clears on every LDO and POR node, met the
-       restart bench at five of six points, but reset the channel during
-       modulated pulses and was taken out (see the design failures).
+     - Partly fixed. A POR that clears its nodes was built and still released
+       one cycle early. The third attempt, a release passed on the pzn edge
+       after a packet-charged enable with clears on every LDO and POR node,
+       reset the channel during modulated pulses. With 50 fF on every latch
+       and stage node it no longer does, and it is in the channel as the
+       fourth attempt. Native discharge devices empty VRECT within 3 us at the
+       slow corner. The second pulse still charges faster from the rectifier's
+       and the piezo's leftover state (see the design failures).
      - chopper_phase, release_residual_long_gap; listed as pending
    * - C4
      - One staircase pulse costs 26 CPU minutes, and bench runs pass the
        30-minute limit under load.
      - serious
-     - xtrtol=7 and device bypass. They moved the typical staircase by
-       0.083 dB and 0.52 points against the reference run, against 0.05 and
-       0.05, and are kept because without them a run passes the 30-minute
-       limit; listed as pending.
+     - xtrtol=7, device bypass, and the drawn blocks simulated from a netlist
+       with their fingers merged (make reduce), which cut the rectifier
+       bench from 680 to 240 CPU ms a cycle. A pulse still costs about 11.5
+       CPU minutes at the slow corner against 8. Against the reference run
+       on the drawn core of f9726f0 the settings moved the staircase by
+       0.13 dB and 0.31 points, against 0.05 and 0.05; listed as pending.
      - make reference, make pulse-time, the CI time in the README
    * - C5
      - The planted fault mirror_into_vdd is harmless, because the LDO passes
@@ -225,9 +234,10 @@ none, and the run that covers it.
    * - C10
      - The release lands within 0.1 cycle of the clock edge that captures it.
      - serious
-     - Not fixed in the channel. The third attempt of C3 put the release
-       0.38 to 0.41 cycle from the capturing edge at every point of the
-       restart bench and was taken out with it.
+     - The fourth attempt of C3 releases on the pzn edge, 0.43 cycle from the
+       capturing edge at tt (restart bench). After a 3 us gap at the slow
+       corner the LDO's hold node is not yet cleared and the margin is 0.17
+       cycle.
      - capture_margin row; listed as pending
    * - C11
      - The POR's own hold, window and carrier nodes cannot be cleared.

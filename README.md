@@ -18,7 +18,7 @@ touchless-backscatter is the record-and-uplink channel of an ultrasonically powe
 
 The rectifier is a cross-coupled pair of nfet_g5v0d10v5 devices to ground and two pfet_g5v0d10v5 pass devices to VRECT, each driven by a common-gate comparator of its terminal against VRECT. The comparator's pair is 16 um2 a side at L 1 um with long strong-inversion sinks, for about 4 mV of offset one sigma (the 2.6 mV of the earlier L 2 pair scaled by area). The short pair lets the sense current grow fast enough that the pass device opens on the conduction plateau. While an arm node is high, a steered sink adds to the reference current, so the turn-on threshold lies below VRECT and the sense device already carries about 6 uA as the terminal reaches VRECT. The decision and driver delay are then spent while the terminal is still rising, and the pass device closes within a few millivolts of VRECT. The per-cycle peak of the piezo voltage lies on the rectifier's conduction plateau (VRECT plus the pass and ground drops), not on a comparator spike. Once the pass device is on, the arm node ramps down at 1.5 uA, and after about 30 ns the hold inverter steers the sink to the sense side, which puts the threshold about 6 mV forward of the balance. A clamp holds the decision node near 2 V while the pass device is on, so the decision delay on the slowly falling current hardly depends on VRECT, and that delay opens the pass device on the reverse side of zero current. The terminal then steps down rather than up. The arm node is charged again only while the terminal is low, which allows one turn-on per carrier cycle. The comparator holds no latch, so no feedback loop inside it can flip within one time step of the solver. The pzp comparator's gate drive also feeds `clockshift`, which makes the 1.8 V carrier clock.
 
-The 130 pF store (72 MIM units) holds VRECT, and a two-stage LDO with a pfet_g5v0d10v5 pass device makes VDD = 1.5 VREF from it. A delayed PMOS holds the pass gate at VRECT for about 1 us after a fast VRECT edge, so VDD cannot overshoot at pulse arrival. The POR compares VRECT with VDD through two res_high_po dividers, so that its release level does not move with threshold voltages. It draws 0.5 uA from VRECT at 2.0 V and 1.8 uA at 4.5 V, most of it in the dividers and the carrier detector, and 0.8 uA from VDD, against about 1 uA in the plan. Its ratio comparator trips at VRECT = 1.222 VDD, 2.2 V by design, and at 2.255 V at all three corners in block runs. The 55 mV above the divider's ratio has not been traced to a device. The latch then sets only after a slowly rising enable, so that the comparator has settled first. The enable is charged only while pzn is high, the latch output is taken while pzp is high, and it is passed on as por_n while pzn is high. por_n therefore rises on the pzn edge, about 0.55 cycle into a carrier period and 0.38 to 0.41 cycle from the nearest clk edge, two to three cycles after VRECT passes the trip level. Both values are kept: a lower-current POR that released at 2.18 V (0.76 to 1.30 uA) was built with a carrier-timed release, and it was kept out of the channel because it still moved the release by one cycle between pulses and doubled the channel's transistor count (see `doc/failures.md`). A carrier detector that runs from its own hold capacitor discharges VRECT and VDD below 0.1 V within about 1.2 us of the carrier stopping at the typical corner. The same gate clears the LDO's bias, cascode, tail, mirror, gate and start-up hold nodes and the POR's logic nodes through small NMOS devices. Every node of the latch and of the two stages carries a 50 fF MIM capacitor, which holds its state while VRECT dips below the trip level under full-scale modulation. At the slow corner and 0 C the hold supply reaches only about 1.5 V, the discharge gate rises to about 0.9 V, and the 5 V discharge devices barely conduct, so VRECT is still about 1.1 V after a 20 us gap (see `doc/failures.md`).
+The 130 pF store (72 MIM units) holds VRECT, and a two-stage LDO with a pfet_g5v0d10v5 pass device makes VDD = 1.5 VREF from it. A delayed PMOS holds the pass gate at VRECT for about 1 us after a fast VRECT edge, so VDD cannot overshoot at pulse arrival. The POR compares VRECT with VDD through two res_high_po dividers, so that its release level does not move with threshold voltages. It draws 0.5 uA from VRECT at 2.0 V and 1.8 uA at 4.5 V, most of it in the dividers and the carrier detector, and 0.8 uA from VDD, against about 1 uA in the plan. Its ratio comparator trips at VRECT = 1.222 VDD, 2.2 V by design, and at 2.255 V at all three corners in block runs. The 55 mV above the divider's ratio has not been traced to a device. The latch then sets only after a slowly rising enable, so that the comparator has settled first. The enable is charged only while pzn is high, the latch output is taken while pzp is high, and it is passed on as por_n while pzn is high. por_n therefore rises on the pzn edge, about 0.55 cycle into a carrier period and 0.38 to 0.41 cycle from the nearest clk edge, two to three cycles after VRECT passes the trip level. Both values are kept: a lower-current POR that released at 2.18 V (0.76 to 1.30 uA) was built with a carrier-timed release, and it was kept out of the channel because it still moved the release by one cycle between pulses and doubled the channel's transistor count (see `doc/failures.md`). A carrier detector that runs from its own hold capacitor discharges VRECT and VDD below 0.1 V within about 1.2 us of the carrier stopping at the typical corner. The same gate clears the LDO's bias, cascode, tail, mirror, gate and start-up hold nodes and the POR's logic nodes through small NMOS devices. Every node of the latch and of the two stages carries a 50 fF MIM capacitor, which holds its state while VRECT dips below the trip level under full-scale modulation. At the slow corner and 0 C the hold supply reaches only about 1.5 V and the discharge gate about 0.9 V, so the two discharge devices are native nfet_05v0_nvt devices, which empty VRECT within about 3 us there. The clear devices are still 5 V nfets, which leave the LDO's start-up hold node charged after a 3 us gap at that corner (see `doc/failures.md`).
 
 The sequencer (`rtl/sequencer.sv`) runs inside ngspice through d_cosim with Icarus. After the POR release and a two-flop synchronizer, it precharges the OTA inputs (phi1, 4 cycles), resets the feedback capacitors while the chopper grounds the electrode side of Cin (phi2, 12 cycles), and then chops at f_r/32 with half a carrier cycle between chopa and chopb. Its five-bit counter restarts from START = 6 on every release, which puts each chop edge 14 carrier cycles after a staircase step at the typical corner.
 
@@ -91,11 +91,11 @@ The table is the `spec/table.md` that `signoff run` wrote in the run of `.ci/run
 
 | Block | Area | DRC, KLayout and Magic | LVS | Wiring | Row on the extracted layout | tt | slow | fast | `signoff run` |
 |---|---|---|---|---|---|---|---|---|---|
-| bridge | 1,038 um2 | clean | 4 devices, 6 ports | 177.5 fF | forward drop at 0.5 mA, at most 100 mV | 54.7 | 74.8 | 38.6 | 18 s |
-| modulator | 25,385 um2 | clean | 112 devices, 7 ports | 1,813 fF | k/R_tri, 95 to 125 uA/V | 110.9 | 104.4 | 121.4 | 78 s |
-| comparator | 4,935 um2 | clean | 26 devices, 5 ports | 336 fF | turn-off current with one pass device on a held VRECT, at most 0 uA | -231.7 | -245.1 | -363.3 | 16 s |
+| bridge | 1,038 um2 | clean | 4 devices, 6 ports | 177.5 fF | forward drop at 0.5 mA, at most 100 mV | 54.7 | 74.8 | 38.6 | 15 s |
+| modulator | 25,385 um2 | clean | 112 devices, 7 ports | 1,813 fF | k/R_tri, 95 to 125 uA/V | 110.9 | 104.4 | 121.4 | 42 s |
+| comparator | 4,935 um2 | clean | 26 devices, 5 ports | 319 fF | turn-off current with one pass device on a held VRECT, at most 0 uA | -266.5 | -215.7 | -339.2 | 10 s |
 
-The figures come from `signoff run` of each configuration on the extracted layout, with capacitance only, run on f9726f0 (the commit of the final sign-off run). The schematic gives 54.2, 74.0 and 38.5 mV for the bridge and 109.8, 105.2 and 118.3 uA/V for the modulator at the same corners (`signoff sim --schematic`, before the replica loop's new compensation, which leaves k/R_tri unchanged). The forward drop is the pass device's drop from pzp to VRECT with its gate at ground plus the ground device's drop, both at 0.5 mA. Its limit of 100 mV is 5% of the 4 kOhm source at that current. The k/R_tri limit is the 110 uA/V of the gain budget, widened by the reference resistor's corners of about 13%. The comparator's turn-off is taken where its gate has risen through a tenth of VRECT, with the terminal driven 0.8 V above a held VRECT through 2 kOhm (`benches/comparator.sp`).
+The figures come from `signoff run` of each configuration on the extracted layout, with capacitance only, run on the circuit of commit f0ebc11 (the commit of the final sign-off run), with the reduced netlists of `make reduce`, while that sign-off run shared the machine. The schematic gives 54.2, 74.0 and 38.5 mV for the bridge and 109.8, 105.2 and 118.3 uA/V for the modulator at the same corners (`signoff sim --schematic`, before the replica loop's new compensation, which leaves k/R_tri unchanged). The forward drop is the pass device's drop from pzp to VRECT with its gate at ground plus the ground device's drop, both at 0.5 mA. Its limit of 100 mV is 5% of the 4 kOhm source at that current. The k/R_tri limit is the 110 uA/V of the gain budget, widened by the reference resistor's corners of about 13%. The comparator's turn-off is taken where its gate has risen through a tenth of VRECT, with the terminal driven 0.8 V above a held VRECT through 2 kOhm (`benches/comparator.sp`).
 
 Magic extracts every finger of a multi-finger device as a device of its own and keeps the shorted dummies, so the three blocks hold 162 transistors in their extraction against 83 in their schematics. `make reduce` extracts them with `signoff extract` and writes `build/reduced/CELL.spice` with `layout/reduce.py`. Fingers with the same model, gate, bulk, w, l and drain and source pair become one instance with `m` and `mult` (the kit's mismatch divides by the square root of `mult`), and their ad, as, pd and ps are averaged after each finger is turned to one drain and source orientation, so the junction totals are kept. A device whose four terminals lie on one net is dropped. Every capacitor and every other element is kept as extracted. Each [[cell]] of a drawn block points `extracted` at this netlist, so signoff checks it against the schematic and simulates it in place of Magic's.
 
@@ -141,7 +141,7 @@ Every row that is not met yet, and every part that is not built yet, stands in `
 | Planted faults | mirror_into_vdd is not caught, because the LDO passes the signal current on to VRECT. short_sense_sink, now patched into the schematic and the drawing together, was not caught in the sign-off run: at the fast corner the rectifier bench's measurement stopped, so rectifier_vrect had no value there. The layout fault open_cross_gate is caught by LVS. |
 | Model, agreement, sequencer bench, flow, and the model and logic faults | Not built yet |
 
-The crossed corners of `design/crossed.toml` (`make crossed`) were run once for every block bench on the first drawn revision, and the rectifier bench again with the matched comparator on its schematic. Every bench met its bar at every crossed corner, and the figures are in `doc/simulation.md`. They were not rerun with the drawn comparator.
+The crossed corners of `design/crossed.toml` (`make crossed`) were run for every block bench with the drawn bridge, modulator and comparator extracted, on f9726f0, before the comparator's pair went to L 1 and before the POR's discharge devices became native. Every bench met its bar at every crossed corner, and the figures are in `doc/simulation.md`. They were not rerun on the final circuit.
 
 ## Set-up and use
 

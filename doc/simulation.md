@@ -92,9 +92,9 @@ The kit's mismatch term divides by sqrt(l w mult), and `m` does not set `mult`, 
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest bench at the corners of `design/crossed.toml`, which cross the locked ones: slow transistors cold at the top of supply and amplitude, fast transistors hot at the bottom, each process against the opposite passives, and both skewed processes. The configuration takes the bridge, the modulator and the comparator from their extracted layout, as the sign-off does.
+`make crossed` runs each block's shortest bench at the corners of `design/crossed.toml`, which cross the locked ones: slow transistors cold at the top of supply and amplitude, fast transistors hot at the bottom, each process against the opposite passives, and both skewed processes. The configuration takes the bridge, the modulator and the comparator from their extracted layout with the fingers merged by `make reduce`, as the sign-off does.
 
-The run below is `make crossed` on the circuit of commit f9726f0 (extracted bridge, modulator and comparator, schematic elsewhere, plain block benches, no mismatch), two runs at a time. Every bench met its bar at every crossed corner, so nothing had to be mended.
+The run below is `make crossed` on the circuit of commit f9726f0 (Magic's extraction of the bridge, modulator and comparator, before the merge of fingers, the comparator's pair at L 2 and the native discharge devices, schematic elsewhere, plain block benches, no mismatch), two runs at a time. It was not repeated on the final circuit. Every bench met its bar at every crossed corner, so nothing had to be mended.
 
 | Bench, figure | slow_cold_high | fast_hot_low | slow_passives_low | fast_passives_high | slow_n_fast_p | fast_n_slow_p |
 |---|---|---|---|---|---|---|
