@@ -225,3 +225,7 @@ The carrier-timed release of the third attempt had reset the channel during modu
 ## Rail discharge too weak at the slow corner
 
 At the slow corner and 0 C the discharge gate rises to only about 0.93 V, 1.5 to 2.5 us after the last pzp peak, and the 20 um discharge devices (nfet_g5v0d10v5) carry about 24 uA at that gate voltage against 79 uA at tt. VRECT then falls from 2.3 to about 1.04 V in 5 us and stays near 1.1 V through a 20 us gap (short wakeup deck, 40-cycle first pulse, slow, 3.2 V peak). The hold supply that feeds the gate reaches only about 1.47 V there, pzp's peak less a cold source junction, and the gate's two PMOS pull-ups run with less than a threshold of overdrive. Widening both discharge devices to 100 and 200 um made it worse: the larger gate load kept the gate at 0.47 and 0.25 V before the window closed, and VRECT still stood at 1.34 V after 7 us (same deck). Native devices (nfet_05v0_nvt, W 5 L 0.9) need far less gate: at 0.9 V they carry about 0.24 mA at the slow corner, and at 0 V they leak about 20 nA there and about 1 uA at the fast corner and 70 C (DC runs of one device). With them VRECT fell from 2.29 V to 0.05 V within 3 us of the last pzp peak at the slow corner, and W 10 was no faster (same short deck). They replace both discharge devices. The wakeup bench at the slow corner then gave 0.0001 cycle of phase shift after the 20 us gap, where it had given 8.0 and 9.0 cycles, and 254 mV of residual on por_n, whose clear device is still a 5 V nfet. After the 3 us gap of the restart bench the release moved from cycle 14.58 to 1.42, with 1539 mV left on the LDO's start-up hold node and a capture margin of 0.17 cycle, because at that corner the discharge starts 1.5 to 2 us after the last peak and the 5 V clear devices have too little gate to empty the hold node before the next arrival (signoff sim, restart and wakeup, slow, 3.2 V peak, commit f0ebc11's circuit).
+
+## OTA loop bench dead at the slow corner with the reduced modulator
+
+In the sign-off run on f0ebc11 the OTA loop bench gave no figure at the slow corner: the closed-loop gain at 1 kHz was 8e-5, the differential loop gain -63 dB and the common-mode loop gain -140 dB at 100 Hz, so no crossover was found. Its operating point fails both kinds of gmin stepping at every corner and is reached by source stepping, and the node voltages printed from that operating point look like those at tt. With Magic's netlist of the modulator in place of the reduced one, the same bench at slow gave 107.9 and 68.5 degrees (signoff sim, ota_loop, slow, the extracted keys taken out). The two netlists agree in the modulator's own DC and transient benches, so the cause lies in how this bench's operating point is reached, and it is not traced. The fix, an operating point for the bench that does not depend on the stepping path, is not made, and both stability rows stand in the pending list.
