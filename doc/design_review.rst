@@ -155,7 +155,7 @@ none, and the run that covers it.
        share. With the pair at L 1 the rectifier bench at a 1 ns step shows
        no edge-peak cycle and at most 4.54% at tt, slow and fast (reduced
        netlists).
-     - edge_peaks and overdrive_share rows (both listed as pending), test of
+     - edge_peaks and overdrive_share rows (met in the sign-off run on f0ebc11), test of
        the envelope measurement with a spike-shaped peak
    * - C2
      - The replica carries 6.7 mV against a few millivolts of amplifier
@@ -194,8 +194,9 @@ none, and the run that covers it.
      - The planted fault mirror_into_vdd is harmless, because the LDO passes
        the signal current on to VRECT.
      - minor
-     - The fault stays as a listed miss, and the fault short_sense_sink is
-       added.
+     - The fault stays as a listed miss. The faults short_sense_sink and
+       wide_sense_sink are added, and both are caught by the rectifier
+       bench's rows.
      - the fault list
    * - C6
      - A release timed by the VRECT level moves by whole cycles between a 3.2
@@ -219,17 +220,19 @@ none, and the run that covers it.
      - Turn-off on the reverse side of zero current. A matched pair with
        about 2.6 mV of offset one sigma turns all five samples off on reverse
        current. Drawn, its decision node carries 23 fF of wiring, and a
-       0.75 uA sense sink keeps the turn-off at -271 uA at tt and -290 uA at
-       the slow corner (rectifier bench, extracted comparator).
-     - rectifier_turnoff and rectifier_turnoff_mismatch rows (the second
-       listed as pending until a sign-off run); the rectifier bench at a
-       1 ns step (doc/simulation.md)
+       0.75 uA sense sink keeps the turn-off at -252 uA at tt and -265 uA at
+       the slow corner with the pair at L 1 (rectifier bench, sign-off run on
+       f0ebc11, reduced netlists).
+     - rectifier_turnoff and rectifier_turnoff_mismatch rows, both met; the
+       rectifier bench at a 1 ns step (doc/simulation.md)
    * - C9
      - A pulse cannot cost less than about 6.5 CPU minutes at a 5 ns maximum
        step.
      - minor
-     - Device bypass cuts the cost of each time point. The 8-minute budget is
-       recorded in the design failures and the pending list.
+     - Device bypass and the drawn blocks' merged fingers cut the cost of each
+       time point. A pulse takes about 11.5 CPU minutes at the slow corner
+       (make pulse-time, 8e1c706), and the 8-minute budget stands in the
+       pending list.
      - make pulse-time
    * - C10
      - The release lands within 0.1 cycle of the clock edge that captures it.

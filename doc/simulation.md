@@ -67,7 +67,7 @@ The rectifier bench isolates the comparators, which drive the cost and the step 
 | First, with latch | 1 ns, reltol=1e-4, xtrtol=1 | 1 | 0 | -268.5 / -263.4 | 4.0 | 1165 |
 | First, with latch | xtrtol=7 | 1 | 0 | -215.1 / -184.5 | 14.5 | 537 |
 
-Pulses and edge peaks agree. The mean turn-off current of the matched comparator moves by 19 to 22 uA (about 2 ns of its decision) with the loose step, against 53 uA for the first comparator. The loose step adds about 18 uA rms of scatter from one half cycle to the next, all toward less reverse current, so the highest value moves by 46 to 48 uA. Every half cycle still opens the pass device at -250 uA or below.
+At tt and 4.5 V peak on the schematic, pulses and edge peaks agree. The mean turn-off current of the matched comparator moves by 19 to 22 uA (about 2 ns of its decision) with the loose step, against 53 uA for the first comparator. The loose step adds about 18 uA rms of scatter from one half cycle to the next, all toward less reverse current, so the highest value moves by 46 to 48 uA. Every half cycle still opens the pass device at -250 uA or below.
 
 Attempts on the cost, each recorded above: xtrtol=7 alone on the first circuit (figures moved by 0.47 dB and 2.5 points), xtrtol=7 with a 20 ns maximum step (rejected), and xtrtol=7 with device bypass (kept, 0.083 dB and 0.52 points).
 
