@@ -229,3 +229,7 @@ At the slow corner and 0 C the discharge gate rises to only about 0.93 V, 1.5 to
 ## OTA loop bench dead at the slow corner with the reduced modulator
 
 In the sign-off run on f0ebc11 the OTA loop bench gave no figure at the slow corner: the closed-loop gain at 1 kHz was 8e-5, the differential loop gain -63 dB and the common-mode loop gain -140 dB at 100 Hz, so no crossover was found. Its operating point fails both kinds of gmin stepping at every corner and is reached by source stepping, and the node voltages printed from that operating point look like those at tt. With Magic's netlist of the modulator in place of the reduced one, the same bench at slow gave 107.9 and 68.5 degrees (signoff sim, ota_loop, slow, the extracted keys taken out). The two netlists agree in the modulator's own DC and transient benches, so the cause lies in how this bench's operating point is reached, and it is not traced. The fix, an operating point for the bench that does not depend on the stepping path, is not made, and both stability rows stand in the pending list.
+
+## Comparator turn-on spike hidden by the 5 ns step
+
+With its pair at L 2 the drawn comparator opened the pass device about 100 to 130 mV above VRECT, because the sense current grows too slowly with pz for the decision node to reach its trip point before pz has passed VRECT. At the channel's 5 ns step the spike was under-resolved, and the typical staircase showed 3 edge-peak cycles and 3.2% overdrive share, against 52 and 30.7% in the reference run and 38 and 12.7% at a 1 ns step (staircase, tt, 3.2 V peak, drawn core of f9726f0). The pair went to L 1 at the same W, and the first driver's pull-up to W 2. The rectifier bench at a 1 ns step then gave no edge-peak cycle and 3.90 to 4.54% overdrive share at tt, slow and fast and 3.2 V peak, against 3 to 84 cycles and up to 52.8% (rectifier_fine, reduced netlists), and the sign-off run on f0ebc11 met edge_peaks and overdrive_share at every point and sample. L 0.5 was tried and dropped, because the sense device's output conductance added a forward offset that grew with VRECT (1.3 mA of reverse current at turn-off at the fast corner in the comparator bench).
