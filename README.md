@@ -135,7 +135,7 @@ Every row that is not met yet, and every part that is not built yet, stands in `
 |---|---|
 | chopper_phase, short_gap_phase | The fourth restart attempt is in the channel: the third attempt's release on the pzn edge with clears on every LDO and POR node, with 50 fF on every latch and stage node so that it no longer resets during a pulse, and native discharge devices that empty VRECT at the slow corner. The second pulse still releases one carrier cycle early at tt and fast (1.0 cycle after a 20 us gap), because VRECT rises faster from the rectifier's and the floating piezo's leftover state. After a 3 us gap the shift is 1 to 2 cycles, and 5 at the slow corner and 3.2 V peak. Four attempts are recorded in `doc/failures.md`. |
 | capture_margin, release residuals | Met at tt, and at most points elsewhere. At the slow corner and 3.2 V peak the clear devices, which are 5 V nfets driven from a discharge gate of about 1 V, leave 1.5 V on the LDO's start-up hold node after a 3 us gap and 254 mV on por_n after 20 us, and the capture margin is 0.17 cycle. At the fast corner and 3.2 V the hold node keeps 64 mV after 3 us. |
-| ota_stability, cmfb_stability | No value at the slow corner. With the modulator's reduced netlist the OTA loop bench's operating point, which ngspice reaches only by source stepping, gives a dead AC response there. With Magic's netlist the same bench gives 107.9 and 68.5 degrees at slow. |
+| ota_stability, cmfb_stability | No value at the slow corner. With the modulator's reduced netlist the OTA loop bench's operating point, which ngspice reaches only by source stepping, gives a dead AC response there. With Magic's netlist, or with `.option klu` on the reduced one, the same deck gives 107.9 and 68.5 degrees at slow. The option is not yet in the bench. |
 | Amplitude phase | Not rerun on the final circuit. With the level-timed POR the phase moved by 1.99 and 0.99 cycles at tt, 7.98 and 6.98 at slow and 0.008 and 0.009 at fast between 3.2 and 4.5 V pulses (`make amplitude-phase`, 8e1c706). |
 | Simulation accuracy and cost | On the drawn core of f9726f0 the channel's settings moved the staircase by 0.13 dB and 0.31 points against the reference (0.05 and 0.05 allowed), and hid the turn-on spike of the comparator of that time (52 edge-peak cycles in the reference, none at the 5 ns step). The comparator now in the channel opens on the plateau at a 1 ns step, but the channel's reference was not rerun with it. A pulse costs about 11.5 CPU minutes at the slow corner against 8 (`make pulse-time`, 8e1c706), and the CI takes 78 minutes against 45. |
 | Triode device | The triode pair is pfet_01v8_lvt, where the specification names pfet_01v8, because a pfet_01v8 pair left the gate at 0.068 V at the fast corner. |

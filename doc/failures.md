@@ -228,7 +228,7 @@ At the slow corner and 0 C the discharge gate rises to only about 0.93 V, 1.5 to
 
 ## OTA loop bench dead at the slow corner with the reduced modulator
 
-In the sign-off run on f0ebc11 the OTA loop bench gave no figure at the slow corner: the closed-loop gain at 1 kHz was 8e-5, the differential loop gain -63 dB and the common-mode loop gain -140 dB at 100 Hz, so no crossover was found. Its operating point fails both kinds of gmin stepping at every corner and is reached by source stepping, and the node voltages printed from that operating point look like those at tt. With Magic's netlist of the modulator in place of the reduced one, the same bench at slow gave 107.9 and 68.5 degrees (signoff sim, ota_loop, slow, the extracted keys taken out). The two netlists agree in the modulator's own DC and transient benches, so the cause lies in how this bench's operating point is reached, and it is not traced. The fix, an operating point for the bench that does not depend on the stepping path, is not made, and both stability rows stand in the pending list.
+In the sign-off run on f0ebc11 the OTA loop bench gave no figure at the slow corner: the closed-loop gain at 1 kHz was 8e-5, the differential loop gain -63 dB and the common-mode loop gain -140 dB at 100 Hz, so no crossover was found. Its operating point fails both kinds of gmin stepping at every corner and is reached by source stepping, and the node voltages printed from that operating point look like those at tt. With Magic's netlist of the modulator in place of the reduced one, the same bench at slow gave 107.9 and 68.5 degrees (signoff sim, ota_loop, slow, the extracted keys taken out). The same deck with `.option klu`, which the channel's transient decks already set, gave 107.9 and 68.5 degrees at slow on the reduced netlist, so the cause lies in the bench's default sparse solver on the way to its operating point. The option was found after the sign-off run and is not yet in the bench, so both stability rows stand in the pending list.
 
 ## Comparator turn-on spike hidden by the 5 ns step
 
