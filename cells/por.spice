@@ -153,8 +153,9 @@ xrw3 w2 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=1000
 * is still above it
 * Both nodes start from the hold level and are compared against it, so the
 * window opens about 0.5 us and closes about 1.9 us after the last pzp peak
-* whatever the carrier amplitude. It has closed before a pulse that follows
-* a gap of 2.5 us or more, so the discharge never loads a charge-up.
+* at tt whatever the carrier amplitude. At the slow corner and 0 C the gate
+* rises only 1.5 to 2 us after the last peak and is still near 1 V 4 us after
+* it, so a pulse after a 3 us gap starts while the discharge is on.
 xwp windowb window hold hold sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
 xwn windowb window gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
 xdp1 dp carrier hold hold sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=8.6 ps=8.6
