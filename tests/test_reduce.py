@@ -48,6 +48,7 @@ def test_fingers_merged():
     assert report["before"] == 6 and report["after"] == 2
     assert set(merged) == {"X0", "X5", "X6"}
     assert field(merged["X0"], "m") == 4
+    assert field(merged["X0"], "mult") == 4
     assert field(merged["X0"], "w") == 10 and field(merged["X0"], "l") == 0.5
     assert field(merged["X0"], "ad") == pytest.approx((2.4 + 2.4 + 2.4 + 2.4) / 4)
     assert field(merged["X0"], "as") == pytest.approx((2.4 + 4.8 + 4.8 + 2.4) / 4)
