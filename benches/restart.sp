@@ -14,7 +14,7 @@ veln en 0 -5m
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pzp) v(pzn) v(xchip.vrect) v(xchip.vdd) v(xchip.chopa) v(xchip.chopb) v(xchip.por_n) i(vsense) v(ep) v(en) v(xchip.gatep) v(xchip.clk) v(xchip.xldo.nb) v(xchip.xldo.vb) v(xchip.xldo.gate) v(xchip.xldo.hold) v(xchip.xldo.tail) v(xchip.ib_ldo) v(xchip.xpor.qb) v(xchip.por_n) v(xchip.xpor.ok) v(xchip.xpor.okq) v(xchip.xpor.co) v(xchip.xpor.cd) v(xchip.xpor.above) v(xchip.xpor.validb) v(xchip.xpor.lowb) v(xchip.xldo.d) v(xchip.xpor.rel) v(xchip.xpor.ab) v(xchip.xpor.a) v(xchip.xpor.bb) v(xchip.xpor.nzb)
+save v(pzp) v(pzn) v(xchip.vrect) v(xchip.vdd) v(xchip.chopa) v(xchip.chopb) v(xchip.por_n) i(vsense) v(ep) v(en) v(xchip.gatep) v(xchip.gaten) v(xchip.clk) v(xchip.xpor.dgate) v(xchip.clear) v(xchip.xldo.nb) v(xchip.xldo.vb) v(xchip.xldo.gate) v(xchip.xldo.hold) v(xchip.xldo.tail) v(xchip.ib_ldo) v(xchip.xldo.d) v(xchip.xpor.qb) v(xchip.xpor.ok) v(xchip.xpor.okq) v(xchip.xpor.co) v(xchip.xpor.cd) v(xchip.xpor.above) v(xchip.xpor.validb) v(xchip.xpor.lowb) v(xchip.xpor.rel) v(xchip.xpor.ab) v(xchip.xpor.a) v(xchip.xpor.bb) v(xchip.xpor.nzb) v(xchip.xcmpp.nb) v(xchip.ib_cmp1) v(xchip.xcmpp.armed) v(xchip.xcmpp.hold) v(xchip.xcmpp.holdb) v(xchip.xcmpp.no) v(xchip.xcmpp.n1) v(xchip.xcmpp.drv) v(xchip.xcmpn.nb) v(xchip.ib_cmp2) v(xchip.xcmpn.armed) v(xchip.xcmpn.hold) v(xchip.xcmpn.holdb) v(xchip.xcmpn.no) v(xchip.xcmpn.n1) v(xchip.xcmpn.drv)
 tran 5n 67.0u
 let pz = v(pzp) - v(pzn)
 let vrect = v(xchip.vrect)
@@ -25,14 +25,20 @@ let porn = v(xchip.por_n)
 let ipz = i(vsense)
 let vin = v(ep) - v(en)
 let gatep = v(xchip.gatep)
+let gaten = v(xchip.gaten)
 let clk = v(xchip.clk)
+let dgate = v(xchip.xpor.dgate)
+let clear = v(xchip.clear)
 * nodes that time the release, read at each later arrival
+let res_store = v(xchip.vrect)
+let res_vdd = v(xchip.vdd)
 let res_ldo_bias = v(xchip.xldo.nb)
 let res_ldo_cascode = v(xchip.xldo.vb)
 let res_ldo_gate = v(xchip.xldo.gate)
 let res_ldo_hold = v(xchip.xldo.hold)
 let res_ldo_tail = v(xchip.xldo.tail)
 let res_ldo_bias_in = v(xchip.ib_ldo)
+let res_ldo_mirror = v(xchip.xldo.d)
 let res_por_latch = v(xchip.xpor.qb)
 let res_por_output = v(xchip.por_n)
 let res_por_enable = v(xchip.xpor.ok)
@@ -42,12 +48,29 @@ let res_por_compare_mirror = v(xchip.xpor.cd)
 let res_por_above = v(xchip.xpor.above)
 let res_por_valid = v(xchip.xpor.validb)
 let res_por_low = v(xchip.xpor.lowb)
-let res_ldo_mirror = v(xchip.xldo.d)
 let res_por_release = v(xchip.xpor.rel)
 let res_por_sample = v(xchip.xpor.ab)
 let res_por_sampled = v(xchip.xpor.a)
 let res_por_pass = v(xchip.xpor.bb)
 let res_por_packet = v(xchip.xpor.nzb)
-wrdata channel.txt pz vrect vdd chopa chopb porn ipz vin gatep clk res_ldo_bias res_ldo_cascode res_ldo_gate res_ldo_hold res_ldo_tail res_ldo_bias_in res_por_latch res_por_output res_por_enable res_por_enable_pullup res_por_compare res_por_compare_mirror res_por_above res_por_valid res_por_low res_ldo_mirror res_por_release res_por_sample res_por_sampled res_por_pass res_por_packet
+let res_cmpp_bias = v(xchip.xcmpp.nb)
+let res_cmpp_bias_in = v(xchip.ib_cmp1)
+let res_cmpp_arm = v(xchip.xcmpp.armed)
+let res_cmpp_hold = v(xchip.xcmpp.hold)
+let res_cmpp_hold_inverse = v(xchip.xcmpp.holdb)
+let res_cmpp_decision = v(xchip.xcmpp.no)
+let res_cmpp_inverter = v(xchip.xcmpp.n1)
+let res_cmpp_drive = v(xchip.xcmpp.drv)
+let res_cmpp_gate = v(xchip.gatep)
+let res_cmpn_bias = v(xchip.xcmpn.nb)
+let res_cmpn_bias_in = v(xchip.ib_cmp2)
+let res_cmpn_arm = v(xchip.xcmpn.armed)
+let res_cmpn_hold = v(xchip.xcmpn.hold)
+let res_cmpn_hold_inverse = v(xchip.xcmpn.holdb)
+let res_cmpn_decision = v(xchip.xcmpn.no)
+let res_cmpn_inverter = v(xchip.xcmpn.n1)
+let res_cmpn_drive = v(xchip.xcmpn.drv)
+let res_cmpn_gate = v(xchip.gaten)
+wrdata channel.txt pz vrect vdd chopa chopb porn ipz vin gatep gaten clk dgate clear res_store res_vdd res_ldo_bias res_ldo_cascode res_ldo_gate res_ldo_hold res_ldo_tail res_ldo_bias_in res_ldo_mirror res_por_latch res_por_output res_por_enable res_por_enable_pullup res_por_compare res_por_compare_mirror res_por_above res_por_valid res_por_low res_por_release res_por_sample res_por_sampled res_por_pass res_por_packet res_cmpp_bias res_cmpp_bias_in res_cmpp_arm res_cmpp_hold res_cmpp_hold_inverse res_cmpp_decision res_cmpp_inverter res_cmpp_drive res_cmpp_gate res_cmpn_bias res_cmpn_bias_in res_cmpn_arm res_cmpn_hold res_cmpn_hold_inverse res_cmpn_decision res_cmpn_inverter res_cmpn_drive res_cmpn_gate
 .endc
 .end

@@ -19,7 +19,13 @@ EDGE_TOLERANCE = 0.25
 EDGE_GUARD = 2e-9
 SETTLE_SHARE = 0.02
 GAP_AFTER_PULSE = 20e-6
-WAKEUP_SECOND_CYCLES = 192
+
+STARTUP_CYCLES = 20
+GATE_COLUMNS = ("gatep", "gaten")
+GATE_VRECT_MIN = 0.8
+# The release latch's set stack switches with its enable near 0.4 VDD.
+ENABLE_SHARE = 0.4
+RESTART_COLUMNS = ("gaten", "dgate", "clear", "res_por_above", "res_por_enable", "res_por_release")
 
 # A chop node counts as high only once the rail is up, so that noise on a
 # dead rail is not read as a phase.
@@ -110,9 +116,9 @@ def crossings(time, level, rising):
     return np.array(edges)
 
 
-def logic_level(data, name):
+def logic_level(data, name, share=0.5):
     vdd = data["vdd"]
-    level = data[name] - 0.5 * vdd
+    level = data[name] - share * vdd
     return np.where(vdd > RAIL_VALID, level, -1.0)
 
 
@@ -492,37 +498,81 @@ def residual(data, when):
     return values[worst]
 
 
+# Count start-up cycles with a pass gate held low
+# A gate that stays under half of VRECT through a whole cycle, once VRECT can
+# turn a pass device on, lets the piezo current flow both ways and stalls the
+# store. Below GATE_VRECT_MIN the body diodes carry the charge.
+def low_gate_cycles(data, arrival, period, cycles=STARTUP_CYCLES):
+    time = data["time"]
+    require_length(data, arrival, period, cycles)
+    count = 0
+    for n in range(cycles):
+        inside = (time >= arrival + n * period) & (time <= arrival + (n + 1) * period)
+        vrect = data["vrect"][inside]
+        if inside.sum() < 3 or vrect.min() < GATE_VRECT_MIN:
+            continue
+        count += any(np.all(data[gate][inside] < 0.5 * vrect) for gate in GATE_COLUMNS)
+    return count
+
+
+# Highest value of a column over the start-up of a pulse
+def startup_max(data, name, arrival, period, cycles=STARTUP_CYCLES):
+    return float(window_range(data, name, arrival, arrival + cycles * period).max())
+
+
+# How far each input of the release latch was past its threshold
+# Each is a share of what that input gained over the carrier cycle before the
+# latch set, so a share under 1 means one cycle less of charge would have moved
+# the release by a cycle.
+def decision_margins(data, arrival):
+    time = data["time"]
+    release = crossings(time, logic_level(data, "res_por_release"), True)
+    release = release[release > arrival]
+    if not release.size:
+        raise MeasureError(f"the release latch does not set after the arrival at {arrival:.3e} s")
+    set_time = float(release[0])
+    period = 1 / CARRIER_HZ
+    margins = {}
+    for name, column, level, share in (("trip", "vrect", "res_por_above", 0.5),
+                                       ("enable", "res_por_enable", "res_por_enable", ENABLE_SHARE)):
+        rises = crossings(time, logic_level(data, level, share), True)
+        rises = rises[(rises > arrival) & (rises <= set_time)]
+        if not rises.size:
+            raise MeasureError(f"res_por_{name} does not rise before the release latch sets")
+        step = sample(data, column, set_time) - sample(data, column, set_time - period)
+        if step <= 0:
+            raise MeasureError(f"{column} does not rise in the cycle before the release latch sets")
+        margins[name] = (sample(data, column, set_time) - sample(data, column, float(rises[-1]))) / step
+    return margins
+
+
 # Wakeup bench
-# The first pulse is only as long as its final envelope needs, and the
-# second stops once its settling can be judged.
+# The first pulse is only as long as its final envelope needs. The second
+# stops once its first chop phase has been read, which is all that the phase
+# and residual figures need, so wake-up is judged on the first pulse.
 def wakeup(data, arrivals, period, cycles):
     if len(arrivals) < 2:
         raise MeasureError("the wakeup bench needs two arrivals")
-    first_arrival, second_arrival = arrivals[:2]
+    first_arrival = arrivals[0]
     first_cycles = cycles[0]
     require_length(data, first_arrival, period, first_cycles)
-    second_cycles = min(PULSE_CYCLES, int((data["time"][-1] - second_arrival) / period))
-    if second_cycles < WAKEUP_SECOND_CYCLES:
-        raise MeasureError(f"record holds {max(second_cycles, 0)} cycles of the second pulse, "
-                           f"at least {WAKEUP_SECOND_CYCLES} are needed")
+    if data["time"][-1] < arrivals[1]:
+        raise MeasureError("record ends before the second pulse")
 
     first_envelope = envelope(read_windows(data, first_arrival, period, first_cycles))
-    second_envelope = envelope(read_windows(data, second_arrival, period, second_cycles))
-    if len(first_envelope) < 4 or len(second_envelope) < 2:
-        raise MeasureError("no chop phase found")
+    if len(first_envelope) < 4:
+        raise MeasureError("fewer than four chop phases in the first pulse")
     final = float(np.mean([value for _, value in first_envelope[-4:]]))
     if final == 0:
         raise MeasureError("final envelope is zero")
     print(f"final envelope {final * 1e3:.3f} mV from the first pulse")
+    settle = settle_cycle(first_envelope, final, first_cycles)
+    print(f"settled at cycle {settle}")
 
-    settle = [settle_cycle(first_envelope, final, first_cycles),
-              settle_cycle(second_envelope, final, second_cycles)]
-    print(f"settled at cycle {settle[0]} and {settle[1]}")
-
-    figures = {"wakeup_cycles": max(settle)}
+    figures = {"wakeup_cycles": settle}
     figures.update(restart(data, arrivals[:2], period, cycles))
-    figures["vrect_at_second_v"] = sample(data, "vrect", second_arrival)
-    figures["vdd_at_second_v"] = sample(data, "vdd", second_arrival)
+    figures["vrect_at_second_v"] = sample(data, "vrect", arrivals[1])
+    figures["vdd_at_second_v"] = sample(data, "vdd", arrivals[1])
     return figures
 
 
@@ -547,6 +597,17 @@ def restart(data, arrivals, period, cycles):
     figures["capture_margin_cycles"] = min(capture_margin(data, arrival, period)
                                            for arrival in arrivals)
     figures["residual_max_mv"] = 1e3 * max(residual(data, arrival) for arrival in arrivals[1:])
+
+    missing = [name for name in RESTART_COLUMNS if name not in data]
+    if missing:
+        raise MeasureError(f"missing column(s) {' '.join(missing)} for the start-up figures")
+    for k, arrival in enumerate(arrivals, start=1):
+        for name, value in decision_margins(data, arrival).items():
+            figures[f"decision_margin_{name}_{k}"] = value
+    figures["low_gate_cycles"] = sum(low_gate_cycles(data, arrival, period) for arrival in arrivals)
+    figures["discharge_gate_max_v"] = max(startup_max(data, "dgate", arrival, period)
+                                          for arrival in arrivals)
+    figures["clear_max_v"] = max(startup_max(data, "clear", arrival, period) for arrival in arrivals)
     return figures
 
 

@@ -43,6 +43,11 @@ class Pulse:
     overdrive: float = 0.03
     overdrive_share: float = 0.0
     spike: float = 0.0
+    stalled: tuple = ()
+    stalled_gate: str = "gatep"
+    discharge_gate: float = 0.0
+    trip: float = 7.3
+    enable: float = 6.8
 
 
 def value_at(spec, cycle, time):
@@ -64,12 +69,16 @@ def chop_schedule(pulse):
 
 
 # Write a synthetic wrdata file
-def synthesize(path, pulses, stop=None, columns=envelope.COLUMNS + ("res_node",), drop=None,
+RESTART_COLUMNS = ("gaten", "dgate", "clear", "res_por_above", "res_por_enable", "res_por_release")
+ALL_COLUMNS = envelope.COLUMNS + ("res_node",) + RESTART_COLUMNS
+
+
+def synthesize(path, pulses, stop=None, columns=ALL_COLUMNS, drop=None,
                header_names=None, residual=0.0):
     last = pulses[-1]
     stop = stop if stop is not None else last.arrival + (last.reset + 5) * PERIOD
     time = np.arange(0, stop, STEP)
-    data = {name: np.zeros_like(time) for name in envelope.COLUMNS + ("res_node",)}
+    data = {name: np.zeros_like(time) for name in ALL_COLUMNS}
     data["res_node"] += residual
     data["vdd"] += 0.03
     data["vrect"] += 0.08
@@ -110,9 +119,25 @@ def synthesize(path, pulses, stop=None, columns=envelope.COLUMNS + ("res_node",)
         data["ipz"] = np.where(inside, pz / 4e3, data["ipz"])
         data["vin"] = np.where(inside, vin, data["vin"])
         data["vdd"] = np.where(inside, vdd, data["vdd"])
-        data["vrect"] = np.where(inside, np.where(carrier_on, 0.08 + (rail - 0.08) * charge, 1.0),
+        store_charge = np.clip(cycle / 12, 0, 1)
+        data["vrect"] = np.where(inside, np.where(carrier_on, 0.08 + (rail - 0.08) * store_charge, 1.0),
                                  data["vrect"])
         data["gatep"] = np.where(inside, np.where(conducting, 0.0, data["vrect"]), data["gatep"])
+        conducting_n = carrier_on & (phase >= 0.65) & (phase < 0.85)
+        data["gaten"] = np.where(inside, np.where(conducting_n, 0.0, data["vrect"]), data["gaten"])
+        for n in pulse.stalled:
+            held = inside & (cycle >= n - 0.01) & (cycle < n + 1.01)
+            data[pulse.stalled_gate] = np.where(held, 0.0, data[pulse.stalled_gate])
+        bump = inside & (cycle >= 5) & (cycle < 5.2)
+        data["dgate"] = np.where(bump, pulse.discharge_gate, data["dgate"])
+        data["clear"] = np.where(bump, 0.5 * pulse.discharge_gate, data["clear"])
+
+        # Release latch inputs: trip past VDD / 2 and enable past 0.4 VDD, the latch half a cycle after
+        data["res_por_above"] = np.where(inside, (cycle >= pulse.trip) * vdd, data["res_por_above"])
+        enable_level = np.clip(0.4 + 0.25 * (cycle - pulse.enable), 0, 1) * vdd
+        data["res_por_enable"] = np.where(inside, enable_level, data["res_por_enable"])
+        latch = (cycle >= max(pulse.trip, pulse.enable) + 0.5) & (cycle < pulse.reset)
+        data["res_por_release"] = np.where(inside, latch * vdd, data["res_por_release"])
         data["clk"] = np.where(inside, conducting * vdd, data["clk"])
         data["chopa"] = np.where(inside, chopa * vdd, data["chopa"])
         data["chopb"] = np.where(inside, chopb * vdd, data["chopb"])
@@ -270,19 +295,17 @@ def test_record_gain(tmp_path, gain):
     assert figures["chop_edge_errors"] == 0
 
 
-# Wakeup in both orders
-@pytest.mark.parametrize("slow_first", [True, False])
-def test_wakeup_worse_pulse(tmp_path, slow_first):
-    second = ARRIVAL + 420 * PERIOD + 20e-6
-    slow, fast = 100, 80
-    pulses = [Pulse(vin=10e-3, modulation_from=slow if slow_first else fast),
-              Pulse(arrival=second, vin=10e-3, cycles=240, reset=260,
-                    modulation_from=fast if slow_first else slow)]
-    figures = measured(tmp_path, "wakeup", pulses, stop=second + 240.5 * PERIOD)
+# Wake-up of the first pulse, short second pulse
+@pytest.mark.parametrize("modulation_from, settled", [(100, 126), (80, 110)])
+def test_wakeup_first_pulse(tmp_path, modulation_from, settled):
+    second = ARRIVAL + 400 * PERIOD + 20e-6
+    pulses = [Pulse(vin=10e-3, modulation_from=modulation_from, reset=400),
+              Pulse(arrival=second, vin=10e-3, cycles=48, reset=50)]
+    figures = measured(tmp_path, "wakeup", pulses, stop=second + 48.5 * PERIOD)
 
     # Windows start at cycle 30 + 16 k and a value needs two clean windows, so
     # modulation from cycle 100 settles at the window from cycle 126.
-    assert figures["wakeup_cycles"] == 126
+    assert figures["wakeup_cycles"] == settled
     assert figures["phase_shift_cycles"] == pytest.approx(0, abs=0.05)
     assert figures["release_cycle_1"] == pytest.approx(8.3, abs=0.05)
     assert figures["release_cycle_2"] == pytest.approx(8.3, abs=0.05)
@@ -291,11 +314,11 @@ def test_wakeup_worse_pulse(tmp_path, slow_first):
 
 
 def test_wakeup_phase_shift(tmp_path):
-    second = ARRIVAL + 420 * PERIOD + 20e-6
-    pulses = [Pulse(vin=10e-3),
-              Pulse(arrival=second, vin=10e-3, cycles=240, reset=260,
+    second = ARRIVAL + 400 * PERIOD + 20e-6
+    pulses = [Pulse(vin=10e-3, reset=400),
+              Pulse(arrival=second, vin=10e-3, cycles=48, reset=50,
                     release=9.3, first_on=13.8, first_off=23.3)]
-    figures = measured(tmp_path, "wakeup", pulses, stop=second + 240.5 * PERIOD)
+    figures = measured(tmp_path, "wakeup", pulses, stop=second + 48.5 * PERIOD)
     assert figures["phase_shift_cycles"] == pytest.approx(1.0, abs=0.05)
     assert figures["release_cycle_2"] == pytest.approx(9.3, abs=0.05)
 
@@ -331,7 +354,8 @@ def test_cycle_peaks():
 def test_reads_node_names(tmp_path):
     names = ["time", "pz", "v(vrect)", "v(vdd)", "v(chopa)", "v(chopb)", "porn", "ipz", "vin",
              "v(gatep)", "clk", "v(res_node)"]
-    path = synthesize(tmp_path / "names.txt", [Pulse(vin=staircase_input)], header_names=names)
+    path = synthesize(tmp_path / "names.txt", [Pulse(vin=staircase_input)], header_names=names,
+                      columns=envelope.COLUMNS + ("res_node",))
     data = envelope.read_wrdata(path)
     assert set(data) == set(envelope.COLUMNS) | {"res_node"}
     assert data["vdd"].max() == pytest.approx(VDD)
@@ -421,10 +445,10 @@ def test_overdrive_share(tmp_path):
 @pytest.mark.parametrize("releases, margin", [((8.3, 8.7), 0.15), ((8.7, 8.3), 0.15),
                                               ((8.7, 8.6), 0.45)])
 def test_capture_margin(tmp_path, releases, margin):
-    second = ARRIVAL + 420 * PERIOD + 20e-6
-    pulses = [Pulse(vin=10e-3, release=releases[0]),
-              Pulse(arrival=second, vin=10e-3, cycles=240, reset=260, release=releases[1])]
-    figures = measured(tmp_path, "wakeup", pulses, stop=second + 240.5 * PERIOD, residual=0.04)
+    second = ARRIVAL + 400 * PERIOD + 20e-6
+    pulses = [Pulse(vin=10e-3, release=releases[0], reset=400),
+              Pulse(arrival=second, vin=10e-3, cycles=48, reset=50, release=releases[1])]
+    figures = measured(tmp_path, "wakeup", pulses, stop=second + 48.5 * PERIOD, residual=0.04)
     assert figures["capture_margin_cycles"] == pytest.approx(margin, abs=0.01)
     assert figures["residual_max_mv"] == pytest.approx(40, abs=0.01)
 
@@ -452,3 +476,60 @@ def test_restart_needs_residual_columns(tmp_path):
     result, figures = run_tool("restart", path, "--arrivals", f"{ARRIVAL:.9e},{second:.9e}")
     assert result.returncode != 0 and not figures
     assert "res_" in result.stderr
+
+
+# Start-up figures of the restart bench
+def restart_pulses(first=None, second=None):
+    second_arrival = ARRIVAL + 64 * PERIOD + 3e-6
+    pulses = [Pulse(vin=10e-3, cycles=64, reset=70, **(first or {})),
+              Pulse(arrival=second_arrival, vin=10e-3, cycles=64, reset=70, **(second or {}))]
+    return pulses, second_arrival + 66 * PERIOD
+
+
+def test_restart_clean_start(tmp_path):
+    pulses, stop = restart_pulses()
+    figures = measured(tmp_path, "restart", pulses, stop=stop)
+    assert figures["low_gate_cycles"] == 0
+    assert figures["discharge_gate_max_v"] == pytest.approx(0, abs=1e-9)
+    assert figures["clear_max_v"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("stall_first", [True, False])
+def test_restart_low_gate_cycles(tmp_path, stall_first):
+    stall = {"stalled": (4, 5, 6), "stalled_gate": "gaten"}
+    pulses, stop = restart_pulses(*((stall, None) if stall_first else (None, stall)))
+    figures = measured(tmp_path, "restart", pulses, stop=stop)
+    assert figures["low_gate_cycles"] == 3
+
+
+def test_restart_low_gate_needs_store(tmp_path):
+    # A gate held low while the store is still under a threshold counts nothing.
+    pulses, stop = restart_pulses({"stalled": (1, 2)})
+    figures = measured(tmp_path, "restart", pulses, stop=stop)
+    assert figures["low_gate_cycles"] == 0
+
+
+@pytest.mark.parametrize("order", [(0.3, 0.7), (0.7, 0.3)])
+def test_restart_discharge_gate(tmp_path, order):
+    pulses, stop = restart_pulses({"discharge_gate": order[0]}, {"discharge_gate": order[1]})
+    figures = measured(tmp_path, "restart", pulses, stop=stop)
+    assert figures["discharge_gate_max_v"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["clear_max_v"] == pytest.approx(0.35, abs=1e-6)
+
+
+def test_restart_decision_margins(tmp_path):
+    pulses, stop = restart_pulses({"trip": 7.3, "enable": 6.8}, {"trip": 7.05, "enable": 7.3})
+    figures = measured(tmp_path, "restart", pulses, stop=stop)
+    assert figures["decision_margin_trip_1"] == pytest.approx(0.5, abs=0.02)
+    assert figures["decision_margin_enable_1"] == pytest.approx(1.0, abs=0.02)
+    assert figures["decision_margin_trip_2"] == pytest.approx(0.75, abs=0.02)
+    assert figures["decision_margin_enable_2"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_restart_needs_startup_columns(tmp_path):
+    pulses, stop = restart_pulses()
+    path = synthesize(tmp_path / "nodgate.txt", pulses, stop=stop, drop="dgate")
+    arrivals = ",".join(f"{pulse.arrival:.9e}" for pulse in pulses)
+    result, figures = run_tool("restart", path, "--arrivals", arrivals)
+    assert result.returncode != 0 and not figures
+    assert "dgate" in result.stderr
