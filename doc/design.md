@@ -1,0 +1,68 @@
+# Design of the channel
+
+This document describes the circuit of each block, the measurements that the benches make, and the drawn core. The figures it gives name the run that made them; the README's results table holds the sign-off figures.
+
+## Blocks
+
+The rectifier is a cross-coupled pair of nfet_g5v0d10v5 devices to ground and two pfet_g5v0d10v5 pass devices to VRECT, each driven by a common-gate comparator of its terminal against VRECT. The comparator's pair is 16 um2 a side at L 1 um with long strong-inversion sinks, for about 4 mV of offset one sigma (the 2.6 mV of the earlier L 2 pair scaled by area). The short pair lets the sense current grow fast enough that the pass device opens on the conduction plateau. While an arm node is high, a steered sink adds to the reference current, so the turn-on threshold lies below VRECT and the sense device already carries about 6 uA as the terminal reaches VRECT. The decision and driver delay are then spent while the terminal is still rising, and the pass device closes within a few millivolts of VRECT. The per-cycle peak of the piezo voltage lies on the rectifier's conduction plateau (VRECT plus the pass and ground drops), not on a comparator spike. Once the pass device is on, the arm node ramps down at 1.5 uA, and after about 30 ns the hold inverter steers the sink to the sense side, which puts the threshold about 6 mV forward of the balance. A clamp holds the decision node near 2 V while the pass device is on, so the decision delay on the slowly falling current hardly depends on VRECT, and that delay opens the pass device on the reverse side of zero current. The terminal then steps down rather than up. The arm node is charged again only while the terminal is low, which allows one turn-on per carrier cycle. The comparator holds no latch, so no feedback loop inside it can flip within one time step of the solver. The pzp comparator's gate drive also feeds `clockshift`, which makes the 1.8 V carrier clock.
+
+The 130 pF store (72 MIM units) holds VRECT, and a two-stage LDO with a pfet_g5v0d10v5 pass device makes VDD = 1.5 VREF from it. A delayed PMOS holds the pass gate at VRECT for about 1 us after a fast VRECT edge, so VDD cannot overshoot at pulse arrival. The POR compares VRECT with VDD through two res_high_po dividers, so that its release level does not move with threshold voltages. It draws 0.5 uA from VRECT at 2.0 V and 1.8 uA at 4.5 V, most of it in the dividers and the carrier detector, and 0.8 uA from VDD, against about 1 uA in the plan. Its ratio comparator trips at VRECT = 1.222 VDD, 2.2 V by design, and at 2.255 V at all three corners in block runs. The 55 mV above the divider's ratio has not been traced to a device. The latch then sets only after a slowly rising enable, so that the comparator has settled first. The enable is charged only while pzn is high, the latch output is taken while pzp is high, and it is passed on as por_n while pzn is high. por_n therefore rises on the pzn edge, about 0.55 cycle into a carrier period and 0.38 to 0.41 cycle from the nearest clk edge, two to three cycles after VRECT passes the trip level. Both values are kept: a lower-current POR that released at 2.18 V (0.76 to 1.30 uA) was built with a carrier-timed release, and it was kept out of the channel because it still moved the release by one cycle between pulses and doubled the channel's transistor count (see `doc/failures.md`). A carrier detector that runs from its own hold capacitor discharges VRECT and VDD below 0.1 V within about 1.2 us of the carrier stopping at the typical corner. The same gate clears the LDO's bias, cascode, tail, mirror, gate and start-up hold nodes and the POR's logic nodes through small NMOS devices. Every node of the latch and of the two stages carries a 50 fF MIM capacitor, which holds its state while VRECT dips below the trip level under full-scale modulation. At the slow corner and 0 C the hold supply reaches only about 1.5 V and the discharge gate about 0.9 V, so the two discharge devices are native nfet_05v0_nvt devices, which empty VRECT within about 3 us there. The clear devices are still 5 V nfets, which leave the LDO's start-up hold node charged after a 3 us gap at that corner (see `doc/failures.md`).
+
+The sequencer (`rtl/sequencer.sv`) runs inside ngspice through d_cosim with Icarus. After the POR release and a two-flop synchronizer, it precharges the OTA inputs (phi1, 4 cycles), resets the feedback capacitors while the chopper grounds the electrode side of Cin (phi2, 12 cycles), and then chops at f_r/32 with half a carrier cycle between chopa and chopb. Its five-bit counter restarts from START = 6 on every release, which puts each chop edge 14 carrier cycles after a staircase step at the typical corner.
+
+The OTA is a current-reuse pair of pfet_01v8_lvt and nfet_01v8 devices with capacitive feedback (Cin/Cf = 13, 3.22 pF against 0.249 pF) and a CMFB loop. The first ratio of about 11 (the plan names 10) left the envelope gain at 16.3 dB at the slow corner and 4.5 V peak once the drawn comparator's reverse turn-off had lowered the rectifier's output resistance (staircase, extracted core), so the ratio was raised to centre the gain in its window. The modulator forces the OTA output across a triode pair through pfet_01v8_lvt super source followers, in series with res_high_po resistors that take about half of the voltage. A replica of fourteen triode units in series and a res_high_po reference each sink about 0.35 uA from the follower sources, so 125 to 151 mV lie across each, and an amplifier with about 1 mV of offset (three sigma, input pair of 360 um2 per side) sets the triode gates so that k/R_tri tracks the reference: 105 to 118 uA/V over the corners and within 1% over the five mismatch samples (modulator bench). A 3.4 pF Miller capacitor with an 800 kOhm zero resistor puts that loop's crossover at 77 to 128 kHz with 53 to 70 degrees of margin (ssf_loop, extracted modulator), and the triode gate settles within 1% in 3.6 to 6.4 us after the enable (block transient, schematic). The triode pair and replica are pfet_01v8_lvt, like the followers, so that the gate stays at 0.25 to 0.46 V at every corner. The follower branch current is mirrored ten times and sunk from VRECT through an nfet_g5v0d10v5 cascode, so that I_m = k (I_B + v_od/R_tri) reaches VRECT alone and the VDD load does not depend on the signal.
+
+Devices were sized from gm/ID tables that `design/gmid.py` makes from ngspice sweeps of the kit's devices. Each device carries its reason in a comment beside it.
+
+## Measurement
+
+`measure/envelope.py` reads the `wrdata` file of a bench. It takes the peak of the differential piezo voltage in every carrier cycle, finds the chop phases from the chip's own chop nodes, and averages the peaks over the last half of each phase. Each phase value minus the mean of its two neighbours, times the chop sign and halved, is the demodulated subcarrier amplitude. The electrode input passes through the same operator, so a linear channel fits exactly. The gain is the slope of the best-fit line of output against input, and the nonlinearity is the largest distance from that line as a share of the fitted output span over 20 mV.
+
+A sampled peak is refined with a parabola only where the parabola through the top three samples also predicts the two samples beyond them, so a peak that ends in a step keeps its highest sample and is never extrapolated. The staircase bench also counts the cycles whose peak lies outside the pzp pass device's conduction window (`edge_peak_cycles`), and demodulates the peak's excess over VRECT alongside VRECT itself, so that `overdrive_share_pct` is the share of the envelope that is not carried by VRECT. The wakeup and restart benches print the release cycle of each pulse, the distance of the release from the nearest clk rising edge (`capture_margin_cycles`), and the largest voltage on the nodes that time the release at each later arrival (`residual_max_mv`).
+
+`measure/rectifier.py` reads the rectifier bench, which runs the bridge, both comparators and the store alone under a load that steps between two levels every 16 cycles. It prints the gate pulses per half cycle, the cycles whose peak lies on an edge, the overdrive's share of the VRECT modulation, the pass current at turn-off and the forward drop at 0.5 mA.
+
+The OTA and super source follower benches break their loops with a Tian probe, at small res_high_po resistors placed as break points. The LDO's loop has no break point that a bench can reach at the cell's ports. The `ldo_loop` bench therefore takes the loop gain from the closed-loop response to a small signal at vref, T = H/(1 - H) with H = v(fb)/v(vref). A scratch copy of the LDO with a series probe at the amplifier input gave margins about 3 degrees higher.
+
+
+## Layout
+
+`layout/draw.py` draws the bridge, the modulator and the comparator from rectangles on the kit's layers with gdstk, one function per block, and `make layout` writes them to `build/gds/`. CI draws them from source before the sign-off. Each drawn block has a configuration of its own (`signoff/bridge.toml`, `signoff/modulator.toml`, `signoff/comparator.toml`) with one row on its extracted netlist, and `signoff/backscatter.toml` simulates all three from their extraction, with capacitance only.
+
+| Block | Area | DRC, KLayout and Magic | LVS | Wiring | Row on the extracted layout | tt | slow | fast | `signoff run` |
+|---|---|---|---|---|---|---|---|---|---|
+| bridge | 1,038 um2 | clean | 4 devices, 6 ports | 177.5 fF | forward drop at 0.5 mA, at most 100 mV | 54.7 | 74.8 | 38.6 | 15 s |
+| modulator | 25,385 um2 | clean | 112 devices, 7 ports | 1,813 fF | k/R_tri, 95 to 125 uA/V | 110.9 | 104.4 | 121.4 | 42 s |
+| comparator | 4,935 um2 | clean | 26 devices, 5 ports | 319 fF | turn-off current with one pass device on a held VRECT, at most 0 uA | -266.5 | -215.7 | -339.2 | 10 s |
+
+The figures come from `signoff run` of each configuration on the extracted layout, with capacitance only, run on the circuit of commit f0ebc11 (the commit of the final sign-off run), with the reduced netlists of `make reduce`, while that sign-off run shared the machine. The schematic gives 54.2, 74.0 and 38.5 mV for the bridge and 109.8, 105.2 and 118.3 uA/V for the modulator at the same corners (`signoff sim --schematic`, before the replica loop's new compensation, which leaves k/R_tri unchanged). The forward drop is the pass device's drop from pzp to VRECT with its gate at ground plus the ground device's drop, both at 0.5 mA. Its limit of 100 mV is 5% of the 4 kOhm source at that current. The k/R_tri limit is the 110 uA/V of the gain budget, widened by the reference resistor's corners of about 13%. The comparator's turn-off is taken where its gate has risen through a tenth of VRECT, with the terminal driven 0.8 V above a held VRECT through 2 kOhm (`benches/comparator.sp`).
+
+Magic extracts every finger of a multi-finger device as a device of its own and keeps the shorted dummies, so the three blocks hold 162 transistors in their extraction against 83 in their schematics. `make reduce` extracts them with `signoff extract` and writes `build/reduced/CELL.spice` with `layout/reduce.py`. Fingers with the same model, gate, bulk, w, l and drain and source pair become one instance with `m` and `mult` (the kit's mismatch divides by the square root of `mult`), and their ad, as, pd and ps are averaged after each finger is turned to one drain and source orientation, so the junction totals are kept. A device whose four terminals lie on one net is dropped. Every capacitor and every other element is kept as extracted. Each [[cell]] of a drawn block points `extracted` at this netlist, so signoff checks it against the schematic and simulates it in place of Magic's.
+
+| Block | Transistors extracted | Reduced | Merged groups | Dummies dropped |
+|---|---|---|---|---|
+| bridge | 40 | 4 | 4 | 0 |
+| modulator | 85 | 50 | 13 | 4 |
+| comparator | 37 | 25 | 4 | 4 |
+
+The modulator's reduced netlist holds four transistors fewer than its schematic, because xmnra and xmnrb, and xmosa to xmosd, are parallel there too. In the channel, which holds two comparators, 231 transistors are evaluated at every time point rather than 326. The rectifier bench at tt runs at 240 ms of CPU a carrier cycle on the reduced netlists against 680 ms on Magic's, with the same number of time points (see `doc/simulation.md`).
+
+![Bridge layout](bridge_layout.png)
+
+Each bridge device is ten fingers of W 10 um at L 0.5 um in its own guard ring, p+ around the ground pair and n+ inside the nwell around the pass pair. Sources and drains are first-metal strips, which carry at most 0.14 mA each of the 0.7 mA peak, joined by second-metal buses over each half of the device. A third-metal plate in each column carries pzp or pzn from the pass device to the ground device below it, and VRECT and ground leave on third-metal straps 7.2 and 8.8 um wide across the whole block.
+
+![Modulator layout](modulator_layout.png)
+
+The modulator's devices stand in rows that face three routing channels. Every device brings its gate, source and drain to the channel on first metal, and every net has its own second-metal track in a channel. Pins of the lower row rise to their track on first metal and pins of the upper row come down on third metal, so the two never cross. Ports, capacitor plates and nets that reach more than one channel meet on third-metal spines at the left edge. The MIM capacitors stand in a column on the right, with fourth-metal leads to the spines.
+
+| Group | Drawing |
+|---|---|
+| Output mirror | One row of thirteen equal islands of W 2 L 8: a dummy, five fingers of xmo, xmd2, five fingers of xmo and a dummy; xmd1 follows |
+| Triode pair and replica | Dummy, A, B, the replica's seven units in one stack, B, A and a dummy in one nwell on mid, each of xmta and xmtb as two halves of W 1.5; the reference resistor stands beside them |
+| Follower pair | Four nwells in the order sp, sn, sp, sn, each with one half of xmf1 or xmf2 (W 3), because each device's well is its own source |
+| Cascode | xmcas as two fingers of W 5 in an HVI region of its own, with its own tap |
+| Resistors | res_high_po segments in series, as the schematic lists them |
+
+![Comparator layout](comparator_layout.png)
+
+The comparator is drawn in the modulator's style, with one channel between an nmos row and a pmos row, all of it under one thick-oxide marker. The common-gate pair stands as A B B A between dummies, each unit two fingers of W 4 um about a shared drain, in one nwell with the bias and logic pmos. The nmos row holds the long sinks with the steered sink and the reference each split in halves about the devices of the decision node, so that their ratio holds against gradients and the decision node's track stays short. The arm node's MIM stands beside the rows with its own plate lead. The decision node still carries about 23 fF of wiring against the 3 fF of the first estimate, which lengthens the turn-off delay (see `doc/failures.md`).
