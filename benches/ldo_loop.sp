@@ -51,5 +51,6 @@ foreach margin $margins
   end
 end
 echo "phase_margin_deg = $&worst"
+rusage time accept totiter
 .endc
 .end

@@ -73,5 +73,6 @@ echo "replica_mv = $&rep_mv"
 echo "reference_mv = $&ref_mv"
 echo "mid_v = $&vmid"
 echo "vdd_current_ua = $&idd_ua"
+rusage time accept totiter
 .endc
 .end

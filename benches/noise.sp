@@ -53,5 +53,6 @@ if lowest > 0
 else
   echo "input-referred spectrum has a point that is negative or undefined: $&lowest"
 end
+rusage time accept totiter
 .endc
 .end

@@ -26,5 +26,6 @@ let vin = v(ep) - v(en)
 let gatep = v(xchip.gatep)
 let clk = v(xchip.clk)
 wrdata channel.txt pz vrect vdd chopa chopb porn ipz vin gatep clk
+rusage time accept totiter
 .endc
 .end

@@ -73,5 +73,6 @@ let res_cmpn_inverter = v(xchip.xcmpn.n1)
 let res_cmpn_drive = v(xchip.xcmpn.drv)
 let res_cmpn_gate = v(xchip.gaten)
 wrdata channel.txt pz vrect vdd chopa chopb porn ipz vin gatep gaten clk dgate clear res_store res_vdd res_ldo_bias res_ldo_cascode res_ldo_gate res_ldo_hold res_ldo_tail res_ldo_bias_in res_ldo_mirror res_por_latch res_por_output res_por_enable res_por_enable_pullup res_por_compare res_por_compare_mirror res_por_above res_por_valid res_por_low res_por_release res_por_sample res_por_sampled res_por_pass res_por_packet res_cmpp_bias res_cmpp_bias_in res_cmpp_arm res_cmpp_hold res_cmpp_hold_inverse res_cmpp_decision res_cmpp_inverter res_cmpp_drive res_cmpp_gate res_cmpn_bias res_cmpn_bias_in res_cmpn_arm res_cmpn_hold res_cmpn_hold_inverse res_cmpn_decision res_cmpn_inverter res_cmpn_drive res_cmpn_gate
+rusage time accept totiter
 .endc
 .end
