@@ -27,6 +27,13 @@ xchop vinp vinn cinp cinn chopa chopb phi2 0 chopper
 xota cinp cinn outp outn vdd ib_ota phi1 phi2 0 ota
 xmod outp outn vrect vdd ib_mod en 0 modulator
 
+* Hold the input gates at the precharge level in place of the open switches.
+* Without it they see only leakage and gmin, about 4 pA/V, and an operating
+* point with them 0.5 V low and the input pair cut off still meets the 1 pA
+* current tolerance. 10 GOhm is 100 times the input capacitors' impedance at 100 Hz.
+rhp xota.vref xota.gp 10g
+rhn xota.vref xota.gn 10g
+
 * Tian probes in the feedback paths and at the tail gate, driver side first
 vfa xota.xrfa.rb xota.gp dc 0 ac 0
 ifa 0 xota.xrfa.rb dc 0 ac 0
