@@ -6,6 +6,7 @@ BUILD := build
 CROSSED_BENCHES := ldo_loop ota_loop ssf_loop noise modulator rectifier
 DRAWN := bridge modulator comparator
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PACKAGES := $(BUILD)/requirements.stamp
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
 .PHONY: all sequencer gmid test layout reduce layout-plots check typical pulse-time step-check reference amplitude-phase crossed clean
@@ -21,16 +22,25 @@ $(BUILD)/sequencer.vvp: rtl/sequencer.sv | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
+# Install the Python packages once per clone
+# The distribution may mark the system Python as externally managed, and pip
+# is told to install into it anyway, as on the CI machine.
+$(PACKAGES): requirements.txt | $(BUILD)
+	@echo "packages: installing requirements.txt"
+	@PIP_BREAK_SYSTEM_PACKAGES=1 PIP_DISABLE_PIP_VERSION_CHECK=1 \
+		$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
+	@touch $@
+
 # Build the gm/ID sizing tables
-gmid:
+gmid: $(PACKAGES)
 	$(PYTHON) design/gmid.py
 
 # Run the unit tests
-test: sequencer
+test: sequencer $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 # Draw the core's layout into build/gds
-layout:
+layout: $(PACKAGES)
 	$(PYTHON) layout/draw.py
 
 # Extract the drawn blocks and merge their fingers into build/reduced
