@@ -56,13 +56,16 @@ layout-plots: layout
 	$(PYTHON) layout/plot.py $(DRAWN)
 
 # Run the tests, then the sign-off of every configuration
+# Every configuration runs even after one has failed, so that each verdict is
+# printed; the target fails afterwards if any did.
 check: test reduce
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 		echo "check: signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
-	@echo "check: pending items (signoff/pending)"
-	@cat signoff/pending
+		signoff run $$config || { echo "check: $$config did not pass"; status=1; }; \
+	done; \
+	echo "check: pending items (signoff/pending)"; \
+	cat signoff/pending; \
+	exit $$status
 
 # Run the channel at the typical corner and plot its piezo envelope
 typical: sequencer reduce

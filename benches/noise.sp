@@ -31,6 +31,11 @@ xchop vinp vinn cinp cinn chopa chopb phi2 0 chopper
 xota cinp cinn outp outn vdd ib_ota phi1 phi2 0 ota
 xmod outp outn vrect vdd ib_mod en 0 modulator
 
+* Hold the input gates at the precharge level in place of the open switches.
+* The resistors are noiseless, because 10 GOhm would add about 58 nV/rtHz at the gate.
+rhp xota.vref xota.gp 10g noisy=0
+rhn xota.vref xota.gn 10g noisy=0
+
 * modulator current as a voltage, 1 V per A
 hout iout 0 vout 1
 
