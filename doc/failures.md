@@ -228,7 +228,7 @@ At the slow corner and 0 C the discharge gate rises to only about 0.93 V, 1.5 to
 
 ## OTA loop bench dead at the slow corner with the reduced modulator
 
-In the sign-off run on f0ebc11 the OTA loop bench gave no figure at the slow corner: the closed-loop gain at 1 kHz was 8e-5, the differential loop gain -63 dB and the common-mode loop gain -140 dB at 100 Hz, so no crossover was found. Its operating point fails both kinds of gmin stepping at every corner and is reached by source stepping, and the node voltages printed from that operating point look like those at tt. With Magic's netlist of the modulator in place of the reduced one, the same bench at slow gave 107.9 and 68.5 degrees (signoff sim, ota_loop, slow, the extracted keys taken out). The same deck with `.option klu`, which the channel's transient decks already set, gave 107.9 and 68.5 degrees at slow on the reduced netlist, so the cause lies in the bench's default sparse solver on the way to its operating point. The option was found after the sign-off run and is not yet in the bench, so both stability rows stand in the pending list.
+In the sign-off run on f0ebc11 the OTA loop bench gave no figure at the slow corner: the closed-loop gain at 1 kHz was 8e-5 and no crossover was found. The printed operating point was the intended one (output common mode 0.86 V, which is right at the corner's 1.71 V supply), but each `ac` analysis solves its own operating point, and with the default solver it landed on another: the OTA's input gates at 0.356 V instead of 0.855 V, the input pair cut off and both outputs at the rail (the same deck with a second `op` after the `ac`, slow). In this bench both switch phases are open, so the input gates are held only by leakage and gmin, about 4 pA/V. A sweep of a source forced on both gates from 0 to 1.71 V gave one zero crossing of the gate current, near the precharge level, so the OTA has no second stable state; at 0.356 V the gate current was only -0.3 pA, inside ngspice's 1 pA current tolerance, and Newton accepted it. `.option klu` was not a cure: with a nodeset at 0.356 V the deck went dead with KLU as well. The bench now holds both gates at the precharge level through 10 GOhm, 25 times the gmin conductance, which gives 107.1 to 107.9 and 64.8 to 68.5 degrees at the three corners, within 0.07 degree of the margins without the resistors where those had a value (signoff sim, ota_loop, tt, slow and fast). The noise bench has the same open gates and now carries the same resistors, noiseless, and gives the same 50.9, 49.0 and 54.3 nV/rtHz as before (signoff sim, noise, three corners).
 
 ## Comparator turn-on spike hidden by the 5 ns step
 
