@@ -16,7 +16,7 @@ rpz sp pz 2k
 vsense pz pzs 0
 xmp vrect gate pzs vrect sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=60 as=60 pd=201.2 ps=201.2
 
-xcmp pz vrect gate ib 0 comparator
+xcmp pz vrect gate ib 0 0 comparator
 ibias ib 0 1u
 
 .control

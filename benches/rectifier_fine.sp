@@ -20,8 +20,8 @@ rfloat sn 0 100meg
 
 * rectifier and store, 1 uA into each comparator bias
 xbridge pzp pzn vrect gatep gaten 0 bridge
-xcmpp pzp vrect gatep ibp 0 comparator
-xcmpn pzn vrect gaten ibn 0 comparator
+xcmpp pzp vrect gatep ibp 0 0 comparator
+xcmpn pzn vrect gaten ibn 0 0 comparator
 xstore vrect 0 store
 ibiasp ibp 0 1u
 ibiasn ibn 0 1u

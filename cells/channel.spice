@@ -15,8 +15,8 @@
 
 * rectifier and store
 xbridge pzp pzn vrect gatep gaten gnd bridge
-xcmpp pzp vrect gatep ib_cmp1 gnd comparator
-xcmpn pzn vrect gaten ib_cmp2 gnd comparator
+xcmpp pzp vrect gatep ib_cmp1 clear gnd comparator
+xcmpn pzn vrect gaten ib_cmp2 clear gnd comparator
 xstore vrect gnd store
 
 * supply, reset and bias

@@ -1,5 +1,5 @@
 * Rectifier comparator
-.subckt comparator pz vrect gate ib gnd
+.subckt comparator pz vrect gate ib clear gnd
 
 * bias from the 1 uA sink at ib
 * The sinks are long single-finger devices in strong inversion, so that their current
@@ -75,5 +75,37 @@ xmbn holdb hold gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 
 * gate driver, 200 fF of pass gate
 xmd2p gate drv vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
 xmd2n gate drv gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2
+
+* hold-off while the bias is missing
+* Until VRECT can carry the bias diode's current (about 1.45 V at tt), the sinks carry little
+* and the decision node has no pull-down. The driver then held the pass gate low through
+* whole cycles, and VRECT stalled near 1.06 V. The detector compares a copy of the current at
+* ib with a copy of the bias diode's, so it holds the decision low and the pass device off,
+* and leaves the body diode to rectify, until the diode carries about 40% of its current.
+* Once biased it sits near 75 mV at any VRECT from 1.8 to 4.6 V.
+xmup unbiased ib vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.25 as=0.25 pd=2 ps=2 $ 0.2 uA
+xmun unbiased nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ 0.5 uA, L of the bias diode
+xmho no unbiased gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2 $ minimum, on the decision node
+
+* clear with the rail
+* Every node that keeps charge through a gap is cleared, so that the next pulse starts as
+* one from 0 V does. Without these devices nb kept 0.6 V through a 3 us gap, and the arm,
+* hold, inverter and gate nodes 0.15 to 0.5 V of either sign. Once nb was cleared, the
+* falling VRECT pulled the decision, reference, sink and hold-off nodes to -0.24 to -0.37 V,
+* and the next pulse released a cycle early.
+* Minimum devices, because clear stands near 1 V for about a microsecond.
+xcnb nb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xcarmed armed clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xchold hold clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xcholdb holdb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xcn1 n1 clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xcdrv drv clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xcgate gate clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xcno no clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xcna na clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xcns ns clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xcmc mc clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xcma ma clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xcunbiased unbiased clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 
 .ends comparator

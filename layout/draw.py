@@ -474,14 +474,17 @@ def place(target, source, y, flip):
         target.add(copy)
 
 
-def channel(cell, bottom, low_pins, high_pins, spines, reach):
+def channel(cell, bottom, low_pins, high_pins, spines, reach, first=(), last=()):
     """Tracks between two rows: one second-metal track per net.
 
     Pins of the lower row rise on first metal to their track, pins of the upper
     row come down on third metal, so the two never meet. Nets with a spine run
-    their track out to it.
+    their track out to it. Nets in first and last take the lowest and highest
+    tracks, in that order.
     """
-    nets = sorted({net for _, net in low_pins + high_pins})
+    present = {net for _, net in low_pins + high_pins}
+    nets = ([net for net in first if net in present] + sorted(present - set(first) - set(last)) +
+            [net for net in last if net in present])
     level = {net: bottom + 0.6 + i * TRACK for i, net in enumerate(nets)}
     top = bottom + 0.6 + (len(nets) - 1) * TRACK + 1.0
 
@@ -615,18 +618,26 @@ def comparator():
     cell = gdstk.Cell("comparator")
     hv = {"hv": True}
 
+    def clear(net):
+        return nmos(0.42, 0.5, "clear", "gnd", net, **hv)
+
     # sinks from nb: steered sink and reference in halves about the decision node's devices
-    decision = [nmos(1.5, 8, "nb", "gnd", "no", **hv), nmos(1, 0.5, "hold", "ns", "no", **hv),
-                nmos(0.42, 1, "no", "mc", "no", **hv), nmos(0.42, 1, "mc", "gnd", "mc", **hv),
-                nmos(2, 0.5, "no", "gnd", "n1", **hv), nmos(1, 0.5, "holdb", "ns", "na", **hv)]
+    decision = [clear("na"), clear("ns"),
+                nmos(1.5, 8, "nb", "gnd", "no", **hv), nmos(1, 0.5, "hold", "ns", "no", **hv),
+                nmos(0.42, 1, "no", "mc", "no", **hv), nmos(0.42, 1, "mc", "gnd", "mc", **hv), clear("mc"),
+                nmos(0.42, 0.5, "unbiased", "gnd", "no", **hv), nmos(2, 0.5, "no", "gnd", "n1", **hv),
+                nmos(1, 0.5, "holdb", "ns", "na", **hv), clear("no")]
     sinks = ([nmos(1.5, 4, "nb", "gnd", "ma", **hv), nmos(2, 8, "nb", "gnd", "nb", **hv),
               nmos(1, 8, "gnd", "gnd", "gnd", **hv),
               nmos(3.05, 8, "nb", "gnd", "ns", **hv), nmos(3, 8, "nb", "gnd", "na", **hv)] + decision +
              [nmos(3, 8, "nb", "gnd", "na", **hv), nmos(3.05, 8, "nb", "gnd", "ns", **hv),
               nmos(1, 8, "gnd", "gnd", "gnd", **hv)])
-    logic_n = [nmos(0.42, 0.5, "n1", "gnd", "drv", **hv), nmos(6, 0.5, "drv", "gnd", "gate", **hv),
-               nmos(0.42, 1, "hold", "gnd", "holdb", **hv), nmos(0.42, 1, "armed", "gnd", "hold", **hv),
-               nmos(0.42, 0.5, "drv", "ma", "armed", **hv)]
+    logic_n = [clear("n1"), nmos(0.42, 0.5, "n1", "gnd", "drv", **hv), clear("drv"),
+               nmos(6, 0.5, "drv", "gnd", "gate", **hv), clear("gate"),
+               nmos(0.42, 1, "hold", "gnd", "holdb", **hv), clear("holdb"),
+               nmos(0.42, 1, "armed", "gnd", "hold", **hv), clear("hold"),
+               nmos(0.42, 0.5, "drv", "ma", "armed", **hv), clear("armed"), clear("ma"),
+               nmos(1, 8, "nb", "gnd", "unbiased", **hv), clear("unbiased"), clear("nb")]
     row_n = [group(sinks, "gnd"), group(logic_n, "gnd")]
 
     # common-gate pair as A B B A between dummies, two fingers of W 4 about a shared drain each
@@ -637,11 +648,16 @@ def comparator():
     pair = [dummy, side_a, side_b, side_b, side_a, dummy]
     logic_p = [pmos(0.42, 1, "no", "vrect", "n1"), pmos(2, 0.5, "n1", "vrect", "drv"),
                pmos(8, 0.5, "drv", "vrect", "gate"), pmos(0.42, 1, "hold", "vrect", "holdb"),
-               pmos(0.42, 1, "armed", "vrect", "hold"), pmos(0.42, 1, "pz", "vrect", "armed")]
+               pmos(0.42, 1, "armed", "vrect", "hold"), pmos(0.42, 1, "pz", "vrect", "armed"),
+               pmos(0.42, 4, "ib", "vrect", "unbiased")]
     row_p = [dict(type="gap", width=PAIR_OFFSET), group(bias + pair + logic_p, "vrect", well=True)]
 
-    ports = ["pz", "vrect", "gate", "ib", "gnd"]
-    top = assemble(cell, [(row_n, row_p)], ports, [], [(2.0, 3.5, ("armed", "gnd"))], local=["armed"])
+    # The steered sink, decision and first inverter nodes take the lowest tracks, where their
+    # many lower pins rise least, so that the clear devices leave the turn-off delay as it was.
+    # The hold-off and clear nets take the highest, away from pz.
+    ports = ["pz", "vrect", "gate", "ib", "clear", "gnd"]
+    top = assemble(cell, [(row_n, row_p)], ports, [], [(2.0, 3.5, ("armed", "gnd"))], local=["armed"],
+                   first=("ns", "no", "n1"), last=("unbiased", "gnd", "clear"))
 
     # thick-oxide marker over every device
     (x0, y0), (x1, y1) = cell.bounding_box()
@@ -649,11 +665,12 @@ def comparator():
     return cell
 
 
-def assemble(cell, pairs, ports, plate_nets, mims, local=()):
+def assemble(cell, pairs, ports, plate_nets, mims, local=(), first=(), last=()):
     """Stack row pairs around their channels, MIMs in a column on the right, spines on the left.
 
     Nets in local get their spine between the rows and the MIMs, so that a
-    plate that only one channel needs is not led across the block.
+    plate that only one channel needs is not led across the block. Nets in
+    first and last take the lowest and highest tracks of every channel.
     """
     drawn = [(row(low), row(high)) for low, high in pairs]
     x_end = max(end for pair in drawn for _, _, _, end in pair)
@@ -672,7 +689,8 @@ def assemble(cell, pairs, ports, plate_nets, mims, local=()):
     for (low_cell, low_pins, low_top, _), (high_cell, high_pins, high_top, _) in drawn:
         place(cell, low_cell, y, False)
         bottom = y + low_top
-        top = channel(cell, bottom, [(x, n) for x, n in low_pins], [(x, n) for x, n in high_pins], spines, reach)
+        top = channel(cell, bottom, [(x, n) for x, n in low_pins], [(x, n) for x, n in high_pins], spines, reach,
+                      first, last)
         place(cell, high_cell, top + high_top, True)
         y = top + high_top + ROW_FOOT + 1.0 + ROW_FOOT
 
