@@ -233,3 +233,15 @@ In the sign-off run on f0ebc11 the OTA loop bench gave no figure at the slow cor
 ## Comparator turn-on spike hidden by the 5 ns step
 
 With its pair at L 2 the drawn comparator opened the pass device about 100 to 130 mV above VRECT, because the sense current grows too slowly with pz for the decision node to reach its trip point before pz has passed VRECT. At the channel's 5 ns step the spike was under-resolved, and the typical staircase showed 3 edge-peak cycles and 3.2% overdrive share, against 52 and 30.7% in the reference run and 38 and 12.7% at a 1 ns step (staircase, tt, 3.2 V peak, drawn core of f9726f0). The pair went to L 1 at the same W, and the first driver's pull-up to W 2. The rectifier bench at a 1 ns step then gave no edge-peak cycle and 3.90 to 4.54% overdrive share at tt, slow and fast and 3.2 V peak, against 3 to 84 cycles and up to 52.8% (rectifier_fine, reduced netlists), and the sign-off run on f0ebc11 met edge_peaks and overdrive_share at every point and sample. L 0.5 was tried and dropped, because the sense device's output conductance added a forward offset that grew with VRECT (1.3 mA of reverse current at turn-off at the fast corner in the comparator bench).
+
+## Comparator hold-off released too early
+
+A pass device must conduct only on its comparator's decision, so an unbiased comparator now holds its decision node low. The first hold-off was a pull-up gated by the bias node nb, which let go once nb passed about 0.3 V, well before the sinks carried their current. Both pass gates still stayed low through cycles 3 and 4 of the first pulse (restart bench with gaten saved, tt, 3.2 V peak, extracted comparator). The hold-off that is kept compares a 0.2 uA copy of the current at ib with a 0.5 uA copy of the bias diode's current, so it holds the decision low until the diode carries about 40% of its current (VRECT near 1.45 V at tt), and it sits at 70 to 80 mV once biased at any VRECT from 1.8 to 4.6 V at the three corners (DC sweep). With it no start-up cycle has a pass gate low throughout at tt, slow or fast, and both pulses of the restart bench at tt released at cycle 10.579, where they had released at 12.579 and 10.579 (restart bench, tt, 3.2 V peak).
+
+## Comparator nodes pulled below ground by the falling rail
+
+With clears only on the nodes that kept positive charge (nb, armed, hold, holdb, n1 and gate), the falling VRECT pulled the decision, reference, steered-sink and hold-off nodes to about -0.37 V and the arm sink to -0.24 V through their junctions and gate capacitance, and the second pulse released a cycle early again (10.578 against 9.579, restart bench, tt, 3.2 V peak). Clearing all thirteen internal nodes removed the difference. An NMOS clear pulls a negative node up as well as a positive one down, because its drain and source swap.
+
+## Comparator drawing with the hold-off moved the turn-off
+
+The first drawing of the hold-off and clear devices gave the decision node 29 fF of wiring against 25 fF, and ran the hold-off node's track beside pz's track with 2.65 fF of coupling, and the turn-off came about 50 uA later (comparator bench, extracted, tt). The channel now places the steered-sink, decision and first-inverter nodes on the lowest tracks and the hold-off, ground and clear nodes on the highest, which keeps the decision node at 25.5 fF and the turn-off within 20 uA of the previous drawing at every corner at a 0.2 ns step (comparator bench, scratch deck).
