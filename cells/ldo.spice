@@ -47,6 +47,11 @@ xk3 tail clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 p
 xk4 d clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xk5 gate clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xk6 hold clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+* The compensation capacitor drags s2 below ground as VDD falls. Left
+* alone, that charge leaked back over the next 20 us, into the mirror node
+* (-46 mV) and VDD (+20 mV).
+xk7 s1 clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xk8 s2 clr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 
 * divider, VDD = 1.5 vref, 200 kOhm units
 xrt1 vdd t1 gnd sky130_fd_pr__res_high_po w=0.35 l=200

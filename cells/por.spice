@@ -126,59 +126,98 @@ xha a gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xhbb bb gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xhp por_n gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* hold supply, charged from pzp through the source junction
-xhd pzp hold hold hold sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=4.6 ps=4.6
+* hold supply for the discharge logic, from VRECT through a native diode
+* A native device drops about 0.5 V at the slow corner and 0 C, where the
+* former pzp junction dropped 0.85 V and left the hold at 1.4 V. The hold has
+* no bleed. It leaks away through the native device once VRECT is empty.
+xhn vrect vrect hold gnd sky130_fd_pr__nfet_05v0_nvt w=1 l=1 ad=0.6 as=0.6 pd=2.6 ps=2.6
 xch hold gnd sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-* runs down with about 8 us
-xrh1 hold h1 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
-xrh2 h1 h2 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
-xrh3 h2 h3 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
-xrh4 h3 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=1000
 
-* carrier detector, refreshed by every pzp peak, about 0.7 us decay
-xcdd pzp carrier carrier carrier sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
-xcc carrier gnd sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* carrier and window detectors, refreshed by the peaks of pzp and pzn alike
+* Natives keep both about 0.5 V under the peak at the slow corner. Each half
+* cycle refreshes them, so the carrier can decay fast (about 0.5 us).
+xcdp pzp pzp carrier gnd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
+xcdn pzn pzn carrier gnd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
+xcc carrier gnd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xrc1 carrier c1 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
-xrc2 c1 c2 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
-xrc3 c2 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=1000
-
-* discharge window, about 1.5 us decay
-xwd pzp window window window sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
-xcw window gnd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xrc2 c1 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+* about 2.6 us, its bleed current ending in a native diode
+xwdp pzp pzp window gnd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
+xwdn pzn pzn window gnd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
+xcw window gnd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xrw1 window w1 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
 xrw2 w1 w2 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
-xrw3 w2 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+xrw3 w2 wb gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+xwb wb wb gnd gnd sky130_fd_pr__nfet_05v0_nvt w=0.84 l=2 ad=0.5 as=0.5 pd=2.84 ps=2.84
 
-* discharge gate, on while carrier is below half the hold level and window
-* is still above it
-* Both nodes start from the hold level and are compared against it, so the
-* window opens about 0.5 us and closes about 1.9 us after the last pzp peak
-* at tt whatever the carrier amplitude. At the slow corner and 0 C the gate
-* rises only 1.5 to 2 us after the last peak and is still near 1 V 4 us after
-* it, so a pulse after a 3 us gap starts while the discharge is on.
-xwp windowb window hold hold sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
-xwn windowb window gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
-xdp1 dp carrier hold hold sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=8.6 ps=8.6
-xdp2 dgate windowb dp hold sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=8.6 ps=8.6
-xdn1 dgate carrier gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
-xdn2 dgate windowb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+* carrier against a third of window, native pair on half the window current
+* The tail follows the window, so the pair keeps its speed at small levels and
+* draws nothing once the window is gone.
+xwt wt wb gnd gnd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 ad=0.25 as=0.25 pd=2 ps=2
+xma ma carrier wt gnd sky130_fd_pr__nfet_05v0_nvt w=1 l=1 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xmb busy w2 wt gnd sky130_fd_pr__nfet_05v0_nvt w=1 l=1 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xpa ma ma hold hold sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.25 as=0.25 pd=2 ps=2
+xpb busy ma hold hold sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.25 as=0.25 pd=2 ps=2
+xip idle busy hold hold sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
+xin idle busy gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
+* arrival, sensed from pzp - pzn, which the clamped store cannot remove
+* Either half cycle pulls idle to the low terminal, so a pulse ends the
+* discharge within half a cycle of its arrival.
+xsp idle pzp pzn gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xsn idle pzn pzp gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xbp stop idle hold hold sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xbn stop idle gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+
+* end of the discharge: empty rises about 0.3 us after VRECT has fallen under
+* a threshold, and falls in the next pulse only once VRECT and VDD have both
+* risen, where validb takes over until VDD is valid
+xep e1 vrect hold hold sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xre1 e1 e2 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+xre2 e2 empty gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+xce empty gnd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xen1 empty vrect e3 gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xen2 e3 vdd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+
+* discharge gate, nor(stop, empty, validb) from the hold
+* validb drives only small devices at the top of the stack, so that neither
+* the fall of dgate nor the decay of the hold couples much into it
+xdp1 dp1 validb hold hold sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xdp2 dp2 empty dp1 hold sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=8.6 ps=8.6
+xdp3 dgate stop dp2 hold sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=8.6 ps=8.6
+xdn1 dgate stop gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xdn2 dgate empty gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xdn3 dgate validb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+* holds dgate at 0 V once the hold has leaked away, a native that conducts
+* at zero gate voltage, a few nA at the slow corner
+xkeep dgate gnd gnd gnd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.25 as=0.25 pd=2 ps=2
 
 * discharge devices for the store and the LDO output
-* Native devices, because the gate reaches only about 0.9 V at the slow corner and
-* 0 C, where a 20 um nfet_g5v0d10v5 carried 24 uA and left VRECT near 1.1 V after a
-* 20 us gap. W 5 L 0.9 carries about 0.2 mA there and leaks about 1 uA at fast, 70 C.
-xdr vrect dgate gnd gnd sky130_fd_pr__nfet_05v0_nvt w=5 l=0.9 ad=3 as=3 pd=11.2 ps=11.2
-xdd vdd dgate gnd gnd sky130_fd_pr__nfet_05v0_nvt w=5 l=0.9 ad=3 as=3 pd=11.2 ps=11.2
+* 5 V devices leak about 1 nA at the fast corner and 70 C, where the former
+* natives leaked 1 uA with their gate at 0 V. With the gate at the hold, at least
+* 1.8 V, W 20 empties the store in about 0.2 us at the slow corner.
+xdr vrect dgate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2
+xdd vdd dgate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2
+* keeps VDD at 0 V through the gap, where it crept up to 20 mV at tt and
+* 37 mV at the fast corner in 20 us, and draws a few uA at most while VDD rises
+xvk vdd empty gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.25 as=0.25 pd=2 ps=2
 
 * clear the logic with the rail
 * Every node that times the release must be near 0 V at the next arrival.
 * Without these, the latch, enable, comparator and sampling nodes keep 0.2 to
 * 0.5 V of either sign on their junctions once the rails are gone, and the
 * next pulse releases earlier.
-* The clear line follows dgate through 1 MOhm, about 30 ns with its gates.
-* With the fast dgate edge, the channel charge of the clear devices left
-* their small nodes about 60 mV below ground.
+* The clear line rises through a native diode and falls through 1 MOhm with
+* about 0.25 us. A 30 ns fall left the compare, valid and low nodes 30 to
+* 48 mV below ground (slow corner, 4.5 V).
+xcln dgate dgate clear gnd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
 xrcl dgate clear gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+xccl clear gnd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* held at 0 V while the carrier is present, and pulled down at an arrival
+xcls clear stop gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+* clear por_n last, once the clear line has fallen, so that its assert marks
+* the end of the whole discharge, and keep it cleared through the gap
+xqp pclr clear empty empty sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xqn pclr clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xclr1 rel clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
 xclr2 ok clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
 xclr3 qb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
@@ -189,10 +228,13 @@ xclr8 validb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=
 xclr9 ab clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xclr10 a clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xclr11 bb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-xclr12 por_n clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclr12 por_n pclr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xclr13 lowb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xclr14 okq clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xclr15 nzb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+* the low detector's stack nodes, which otherwise leak back into lowb
+xclr16 lp1 clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclr17 lp2 clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 
 * wire loads
 cw1 tap gnd 5f
@@ -217,8 +259,15 @@ cw14 carrier gnd 3f
 cw15 dgate gnd 5f
 cw30 clear gnd 5f
 cw17 window gnd 3f
-cw18 windowb gnd 2f
-cw19 dp gnd 1f
+cw18 busy gnd 2f
+cw33 idle gnd 3f
+cw34 empty gnd 2f
+cw35 stop gnd 2f
+cw36 ma gnd 1f
+cw37 wt gnd 1f
+cw19 dp1 gnd 1f
+cw38 dp2 gnd 1f
+cw39 pclr gnd 1f
 cw16 por_n gnd 5f
 cw24 rel gnd 3f
 cw25 ab gnd 2f
