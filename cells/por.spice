@@ -77,6 +77,9 @@ xcokq okq gnd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcok ok gnd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xvin ok validb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=2.6 ps=2.6
 xvin2 ok lowb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* validb carries a capacitor so that the hold's fall, coupled through the
+* discharge gate's input device, cannot kick it below ground (80 mV bare)
+xcvb validb gnd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xkill rel validb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=2.6 ps=2.6
 
 * reset-dominant latch, qb = not(ok and (above or rel))
@@ -197,9 +200,6 @@ xkeep dgate gnd gnd gnd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.25 as=0.25 p
 * 1.8 V, W 20 empties the store in about 0.2 us at the slow corner.
 xdr vrect dgate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2
 xdd vdd dgate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2
-* keeps VDD at 0 V through the gap, where it crept up to 20 mV at tt and
-* 37 mV at the fast corner in 20 us, and draws a few uA at most while VDD rises
-xvk vdd empty gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.25 as=0.25 pd=2 ps=2
 
 * clear the logic with the rail
 * Every node that times the release must be near 0 V at the next arrival.
@@ -215,9 +215,16 @@ xccl clear gnd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * held at 0 V while the carrier is present, and pulled down at an arrival
 xcls clear stop gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 * clear por_n last, once the clear line has fallen, so that its assert marks
-* the end of the whole discharge, and keep it cleared through the gap
+* the end of the whole discharge
 xqp pclr clear empty empty sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=2.6 ps=2.6
 xqn pclr clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+* empty the hold and the window at the same time, so that the next pulse
+* charges them from 0 V like a pulse after a long gap
+* A hold left at 2 V took 28 mV less from the store than one charged from 0 V,
+* and the release moved by one cycle (slow corner, 4.5 V, 2 us gap). empty
+* lags the hold by about 0.3 us, which keeps pclr up while the hold drains.
+xhk hold pclr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xwk window pclr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xclr1 rel clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
 xclr2 ok clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
 xclr3 qb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
