@@ -132,13 +132,13 @@ xhp por_n gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * hold supply for the discharge logic, from VRECT through a native diode
 * A native device drops about 0.5 V at the slow corner and 0 C, where the
 * former pzp junction dropped 0.85 V and left the hold at 1.4 V. The hold has
-* no bleed. It leaks away through the native device once VRECT is empty.
+* no bleed, and it is emptied at the end of each discharge (xhk below).
 xhn vrect vrect hold gnd sky130_fd_pr__nfet_05v0_nvt w=1 l=1 ad=0.6 as=0.6 pd=2.6 ps=2.6
 xch hold gnd sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * carrier and window detectors, refreshed by the peaks of pzp and pzn alike
 * Natives keep both about 0.5 V under the peak at the slow corner. Each half
-* cycle refreshes them, so the carrier can decay fast (about 0.5 us).
+* cycle refreshes them, so the carrier can decay fast.
 xcdp pzp pzp carrier gnd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
 xcdn pzn pzn carrier gnd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2
 xcc carrier gnd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -172,8 +172,7 @@ xbp stop idle hold hold sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.2
 xbn stop idle gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 
 * end of the discharge: empty rises about 0.3 us after VRECT has fallen under
-* a threshold, and falls in the next pulse only once VRECT and VDD have both
-* risen, where validb takes over until VDD is valid
+* a threshold, and is held low while VRECT and VDD are both up
 xep e1 vrect hold hold sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xre1 e1 e2 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
 xre2 e2 empty gnd sky130_fd_pr__res_high_po w=0.35 l=1000
@@ -182,6 +181,7 @@ xen1 empty vrect e3 gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=
 xen2 e3 vdd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
 
 * discharge gate, nor(stop, empty, validb) from the hold
+* validb keeps it shut through the start-up, until VDD is valid.
 * validb drives only small devices at the top of the stack, so that neither
 * the fall of dgate nor the decay of the hold couples much into it
 xdp1 dp1 validb hold hold sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
@@ -195,9 +195,9 @@ xdn3 dgate validb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0
 xkeep dgate gnd gnd gnd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.25 as=0.25 pd=2 ps=2
 
 * discharge devices for the store and the LDO output
-* 5 V devices leak about 1 nA at the fast corner and 70 C, where the former
-* natives leaked 1 uA with their gate at 0 V. With the gate at the hold, at least
-* 1.8 V, W 20 empties the store in about 0.2 us at the slow corner.
+* 5 V devices leak under 1 nA at the fast corner and 70 C, where the former
+* natives leaked 1 uA with their gate at 0 V. With the gate at the hold, 1.5 V
+* at the slow corner and 3.2 V peak, W 20 empties the store in about 0.35 us.
 xdr vrect dgate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2
 xdd vdd dgate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2
 
