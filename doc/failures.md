@@ -245,3 +245,18 @@ With clears only on the nodes that kept positive charge (nb, armed, hold, holdb,
 ## Comparator drawing with the hold-off moved the turn-off
 
 The first drawing of the hold-off and clear devices gave the decision node 29 fF of wiring against 25 fF, and ran the hold-off node's track beside pz's track with 2.65 fF of coupling, and the turn-off came about 50 uA later (comparator bench, extracted, tt). The channel now places the steered-sink, decision and first-inverter nodes on the lowest tracks and the hold-off, ground and clear nodes on the highest, which keeps the decision node at 25.5 fF and the turn-off within 20 uA of the previous drawing at every corner at a 0.2 ns step (comparator bench, scratch deck).
+
+## Rail discharge rebuilt around the carrier, the window and the piezo voltage
+
+At the slow corner the discharge started 1.5 to 2 us after the last peak, ran into the next pulse after a 3 us gap, and could not see that pulse because the clamped store kept pzp near 1.15 V. After a 20 us gap its gate floated at 0.58 V. The discharge now compares the carrier with a third of the window, both peak-detected from pzp and pzn, ends at an arrival sensed from pzp - pzn, and shuts itself once VRECT is empty. The attempts on the way, each in the restart bench or a scratch copy of it with the nodes of the POR saved (schematic POR, drawn blocks extracted):
+
+- A carrier inverter supplied from the window switched only to about 0.5 V, 2.5 us after the last peak at the slow corner, because the window then stood at 1.3 to 1.7 V, under the sum of the two thresholds. A native differential pair whose tail follows the window replaced it.
+- The hold supply charged from pzp through a source junction reached only 1.41 V at the slow corner and 3.2 V peak. It is now charged from VRECT through a native diode and reaches 1.74 V.
+- A hold left charged at the end of one discharge took 28 mV less from the store in the next pulse and moved its release by one cycle (slow, 4.5 V). The hold and the window are now emptied at the end of every discharge.
+- The clear line's 30 ns falling edge kicked the ratio comparator's nodes and the valid and low detectors 30 to 48 mV below ground (slow, 4.5 V). The clear line now falls through 1 MOhm and an 8 x 8 um MIM capacitor, in about 0.25 us.
+- validb was kicked to -80 mV through the gate's input PMOS when the hold was emptied. A smaller input device and a 4 x 4 um MIM capacitor on validb hold it.
+- The low detector's output drifted up from the inner nodes of its PMOS stack, 102 mV after 8 us. Both inner nodes are now cleared.
+- The LDO's compensation capacitor dragged its second-stage node below ground as VDD fell, and over 20 us that charge leaked into the mirror node (-46 mV at tt) and VDD. The LDO's two stage nodes are now cleared too.
+- A keeper on VDD removed a 20 to 37 mV creep of VDD through a 20 us gap, but it held on through start-up, slowed VDD's rise and moved the release by one cycle; its gate load on the por_n clear also delayed the assertion past an arrival 1.98 us after the last peak. It was taken out, and the creep stays (within the 50 mV of the residual rows).
+
+With these, every cleared node, VRECT and VDD is under 35 mV at the next arrival after the shortest gap at the three corners and both amplitudes, against 1539 mV on the LDO's hold node before (scratch restart deck at the shortest gap, schematic POR without the comparators' clears).
