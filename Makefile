@@ -3,7 +3,7 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
-CROSSED_BENCHES := ldo_loop ota_loop ssf_loop noise modulator rectifier
+CROSSED_BENCHES := ldo_loop ota_loop ssf_loop noise modulator rectifier restart
 DRAWN := bridge modulator comparator
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES := $(BUILD)/requirements.stamp
@@ -90,10 +90,8 @@ step-check reference: sequencer reduce
 
 # Shift of the chopper phase between pulses of 3.2 and 4.5 V peak
 amplitude-phase: sequencer reduce
-	@for corner in tt slow fast; do \
-		signoff sim signoff/backscatter.toml amplitude --corner $$corner --samples 0 \
-			--out $(BUILD)/amplitude-phase/$$corner || exit 1; \
-	done
+	signoff sim signoff/backscatter.toml amplitude --corner tt,slow,fast --samples 0 -j 3 \
+		--out $(BUILD)/amplitude-phase
 
 # Block benches at the crossed corners, outside the sign-off
 crossed: sequencer reduce

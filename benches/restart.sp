@@ -3,7 +3,7 @@
 .include fixture.spice
 
 * a 64-cycle pulse from 0 V, the shortest gap, and a 48-cycle pulse
-.param gap=1.65u n1=64 n2=48 t1={t0 + n1*tc + gap}
+.param gap=2.0u n1=64 n2=48 t1={t0 + n1*tc + gap}
 bpiezo sp sn v = (time > t0 && time < t0 + n1*tc) ? {vpk}*sin(2*pi*fc*(time - t0)) : (time > t1 && time < t1 + n2*tc) ? {vpk}*sin(2*pi*fc*(time - t1)) : 0
 
 * +10 mV throughout
@@ -15,7 +15,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pzp) v(pzn) v(xchip.vrect) v(xchip.vdd) v(xchip.chopa) v(xchip.chopb) v(xchip.por_n) i(vsense) v(ep) v(en) v(xchip.gatep) v(xchip.gaten) v(xchip.clk) v(xchip.xpor.dgate) v(xchip.clear) v(xchip.xldo.nb) v(xchip.xldo.vb) v(xchip.xldo.gate) v(xchip.xldo.hold) v(xchip.xldo.tail) v(xchip.ib_ldo) v(xchip.xldo.d) v(xchip.xpor.qb) v(xchip.xpor.ok) v(xchip.xpor.okq) v(xchip.xpor.co) v(xchip.xpor.cd) v(xchip.xpor.above) v(xchip.xpor.validb) v(xchip.xpor.lowb) v(xchip.xpor.rel) v(xchip.xpor.ab) v(xchip.xpor.a) v(xchip.xpor.bb) v(xchip.xpor.nzb) v(xchip.xcmpp.nb) v(xchip.ib_cmp1) v(xchip.xcmpp.armed) v(xchip.xcmpp.hold) v(xchip.xcmpp.holdb) v(xchip.xcmpp.no) v(xchip.xcmpp.n1) v(xchip.xcmpp.drv) v(xchip.xcmpp.na) v(xchip.xcmpp.ns) v(xchip.xcmpp.mc) v(xchip.xcmpp.ma) v(xchip.xcmpp.unbiased) v(xchip.xcmpn.nb) v(xchip.ib_cmp2) v(xchip.xcmpn.armed) v(xchip.xcmpn.hold) v(xchip.xcmpn.holdb) v(xchip.xcmpn.no) v(xchip.xcmpn.n1) v(xchip.xcmpn.drv) v(xchip.xcmpn.na) v(xchip.xcmpn.ns) v(xchip.xcmpn.mc) v(xchip.xcmpn.ma) v(xchip.xcmpn.unbiased)
-tran 5n 66.6u
+tran 5n 67.0u
 let pz = v(pzp) - v(pzn)
 let vrect = v(xchip.vrect)
 let vdd = v(xchip.vdd)
