@@ -90,7 +90,7 @@ step-check reference: sequencer reduce
 
 # Shift of the chopper phase between pulses of 3.2 and 4.5 V peak
 amplitude-phase: sequencer reduce
-	signoff sim signoff/backscatter.toml amplitude --corner tt,slow,fast --samples 0 -j 3 \
+	signoff sim design/amplitude.toml amplitude --corner tt,slow,fast --samples 0 -j 3 \
 		--out $(BUILD)/amplitude-phase
 
 # Block benches at the crossed corners, outside the sign-off

@@ -248,3 +248,113 @@ none, and the run that covers it.
      - They are exempt by name, and the shortest gap is judged on the release
        time against a pulse from 0 V.
      - short_gap_phase row
+
+Review of the drawn core
+------------------------
+
+The drawn core was measured with the project's own benches, a two-pulse deck
+with the comparators', POR's and LDO's nodes saved, other mismatch draws and a
+fresh clone, and the revised restart rules were reviewed once more. Each line
+gives the failing case, the fix now in the circuit or the reason for none, and
+the run that covers it. D5, D6 and D11 stay open for the revision that adds the
+model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - An unbiased comparator has no pull-down on its decision node, so its
+       driver holds the pass gate low through whole cycles at start-up and
+       VRECT stalls near 1.06 V; the bias node keeps 0.54 V through a gap, so
+       a later pulse stalls one cycle less and releases one cycle earlier.
+     - serious
+     - A hold-off compares a copy of the current at ib with a copy of the
+       bias diode's current and holds the decision low until the comparator
+       has its bias; a clear input grounds thirteen comparator nodes during
+       the rail discharge. Both pulses of the restart bench release on the
+       same cycle at the three corners and both amplitudes.
+     - startup_gate row, comparator_stall fault, chopper_phase and
+       short_gap_phase rows
+   * - D2
+     - At the slow corner the discharge outlasts a 3 us gap, holds VRECT near
+       0.4 V into the next pulse and cannot see it; after a 20 us gap its gate
+       floats at 0.58 V and drains the store at the next arrival.
+     - serious
+     - Arrival is sensed from pzp - pzn and ends the discharge and the clears
+       within half a cycle; a path that does not decay with the hold keeps
+       the gate at 0 V; the discharge ends itself once VRECT is empty. The
+       shortest gap, the time by which por_n has asserted at the slow corner,
+       is 2.36 us after the last peak.
+     - short_gap_phase and release_residual rows at the three corners and
+       both amplitudes
+   * - D3
+     - The discharge gate compares the carrier with half the hold, so a hold
+       left high by a short gap or a larger pulse can open it during start-up.
+     - serious
+     - The carrier is compared with a third of the window, both refreshed by
+       the same peaks, and the hold is only the supply; the hold and window
+       are emptied at the end of every discharge.
+     - discharge_gate row, highest discharge gate and clear printed by the
+       restart bench
+   * - D4
+     - Quantizing the release protects the capture edge, not the cycle: a
+       residual on the store of 0.1 V is worth a third of a cycle near the
+       trip.
+     - minor
+     - The restart bench prints the trip and enable margins of each release
+       as shares of that cycle's step, and holds the store and VDD to the
+       50 mV of the other cleared nodes.
+     - release_residual rows; decision_margin figures of the restart bench
+   * - D5
+     - The comparators' offset moves the turn-off, the reverse charge and the
+       rectifier's output resistance, so the gain spreads with a sigma of
+       0.58 dB at the slow corner and 4.5 V peak.
+     - serious
+     - Open. The hold-off and clears leave the turn-off within 20 uA of
+       before; the staircase at slow and 4.5 V gives 18.17 dB.
+     - gain and gain_mismatch rows; a mismatch run at slow and 4.5 V is not
+       built yet
+   * - D6
+     - The accuracy reference runs at the same 5 ns step as the channel.
+     - minor
+     - Open: the reference is to run at a 1 ns maximum step.
+     - make reference and make step-check, not rerun
+   * - D7
+     - CI took 78 minutes and about 460 minutes of bench runs.
+     - serious
+     - Each deck carries only what its figures need (the wakeup deck's
+       second pulse ends after its first chop phase), every deck prints its
+       analysis time, and the sign-off run's table of CPU time by bench is in
+       the simulation notes.
+     - CI time and CPU sum in the README
+   * - D8
+     - A fresh machine stops `make typical` at `import gdstk`.
+     - serious
+     - The Makefile installs requirements.txt before the first target that
+       needs it, and .ci/run relies on it.
+     - .ci/run on a clean clone
+   * - D9
+     - The README does not open with its results.
+     - minor
+     - The README opens with the channel, its diagram and its results; the
+       design prose is in doc/design.md.
+     - the README
+   * - D10
+     - The OTA loop bench sits in a dead operating point at slow.
+     - serious
+     - Not a second state of the OTA: its input gates were held only by
+       leakage and gmin, and Newton accepted a point 0.5 V off. The bench
+       holds them at the precharge level through 10 GOhm.
+     - ota_stability and cmfb_stability rows at the three corners
+   * - D11
+     - The gain depends on the 23 fF of wiring on the drawn decision node.
+     - serious
+     - Open. The redrawn comparator keeps the decision node at 25.5 fF.
+     - staircase at slow and 4.5 V with and without the extracted
+       comparator, not rerun

@@ -84,7 +84,7 @@ The crossed corners of `design/crossed.toml` (`make crossed`) were run for every
 
 ## Set-up and use
 
-The project needs the sign-off command `signoff`, ngspice 45 with its Icarus co-simulation library (`ivlng.so`), Icarus Verilog, Yosys, the sky130A process kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs the sign-off command `signoff`, ngspice 45 with its Icarus co-simulation library (`ivlng.so`), Icarus Verilog, Yosys, the sky130A process kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`, which the Makefile installs with pip the first time a target needs them. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 Run the channel at the typical corner and plot its piezo envelope:
 
@@ -117,8 +117,8 @@ These targets run the recorded sweeps, which are not part of the sign-off. Their
 | `make pulse-time` | The staircase and the wakeup deck at the slow corner, with their CPU time |
 | `make reference` | The typical staircase at reltol=1e-4 with ngspice's own step control and no device bypass |
 | `make step-check` | The typical staircase with a 1 ns maximum step |
-| `make amplitude-phase` | Pulses of 3.2, 4.5 and 3.2 V peak at each corner, and the chopper phase shift between them |
-| `make crossed` | Each block's shortest bench at the crossed corners of `design/crossed.toml` |
+| `make amplitude-phase` | Pulses of 3.2, 4.5 and 3.2 V peak at each corner, and the chopper phase shift between them (`design/amplitude.toml`) |
+| `make crossed` | Each block's shortest bench, and the restart bench, at the crossed corners of `design/crossed.toml` |
 | `make gmid` | The gm/ID tables that the devices were sized from |
 
 ## Layout of the repository
