@@ -260,3 +260,7 @@ At the slow corner the discharge started 1.5 to 2 us after the last peak, ran in
 - A keeper on VDD removed a 20 to 37 mV creep of VDD through a 20 us gap, but it held on through start-up, slowed VDD's rise and moved the release by one cycle; its gate load on the por_n clear also delayed the assertion past an arrival 1.98 us after the last peak. It was taken out, and the creep stays (within the 50 mV of the residual rows).
 
 With these, every cleared node, VRECT and VDD is under 35 mV at the next arrival after the shortest gap at the three corners and both amplitudes, against 1539 mV on the LDO's hold node before (scratch restart deck at the shortest gap, schematic POR without the comparators' clears).
+
+## Comparator nodes below ground at the next arrival
+
+With the comparators' clears and the rebuilt discharge together, both pulses of the restart bench release on the same cycle at the three corners and both amplitudes, but the largest residual is 46 to 62 mV, always a comparator node below ground, most often the hold-off node (restart bench at the shortest gap, signoff sim, three corners, 3.2 and 4.5 V peak). The nodes stay at 0 V while the clear line is high and go negative as it falls from about 0.9 to 0.1 V, when the clear devices are already under their threshold and only their gate overlap couples the falling line into nodes of a few femtofarads (-62 mV on the hold-off node, -56 mV on the clamp node at slow and 4.5 V peak, nodes saved every 0.2 us through the gap). The floating piezo's negative common mode adds to it: with the piezo's float resistor at 1 MOhm in place of the bench's 100 MOhm, the worst node at fast and 4.5 V went from 58 to 44 mV (the same deck rerun by hand). After a 20 us gap the same nodes stand at -43 to -70 mV (wakeup bench). This is not mended: a slower clear edge does not help once the devices are off, and capacitance on the clamp and hold nodes would slow the comparator's decision. The release_residual rows stand in the pending list.

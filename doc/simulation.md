@@ -88,25 +88,37 @@ The kit's mismatch term divides by sqrt(l w mult), and `m` does not set `mult`, 
 
 ## Pulse time
 
-`make pulse-time` prints the CPU time of the staircase and the wakeup deck at the slow corner. The budget is 8 CPU minutes a 400-cycle pulse at the slowest corner. On commit 8e1c706 (reduced netlists of the drawn core, level-timed POR with its latch capacitors, the comparator's pair at L 2), with five to seven other runs on the eight cores, the staircase took 692.6 CPU seconds and the wakeup deck, 449 carrier cycles and a 20 us gap, 689.3 CPU seconds, so a pulse costs about 11.5 CPU minutes against 8. On commit 868f095 (schematic) they took 772 and 892 CPU seconds. The fourth restart attempt, merged after this run, adds about 35 transistors of POR and LDO logic to the channel, and its pulse time was not measured.
+`make pulse-time` prints the CPU time of the staircase and the wakeup deck at the slow corner. The budget is 8 CPU minutes a 400-cycle pulse at the slowest corner. On the circuit of the final sign-off run (the comparator with its hold-off and clears, the rebuilt rail discharge, reduced netlists of the drawn core), with five other runs on the eight cores, the staircase took 506.6 CPU seconds, 8.4 CPU minutes, and the wakeup deck, now 272 carrier cycles and a 20 us gap, 319.6 CPU seconds. A pulse therefore still costs slightly more than the budget. On commit 8e1c706 the two took 692.6 and 689.3 CPU seconds, the wakeup deck then holding 449 cycles.
+
+Every channel and block deck now ends with `rusage time accept totiter`, so each run's log carries ngspice's analysis time, its accepted time points and its iterations. `design/cpu_table.py` sums them by bench and corner from a sign-off run's folder. A profile of the first 60 cycles of the typical staircase (the circuit of the final sign-off run, tt, alone on the machine) gave 12,305 accepted and 3,827 rejected time points, 205 a cycle, 5.4 Newton iterations a point, 1,722 circuit equations and 65.6 CPU seconds, 64% of it in device evaluation and 19% in matrix factorization.
+
+## Wakeup and restart decks
+
+The wakeup deck's first pulse is 224 cycles, long enough for the final envelope (its last four chop phases) to lie past cycle 160, and its second pulse ends at cycle 48, after its first chop phase, which is all that the phase and residual figures need. Wake-up is judged on the first pulse. The restart deck runs a 64-cycle pulse, the shortest gap (2.0 us after the end of the last carrier cycle, 2.42 us after the last pzp peak) and a 48-cycle pulse.
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest bench at the corners of `design/crossed.toml`, which cross the locked ones: slow transistors cold at the top of supply and amplitude, fast transistors hot at the bottom, each process against the opposite passives, and both skewed processes. The configuration takes the bridge, the modulator and the comparator from their extracted layout with the fingers merged by `make reduce`, as the sign-off does.
+`make crossed` runs each block's shortest bench, and the restart bench for the POR and the comparators, at the corners of `design/crossed.toml`, which cross the locked ones: slow transistors cold at the top of supply and amplitude, fast transistors hot at the bottom, each process against the opposite passives, and both skewed processes. The configuration takes the bridge, the modulator and the comparator from their extracted layout with the fingers merged by `make reduce`, as the sign-off does.
 
-The run below is `make crossed` on the circuit of commit f9726f0 (Magic's extraction of the bridge, modulator and comparator, before the merge of fingers, the comparator's pair at L 2 and the native discharge devices, schematic elsewhere, plain block benches, no mismatch), two runs at a time. It was not repeated on the final circuit. Every bench met its bar at every crossed corner, so nothing had to be mended.
+The run below is `make crossed` on the circuit of the final sign-off run, two runs at a time, no mismatch.
 
 | Bench, figure | slow_cold_high | fast_hot_low | slow_passives_low | fast_passives_high | slow_n_fast_p | fast_n_slow_p |
 |---|---|---|---|---|---|---|
-| ldo_loop, phase margin (deg), worse of 2.0 and 4.5 V | 86.5 | 80.2 | 80.9 | 85.9 | 82.4 | 84.7 |
-| ota_loop, differential / common-mode margin (deg) | 108.0 / 68.0 | 107.3 / 65.9 | 107.4 / 64.1 | 107.4 / 69.2 | 107.8 / 71.5 | 107.9 / 62.8 |
+| ldo_loop, phase margin (deg), worse of 2.0 and 4.5 V | 86.4 | 80.1 | 80.8 | 85.8 | 82.3 | 84.6 |
+| ota_loop, differential margin (deg) | 108.0 | 107.2 | 107.5 | 107.3 | 107.8 | 107.8 |
+| ota_loop, common-mode margin (deg) | 68.0 | 65.9 | 64.1 | 69.2 | 71.5 | 62.8 |
 | ssf_loop, phase margin (deg) | 51.6 | 70.4 | 68.3 | 68.9 | 62.2 | 72.5 |
 | noise, input-referred (nV/rtHz, estimate from .noise) | 49.0 | 54.4 | 48.0 | 55.4 | 48.2 | 55.8 |
-| modulator, k/R_tri (uA/V) | 106.4 | 119.3 | 129.9 | 96.6 | 114.8 | 105.4 |
 | modulator, triode gate (V) | 0.432 | 0.221 | 0.368 | 0.307 | 0.439 | 0.226 |
-| rectifier, pulses per half cycle / edge-peak cycles | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
-| rectifier, turn-off current (uA) / mean VRECT (V) | -459.3 / 3.08 | -246.7 / 2.16 | -284.8 / 2.13 | -420.0 / 3.10 | -275.1 / 2.14 | -447.7 / 3.09 |
+| rectifier, turn-off current (uA) | -410.6 | -237.3 | -267.9 | -400.5 | -252.3 | -420.7 |
+| rectifier, mean VRECT (V) | 3.114 | 2.167 | 2.145 | 3.107 | 2.150 | 3.104 |
+| rectifier, edge-peak cycles | 0 | 0 | 0 | 0 | 0 | 0 |
+| restart, phase shift after the shortest gap (cycles) | 0.0001 | 0.0008 | 0.0006 | 0.0003 | 0.0005 | 1.0001 |
+| restart, capture margin (cycles) | 0.416 | 0.441 | 0.436 | 0.416 | 0.427 | 0.421 |
+| restart, largest residual (mV) | 61.6 | 45.7 | 73.1 | 40.9 | 43.4 | 57.5 |
+| restart, start-up cycles with a gate low throughout | 0 | 0 | 0 | 0 | 0 | 0 |
+| restart, highest discharge gate (V) | 0.111 | 0.119 | 0.128 | 0.071 | 0.318 | 0.197 |
 
-The lowest follower margin, 51.6 degrees, is at slow transistors, cold, with the modulator drawn. The lowest mean VRECT, 2.13 V with slow transistors and low passives, keeps 0.03 V above the 2.1 V bar of the rectifier row.
+Every block bench met its bar at every crossed corner. The restart bench missed two of its rows. After the shortest gap the second pulse released one carrier cycle early with fast NMOS and slow PMOS at 4.5 V peak (cycle 12.566 against 13.566), where every locked corner and the other crossed ones give under 0.001 cycle. The release latch of the first pulse set 0.33 of a packet past the enable threshold against 0.17 for the second, so the first pulse needed one more enable packet; the node behind it was not traced, and the case stands in the pending list. The largest residual missed 50 mV at three crossed corners, on the comparators' hold-off node, as at the locked corners (see the pending list). The highest discharge gate, 0.318 V with slow NMOS and fast PMOS, stays under the 0.45 V bar.
 
-An earlier run of the same command on commit 868f095, with every block from its schematic, also met every bar. k/R_tri moves with the resistor corner against the transistors, as the replica intends: 130 uA/V with slow transistors and low passives, 97 uA/V with fast transistors and high passives, about +17 and -13% from typical. That is about 1.4 dB of envelope gain each way, inside the 17 to 23 dB rows from a typical 18.5 to 19 dB.
+An earlier run on commit f9726f0 (Magic's extraction, before the merge of fingers, the comparator's pair at L 2 and the rebuilt discharge) met every bar of the block benches, and so did one on commit 868f095 with every block from its schematic. k/R_tri moves with the resistor corner against the transistors, as the replica intends: about +17% with slow transistors and low passives and -13% with fast transistors and high passives, about 1.4 dB of envelope gain each way.
