@@ -18,52 +18,66 @@ The design of each block, the measurements and the drawn core are described in [
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run` wrote in the run of `.ci/run` on a clean clone of commit f0ebc11, at the tt, slow and fast corners of the locked limits, with five fixed-seed mismatch samples at tt. The bridge, the modulator and the comparator were simulated from their extracted layouts (capacitance only), with their fingers merged by `make reduce`, and every other block from its schematic. signoff words a row "met on the schematic" wherever any block of its bench is not drawn, and "met" where every block is drawn (the modulator's own benches). The whole run took about 78 minutes on 8 cores (4,657 s: the tests 107 s, the channel's rows 3,544 s and its faults 974 s). Its bench runs add up to about 460 minutes of wall time, each on one core, so it would not fit the 120 minutes of a 2-core machine, and its longest bench run took 20.4 minutes (the wakeup deck at the fast corner). The three drawn blocks' own configurations were not reached in that run, because `make check` stops at the channel's verdict, which was FAIL while the pending list still named rows that now pass; they were run on the same circuit apart from it (see Layout). The channel's transients ran with xtrtol=7 and device bypass, whose error against a tight reference is given under Open items. The noise figure is an estimate from `.noise` in one chop phase, because ngspice has no periodic noise analysis.
+The table is the `spec/table.md` that `signoff run` wrote in the run of `.ci/run` on a clean clone of commit b17e0a3, with an empty HOME, at the tt, slow and fast corners of the locked limits and with five fixed-seed mismatch samples at tt. The bridge, the modulator and the comparator were simulated from their extracted layouts (capacitance only), with their fingers merged by `make reduce`, and every other block from its schematic. signoff words a row "met on the schematic" wherever any block of its bench is not drawn, and "met" where every block is drawn (the modulator's own benches). The channel's transients ran with xtrtol=7 and device bypass, whose error against a tight reference is given under Open items. The noise figure is an estimate from `.noise` in one chop phase, because ngspice has no periodic noise analysis. The channel's verdict was SIGNOFF OPEN, with every failing item in `signoff/pending`, and the three drawn blocks' own configurations gave SIGNOFF PASS.
+
+The whole run took 30 minutes on 8 cores (1,811 s) and 195 CPU minutes of ngspice analysis in its 67 bench runs, as the runs' own logs give it (`design/cpu_table.py`, table in `doc/simulation.md`); the tests, the drawing, the extraction and the block configurations add a few CPU minutes more. Its longest bench run was the record at tt and 4.5 V peak, 588 CPU seconds.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 5 kHz sine carried end to end, typical corner | at least 17, at most 23 | 19.392 | dB | tt vpk=3.2 | 19.392 | 19.392 | met on the schematic |
-| 5 kHz sine carried end to end | at least 17, at most 23 | 17.937 | dB | slow vpk=4.5 | 17.937 | 19.475 | met on the schematic |
-| envelope gain, demodulated at the subcarrier | at least 17, at most 23 | 17.903 | dB | slow vpk=4.5 | 17.903 | 19.457 | met on the schematic |
-| static nonlinearity, share of full scale from the best-fit line | at most 2.5 | 1.3274 | % | slow vpk=3.2 | 0.10441 | 1.3274 | met on the schematic |
-| pulse arrival to subcarrier envelope within 2% of final | at most 160 | 67 | cycles | slow vpk=3.2 | 46 | 67 | met on the schematic |
-| chopper phase shift between two consecutive pulses | at most 0.1 | 1.0011 | cycles | tt vpk=3.2 | 9.829e-05 | 1.0011 | missed on the schematic |
-| regulated supply after wake-up, lowest, under full-scale modulation | at least 1.71 | 1.7896 | V | fast vpk=4.5 | 1.7896 | 1.7935 | met on the schematic |
-| regulated supply after wake-up, highest, under full-scale modulation | at most 1.89 | 1.8131 | V | fast vpk=4.5 | 1.8077 | 1.8131 | met on the schematic |
-| input-referred noise over the subcarrier +-5 kHz, schematic, estimate from .noise | at most 120 | 54.333 | nV/rtHz | fast | 49.012 | 54.333 | met on the schematic |
+| 5 kHz sine carried end to end, typical corner | at least 17, at most 23 | 19.588 | dB | tt vpk=3.2 | 19.588 | 19.588 | met on the schematic |
+| 5 kHz sine carried end to end | at least 17, at most 23 | 18.179 | dB | slow vpk=4.5 | 18.179 | 19.702 | met on the schematic |
+| envelope gain, demodulated at the subcarrier | at least 17, at most 23 | 18.177 | dB | slow vpk=4.5 | 18.177 | 19.649 | met on the schematic |
+| static nonlinearity, share of full scale from the best-fit line | at most 2.5 | 1.0469 | % | fast vpk=3.2 | 0.16791 | 1.0469 | met on the schematic |
+| pulse arrival to subcarrier envelope within 2% of final | at most 160 | 66 | cycles | slow vpk=3.2 | 44 | 66 | met on the schematic |
+| chopper phase shift between two consecutive pulses | at most 0.1 | 0.0012703 | cycles | tt vpk=3.2 | 0.00015342 | 0.0012703 | met on the schematic |
+| regulated supply after wake-up, lowest, under full-scale modulation | at least 1.71 | 1.7909 | V | fast vpk=4.5 | 1.7909 | 1.7935 | met on the schematic |
+| regulated supply after wake-up, highest, under full-scale modulation | at most 1.89 | 1.8121 | V | fast vpk=4.5 | 1.8079 | 1.8121 | met on the schematic |
+| input-referred noise over the subcarrier +-5 kHz, schematic, estimate from .noise | at most 120 | 54.331 | nV/rtHz | fast | 49.013 | 54.331 | met on the schematic |
 | THD at 20 mVpp and 300 Hz, model with slow-corner parameters | at most -30 |  | dBc |  |  |  | not measured |
-| average power drawn from the piezo at 3.2 V peak | at most 300 | 144.09 | uW | tt vpk=3.2 | 144.09 | 144.09 | met on the schematic |
+| average power drawn from the piezo at 3.2 V peak | at most 300 | 145.04 | uW | tt vpk=3.2 | 145.04 | 145.04 | met on the schematic |
 | model against transistors on envelope gain | at most 0.5 |  | dB |  |  |  | not measured |
-| nonlinearity_stretch | at most 1.2 | 1.3274 | % | slow vpk=3.2 | 0.10441 | 1.3274 | missed on the schematic (stretch) |
+| nonlinearity_stretch | at most 1.2 | 1.0469 | % | fast vpk=3.2 | 0.16791 | 1.0469 | met on the schematic (stretch) |
 | thd_stretch | at most -40 |  | dBc |  |  |  | not measured (stretch) |
-| gain_mismatch | at least 17, at most 23 | 18.898 | dB | tt vpk=3.2 sample 4 | 18.898 | 19.891 | met on the schematic |
-| nonlinearity_mismatch | at most 2.5 | 0.42214 | % | tt vpk=3.2 sample 5 | 0.26772 | 0.42214 | met on the schematic |
-| supply_min_mismatch | at least 1.71 | 1.7807 | V | tt vpk=3.2 sample 3 | 1.7807 | 1.8022 | met on the schematic |
-| LDO loop phase margin, worst of least and greatest load | at least 45 | 80.12 | deg | fast vrect=4.5 | 80.12 | 89.093 | met on the schematic |
-| OTA differential loop phase margin with its feedback and load | at least 45 |  | deg |  |  |  | not measured |
-| OTA common-mode loop phase margin | at least 45 |  | deg |  |  |  | not measured |
+| gain_mismatch | at least 17, at most 23 | 19.428 | dB | tt vpk=3.2 sample 3 | 19.428 | 19.801 | met on the schematic |
+| nonlinearity_mismatch | at most 2.5 | 0.28309 | % | tt vpk=3.2 sample 1 | 0.17734 | 0.28309 | met on the schematic |
+| supply_min_mismatch | at least 1.71 | 1.775 | V | tt vpk=3.2 sample 2 | 1.775 | 1.7984 | met on the schematic |
+| LDO loop phase margin, worst of least and greatest load | at least 45 | 80.115 | deg | fast vrect=4.5 | 80.115 | 89.089 | met on the schematic |
+| OTA differential loop phase margin with its feedback and load | at least 45 | 107.1 | deg | tt | 107.1 | 107.91 | met on the schematic |
+| OTA common-mode loop phase margin | at least 45 | 64.752 | deg | fast | 64.752 | 68.508 | met on the schematic |
 | super source follower local loop phase margin | at least 45 | 52.756 | deg | slow | 52.756 | 70.077 | met |
-| envelope gain at the end of a pulse whose amplitude ramps up over 200 cycles | at least 17, at most 23 | 19.146 | dB | slow | 19.146 | 19.418 | met on the schematic |
-| regulated supply over the last 100 cycles of the ramped pulse | at least 1.71 | 1.7896 | V | fast | 1.7896 | 1.7936 | met on the schematic |
+| envelope gain at the end of a pulse whose amplitude ramps up over 200 cycles | at least 17, at most 23 | 18.94 | dB | slow | 18.94 | 19.641 | met on the schematic |
+| regulated supply over the last 100 cycles of the ramped pulse | at least 1.71 | 1.7909 | V | fast | 1.7909 | 1.7935 | met on the schematic |
 | self-checking sequencer bench around the model | at most 0 |  | errors |  |  |  | not measured |
 | outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing DRC and antenna violations after the stock flow | at most 0 |  | violations |  |  |  | not measured |
-| highest VDD from pulse arrival on, including the start-up of the regulator | at most 1.95 | 1.8597 | V | fast vpk=3.2 | 1.8227 | 1.8597 | met on the schematic |
+| highest VDD from pulse arrival on, including the start-up of the regulator | at most 1.95 | 1.8591 | V | fast vpk=3.2 | 1.8223 | 1.8591 | met on the schematic |
 | chop edges in a pulse that are not 16 carrier cycles apart, as a double-fired comparator makes | at most 0 | 0 | edges | tt vpk=3.2 | 0 | 0 | met on the schematic |
 | carrier cycles from 160 on whose piezo peak lies outside the conduction plateau | at most 0 | 0 | cycles | tt vpk=3.2 | 0 | 0 | met on the schematic |
-| share of the demodulated envelope carried by the peak's excess over VRECT | at most 5 | 4.1523 | % | tt vpk=3.2 sample 4 | 3.1204 | 4.1523 | met on the schematic |
-| pass current at turn-off, highest of the settled half cycles (negative is reverse) | at most 0 | -252.17 | uA | tt | -414.72 | -252.17 | met on the schematic |
-| pass current at turn-off over mismatch (negative is reverse) | at most 0 | -169.95 | uA | tt sample 2 | -283.14 | -169.95 | met on the schematic |
-| mean VRECT under the bench's 49 uA mean load, headroom above the regulator's 1.9 V | at least 2.1 | 2.1379 | V | slow | 2.1379 | 3.1255 | met on the schematic |
+| share of the demodulated envelope carried by the peak's excess over VRECT | at most 5 | 4.2651 | % | tt vpk=3.2 sample 2 | 3.4065 | 4.2651 | met on the schematic |
+| pass current at turn-off, highest of the settled half cycles (negative is reverse) | at most 0 | -252.43 | uA | tt | -392.95 | -252.43 | met on the schematic |
+| pass current at turn-off over mismatch (negative is reverse) | at most 0 | -185.21 | uA | tt sample 5 | -265.02 | -185.21 | met on the schematic |
+| mean VRECT under the bench's 49 uA mean load, headroom above the regulator's 1.9 V | at least 2.1 | 2.127 | V | slow | 2.127 | 3.1316 | met on the schematic |
 | pass-gate pulses in one half cycle, most of the settled cycles, over mismatch | at most 1 | 1 | pulses | tt sample 1 | 1 | 1 | met on the schematic |
 | lowest triode gate voltage over the input range, clear of ground | at least 0.05 | 0.22115 | V | fast | 0.22115 | 0.43176 | met |
 | lowest triode gate voltage over mismatch | at least 0.05 | 0.34308 | V | tt sample 2 | 0.34308 | 0.35425 | met |
-| chopper phase shift after the shortest gap that asserts the reset, against a pulse from 0 V | at most 0.1 | 5.0006 | cycles | slow vpk=3.2 | 0.00025067 | 5.0006 | missed on the schematic |
-| distance of the por_n release from the nearest clk rising edge | at least 0.25 | 0.17314 | cycles | slow vpk=3.2 | 0.17314 | 0.43424 | missed on the schematic |
-| largest node that times the release, at the arrival after the shortest gap | at most 50 | 1539.1 | mV | slow vpk=3.2 | 19.466 | 1539.1 | missed on the schematic |
-| largest node that times the release, at the arrival after a 20 us gap | at most 50 | 253.83 | mV | slow vpk=3.2 | 31.514 | 253.83 | missed on the schematic |
+| chopper phase shift after the shortest gap that asserts the reset, against a pulse from 0 V | at most 0.1 | 0.00081453 | cycles | tt vpk=3.2 | 7.0091e-05 | 0.00081453 | met on the schematic |
+| distance of the por_n release from the nearest clk rising edge | at least 0.25 | 0.41431 | cycles | tt vpk=4.5 | 0.41431 | 0.44127 | met on the schematic |
+| largest node that times the release, at the arrival after the shortest gap | at most 50 | 61.616 | mV | slow vpk=4.5 | 45.651 | 61.616 | missed on the schematic |
+| largest node that times the release, at the arrival after a 20 us gap | at most 50 | 70.086 | mV | slow vpk=3.2 | 42.758 | 70.086 | missed on the schematic |
+| start-up cycles with a pass gate under half of VRECT throughout, first 20 cycles of each pulse | at most 0 | 0 | cycles | tt vpk=3.2 | 0 | 0 | met on the schematic |
+| highest discharge gate over the first 20 cycles of each pulse | at most 0.45 | 0.11898 | V | fast vpk=3.2 | 0.076734 | 0.11898 | met on the schematic |
+
+Three of the four planted faults were caught in that run: short_sense_sink by rectifier_vrect (VRECT 1.19 to 1.36 V), wide_sense_sink by rectifier_turnoff (186 to 278 uA of forward current at turn-off) and comparator_stall, which leaves out the comparator's hold-off, by startup_gate (2 to 6 cycles with a pass gate low throughout). mirror_into_vdd stays a listed miss. The layout fault open_cross_gate is caught by LVS in the bridge's configuration.
+
+| Drawn block | Area | DRC, LVS | Wiring | Row on the extracted layout | tt | slow | fast |
+|---|---|---|---|---|---|---|---|
+| bridge | 1,038 um2 | clean, 4 devices and 6 ports | 177.5 fF | forward drop at 0.5 mA, at most 100 mV | 54.7 | 74.8 | 38.6 |
+| modulator | 25,385 um2 | clean, 112 devices and 7 ports | 1,813 fF | k/R_tri, 95 to 125 uA/V | 110.9 | 104.4 | 121.4 |
+| comparator | 6,918 um2 | clean, 42 devices and 6 ports | 487.6 fF | turn-off current on a held VRECT, at most 0 uA | -286.5 | -262.3 | -545.6 |
+
+The shortest gap between pulses is 2.36 us after the last pzp peak, the time by which por_n has fallen under 50 mV at the slow corner and 3.2 V peak (wakeup bench, first pulse, same circuit). At 4.5 V peak it falls sooner, and at every corner it is under 50 mV at the restart bench's second arrival, 2.42 us after the last peak of the first pulse.
 
 ## Open items
 
@@ -71,16 +85,13 @@ Every row that is not met yet, and every part that is not built yet, stands in `
 
 | Item | State |
 |---|---|
-| chopper_phase, short_gap_phase | The fourth restart attempt is in the channel: the third attempt's release on the pzn edge with clears on every LDO and POR node, with 50 fF on every latch and stage node so that it no longer resets during a pulse, and native discharge devices that empty VRECT at the slow corner. The second pulse still releases one carrier cycle early at tt and fast (1.0 cycle after a 20 us gap), because VRECT rises faster from the rectifier's and the floating piezo's leftover state. After a 3 us gap the shift is 1 to 2 cycles, and 5 at the slow corner and 3.2 V peak. Four attempts are recorded in `doc/failures.md`. |
-| capture_margin, release residuals | Met at tt, and at most points elsewhere. At the slow corner and 3.2 V peak the clear devices, which are 5 V nfets driven from a discharge gate of about 1 V, leave 1.5 V on the LDO's start-up hold node after a 3 us gap and 254 mV on por_n after 20 us, and the capture margin is 0.17 cycle. At the fast corner and 3.2 V the hold node keeps 64 mV after 3 us. |
-| ota_stability, cmfb_stability | No value at the slow corner. With the modulator's reduced netlist the OTA loop bench's operating point, which ngspice reaches only by source stepping, gives a dead AC response there. With Magic's netlist, or with `.option klu` on the reduced one, the same deck gives 107.9 and 68.5 degrees at slow. The option is not yet in the bench. |
-| Amplitude phase | Not rerun on the final circuit. With the level-timed POR the phase moved by 1.99 and 0.99 cycles at tt, 7.98 and 6.98 at slow and 0.008 and 0.009 at fast between 3.2 and 4.5 V pulses (`make amplitude-phase`, 8e1c706). |
-| Simulation accuracy and cost | On the drawn core of f9726f0 the channel's settings moved the staircase by 0.13 dB and 0.31 points against the reference (0.05 and 0.05 allowed), and hid the turn-on spike of the comparator of that time (52 edge-peak cycles in the reference, none at the 5 ns step). The comparator now in the channel opens on the plateau at a 1 ns step, but the channel's reference was not rerun with it. A pulse costs about 11.5 CPU minutes at the slow corner against 8 (`make pulse-time`, 8e1c706), and the CI takes 78 minutes against 45. |
+| release_residual, release_residual_long_gap | Every pulse now starts from the same state: both pulses of the restart bench release on the same carrier cycle at the three corners and both amplitudes, and the chopper_phase, short_gap_phase, capture_margin, startup_gate and discharge_gate rows are met. The largest residual at the next arrival is still 46 to 62 mV after the shortest gap and 43 to 70 mV after 20 us, against 50 mV, always a comparator node kicked below ground by the falling clear line (see `doc/failures.md`). |
+| Amplitude phase | Between a 3.2 and a 4.5 V pulse the chopper phase moves by 0.009 cycle at tt and by 2 cycles at slow and fast (`make amplitude-phase`), because a larger pulse reaches the release level in fewer cycles. This follows from counting the release from the POR's trip, as the architecture's analysis explains. |
+| Crossed corners | Every block bench met its bar at the six crossed corners of `design/crossed.toml`. The restart bench released the second pulse one cycle early with fast NMOS, slow PMOS and 4.5 V peak, and missed the residual at three crossed corners (`doc/simulation.md`). |
+| Simulation accuracy and cost | The channel's settings (xtrtol=7, device bypass, 5 ns step) moved the staircase by 0.13 dB and 0.31 points against the reference on an earlier drawn core (0.05 and 0.05 allowed), and the reference still runs at the 5 ns step. A pulse costs 8.4 CPU minutes at the slow corner against 8 (`make pulse-time`). |
 | Triode device | The triode pair is pfet_01v8_lvt, where the specification names pfet_01v8, because a pfet_01v8 pair left the gate at 0.068 V at the fast corner. |
-| Planted faults | mirror_into_vdd is not caught, because the LDO passes the signal current on to VRECT. short_sense_sink is caught by rectifier_vrect (VRECT 1.22 to 1.52 V at the three corners) and wide_sense_sink by rectifier_turnoff (203 to 265 uA of forward current at turn-off), both in the fault runs of the sign-off run on f0ebc11, and the layout fault open_cross_gate by LVS. |
+| Planted faults | mirror_into_vdd is not caught, because the LDO passes the signal current on to VRECT. |
 | Model, agreement, sequencer bench, flow, and the model and logic faults | Not built yet |
-
-The crossed corners of `design/crossed.toml` (`make crossed`) were run for every block bench with the drawn bridge, modulator and comparator extracted, on f9726f0, before the comparator's pair went to L 1 and before the POR's discharge devices became native. Every bench met its bar at every crossed corner, and the figures are in `doc/simulation.md`. They were not rerun on the final circuit.
 
 ## Set-up and use
 

@@ -29,23 +29,23 @@ The OTA and super source follower benches break their loops with a Tian probe, a
 
 `layout/draw.py` draws the bridge, the modulator and the comparator from rectangles on the kit's layers with gdstk, one function per block, and `make layout` writes them to `build/gds/`. CI draws them from source before the sign-off. Each drawn block has a configuration of its own (`signoff/bridge.toml`, `signoff/modulator.toml`, `signoff/comparator.toml`) with one row on its extracted netlist, and `signoff/backscatter.toml` simulates all three from their extraction, with capacitance only.
 
-| Block | Area | DRC, KLayout and Magic | LVS | Wiring | Row on the extracted layout | tt | slow | fast | `signoff run` |
-|---|---|---|---|---|---|---|---|---|---|
-| bridge | 1,038 um2 | clean | 4 devices, 6 ports | 177.5 fF | forward drop at 0.5 mA, at most 100 mV | 54.7 | 74.8 | 38.6 | 15 s |
-| modulator | 25,385 um2 | clean | 112 devices, 7 ports | 1,813 fF | k/R_tri, 95 to 125 uA/V | 110.9 | 104.4 | 121.4 | 42 s |
-| comparator | 4,935 um2 | clean | 26 devices, 5 ports | 319 fF | turn-off current with one pass device on a held VRECT, at most 0 uA | -266.5 | -215.7 | -339.2 | 10 s |
+| Block | Area | DRC, KLayout and Magic | LVS | Wiring | Row on the extracted layout | tt | slow | fast |
+|---|---|---|---|---|---|---|---|---|
+| bridge | 1,038 um2 | clean | 4 devices, 6 ports | 177.5 fF | forward drop at 0.5 mA, at most 100 mV | 54.7 | 74.8 | 38.6 |
+| modulator | 25,385 um2 | clean | 112 devices, 7 ports | 1,813 fF | k/R_tri, 95 to 125 uA/V | 110.9 | 104.4 | 121.4 |
+| comparator | 6,918 um2 | clean | 42 devices, 6 ports | 487.6 fF | turn-off current with one pass device on a held VRECT, at most 0 uA | -286.5 | -262.3 | -545.6 |
 
-The figures come from `signoff run` of each configuration on the extracted layout, with capacitance only, run on the circuit of commit f0ebc11 (the commit of the final sign-off run), with the reduced netlists of `make reduce`, while that sign-off run shared the machine. The schematic gives 54.2, 74.0 and 38.5 mV for the bridge and 109.8, 105.2 and 118.3 uA/V for the modulator at the same corners (`signoff sim --schematic`, before the replica loop's new compensation, which leaves k/R_tri unchanged). The forward drop is the pass device's drop from pzp to VRECT with its gate at ground plus the ground device's drop, both at 0.5 mA. Its limit of 100 mV is 5% of the 4 kOhm source at that current. The k/R_tri limit is the 110 uA/V of the gain budget, widened by the reference resistor's corners of about 13%. The comparator's turn-off is taken where its gate has risen through a tenth of VRECT, with the terminal driven 0.8 V above a held VRECT through 2 kOhm (`benches/comparator.sp`).
+The figures come from `signoff run` of each configuration on the extracted layout, with capacitance only, in the run of `.ci/run` on a clean clone of commit b17e0a3, with the reduced netlists of `make reduce`. The schematic gives 54.2, 74.0 and 38.5 mV for the bridge and 109.8, 105.2 and 118.3 uA/V for the modulator at the same corners (`signoff sim --schematic`, before the replica loop's new compensation, which leaves k/R_tri unchanged). The forward drop is the pass device's drop from pzp to VRECT with its gate at ground plus the ground device's drop, both at 0.5 mA. Its limit of 100 mV is 5% of the 4 kOhm source at that current. The k/R_tri limit is the 110 uA/V of the gain budget, widened by the reference resistor's corners of about 13%. The comparator's turn-off is taken where its gate has risen through a tenth of VRECT, with the terminal driven 0.8 V above a held VRECT through 2 kOhm (`benches/comparator.sp`).
 
-Magic extracts every finger of a multi-finger device as a device of its own and keeps the shorted dummies, so the three blocks hold 162 transistors in their extraction against 83 in their schematics. `make reduce` extracts them with `signoff extract` and writes `build/reduced/CELL.spice` with `layout/reduce.py`. Fingers with the same model, gate, bulk, w, l and drain and source pair become one instance with `m` and `mult` (the kit's mismatch divides by the square root of `mult`), and their ad, as, pd and ps are averaged after each finger is turned to one drain and source orientation, so the junction totals are kept. A device whose four terminals lie on one net is dropped. Every capacitor and every other element is kept as extracted. Each [[cell]] of a drawn block points `extracted` at this netlist, so signoff checks it against the schematic and simulates it in place of Magic's.
+Magic extracts every finger of a multi-finger device as a device of its own and keeps the shorted dummies, so the three blocks hold 178 transistors in their extraction against 99 in their schematics. `make reduce` extracts them with `signoff extract` and writes `build/reduced/CELL.spice` with `layout/reduce.py`. Fingers with the same model, gate, bulk, w, l and drain and source pair become one instance with `m` and `mult` (the kit's mismatch divides by the square root of `mult`), and their ad, as, pd and ps are averaged after each finger is turned to one drain and source orientation, so the junction totals are kept. A device whose four terminals lie on one net is dropped. Every capacitor and every other element is kept as extracted. Each [[cell]] of a drawn block points `extracted` at this netlist, so signoff checks it against the schematic and simulates it in place of Magic's.
 
 | Block | Transistors extracted | Reduced | Merged groups | Dummies dropped |
 |---|---|---|---|---|
 | bridge | 40 | 4 | 4 | 0 |
 | modulator | 85 | 50 | 13 | 4 |
-| comparator | 37 | 25 | 4 | 4 |
+| comparator | 53 | 41 | 4 | 4 |
 
-The modulator's reduced netlist holds four transistors fewer than its schematic, because xmnra and xmnrb, and xmosa to xmosd, are parallel there too. In the channel, which holds two comparators, 231 transistors are evaluated at every time point rather than 326. The rectifier bench at tt runs at 240 ms of CPU a carrier cycle on the reduced netlists against 680 ms on Magic's, with the same number of time points (see `doc/simulation.md`).
+The modulator's reduced netlist holds four transistors fewer than its schematic, because xmnra and xmnrb, and xmosa to xmosd, are parallel there too. In the channel, which holds two comparators, the drawn blocks put 136 transistors into every time point with the reduced netlists against 231 with Magic's. The rectifier bench at tt runs at 240 ms of CPU a carrier cycle on the reduced netlists against 680 ms on Magic's, with the same number of time points (see `doc/simulation.md`).
 
 ![Bridge layout](bridge_layout.png)
 
