@@ -86,6 +86,37 @@ The two netlists give the same circuit. With its transient changed to a fixed 0.
 
 The kit's mismatch term divides by sqrt(l w mult), and `m` does not set `mult`, so a device merged with `m` alone would draw the mismatch of one finger. In 40 copies of a four-finger pfet_g5v0d10v5 at W 4 L 2 the current spread was 0.44 uA with `m=4` against 0.22 uA for four separate fingers and 0.22 uA with `m=4 mult=4`. `layout/reduce.py` therefore writes `mult` beside `m`, which signoff's LVS accepts, and a merged device carries the mismatch of its fingers together. The block configurations gave SIGNOFF PASS with these netlists.
 
+## CPU time of the sign-off
+
+The table gives ngspice's analysis time of every bench run of the channel's configuration in the run of `.ci/run` on a clean clone of commit b17e0a3, summed by bench and corner, with eight runs sharing the eight cores. `python3 design/cpu_table.py build/signoff/backscatter` made it from the runs' logs. Fault runs stand under `faults/`. The OTA loop bench printed no analysis time in that run, and the follower loop bench is a Python command; both take under 10 s a corner (block bench timings, one at a time). The whole `.ci/run` took 1,811 s, about 30 minutes.
+
+| Bench | Runs | tt (s) | slow (s) | fast (s) | Longest run (s) |
+|---|---|---|---|---|---|
+| faults/comparator_stall/run/spec/restart | 6 | 186 | 177 | 205 | 114 (fast_vpk_4.5) |
+| faults/mirror_into_vdd/run/spec/record | 1 | 314 |  |  | 314 (tt_vpk_3.2) |
+| faults/short_sense_sink/run/spec/rectifier | 3 | 15 | 15 | 18 | 18 (fast) |
+| faults/wide_sense_sink/run/spec/rectifier | 3 | 37 | 30 | 46 | 46 (fast) |
+| ldo_loop | 6 | 0 | 0 | 0 | 0 (fast_vrect_2.0) |
+| modulator | 8 | 90 | 14 | 8 | 17 (tt_sample_5) |
+| noise | 3 | 1 | 1 | 1 | 1 (fast) |
+| ramp | 3 | 293 | 252 | 337 | 337 (fast) |
+| record | 6 | 1065 | 1036 | 1075 | 588 (tt_vpk_4.5) |
+| rectifier | 8 | 143 | 28 | 30 | 30 (fast) |
+| restart | 6 | 234 | 215 | 226 | 125 (tt_vpk_4.5) |
+| staircase | 11 | 2931 | 875 | 913 | 559 (tt_vpk_4.5) |
+| wakeup | 3 | 298 | 279 | 301 | 301 (fast_vpk_3.2) |
+
+All runs: 67, 11687 CPU seconds (194.8 CPU minutes) of ngspice analysis.
+no analysis time in faults/comparator_stall/run.log
+no analysis time in faults/mirror_into_vdd/run.log
+no analysis time in faults/short_sense_sink/run.log
+no analysis time in faults/wide_sense_sink/run.log
+no analysis time in spec/ota_loop/fast/run.log
+no analysis time in spec/ota_loop/slow/run.log
+no analysis time in spec/ota_loop/tt/run.log
+
+The staircase and record benches carry about two thirds of the total, because every corner, amplitude and mismatch sample needs a whole 400-cycle pulse. The wakeup deck, cut to a 224-cycle pulse and a 48-cycle second pulse, costs about 300 CPU seconds a corner against a whole pulse before.
+
 ## Pulse time
 
 `make pulse-time` prints the CPU time of the staircase and the wakeup deck at the slow corner. The budget is 8 CPU minutes a 400-cycle pulse at the slowest corner. On the circuit of the final sign-off run (the comparator with its hold-off and clears, the rebuilt rail discharge, reduced netlists of the drawn core), with five other runs on the eight cores, the staircase took 506.6 CPU seconds, 8.4 CPU minutes, and the wakeup deck, now 272 carrier cycles and a 20 us gap, 319.6 CPU seconds. A pulse therefore still costs slightly more than the budget. On commit 8e1c706 the two took 692.6 and 689.3 CPU seconds, the wakeup deck then holding 449 cycles.
