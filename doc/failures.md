@@ -263,4 +263,4 @@ With these, every cleared node, VRECT and VDD is under 35 mV at the next arrival
 
 ## Comparator nodes below ground at the next arrival
 
-With the comparators' clears and the rebuilt discharge together, both pulses of the restart bench release on the same cycle at the three corners and both amplitudes, but the largest residual is 46 to 62 mV, always a comparator node below ground, most often the hold-off node (restart bench at the shortest gap, signoff sim, three corners, 3.2 and 4.5 V peak). The nodes stay at 0 V while the clear line is high and go negative as it falls from about 0.9 to 0.1 V, when the clear devices are already under their threshold and only their gate overlap couples the falling line into nodes of a few femtofarads (-62 mV on the hold-off node, -56 mV on the clamp node at slow and 4.5 V peak, nodes saved every 0.2 us through the gap). The floating piezo's negative common mode adds to it: with the piezo's float resistor at 1 MOhm in place of the bench's 100 MOhm, the worst node at fast and 4.5 V went from 58 to 44 mV (the same deck rerun by hand). After a 20 us gap the same nodes stand at -43 to -70 mV (wakeup bench). This is not mended: a slower clear edge does not help once the devices are off, and capacitance on the clamp and hold nodes would slow the comparator's decision. The release_residual rows stand in the pending list.
+With the comparators' clears and the rebuilt discharge together, both pulses of the restart bench release on the same cycle at the three corners and both amplitudes, but the largest residual is 46 to 62 mV, always a comparator node below ground, most often the hold-off node (restart bench at the shortest gap, signoff sim, three corners, 3.2 and 4.5 V peak). The nodes stay at 0 V while the clear line is high and go negative as it falls from about 0.9 to 0.1 V, when the clear devices are already under their threshold and only their gate overlap couples the falling line into nodes of a few femtofarads (-62 mV on the hold-off node, -56 mV on the clamp node at slow and 4.5 V peak, nodes saved every 0.2 us through the gap). The floating piezo's negative common mode adds to it: with the piezo's float resistor at 1 MOhm in place of the bench's 100 MOhm, the worst node at fast and 4.5 V went from 58 to 44 mV (the same deck rerun by hand). After a 20 us gap the same nodes stand at -43 to -70 mV (wakeup bench). A forcing test separated the two causes: the restart deck of the sign-off run on b17e0a3, rerun by hand with two NMOS holding pzp and pzn at ground while the clear line is high, left the pass-gate node at -10 mV instead of -55 mV at tt and 3.2 V peak, but the hold-off node still at -57 mV, and gave 61.6 mV at slow and 4.5 V peak as before. The small nodes follow the clear line itself: between 0.7 and 0.05 V of clear the hold-off node moves by 8.6% of its fall, the hold node by 6% and the driver node by 4.5% (nodes saved every 0.1 us), which is the gate overlap of a minimum clear device on a node of a few femtofarads. This is not mended. A slower clear edge does not help once the devices are off, capacitance on the hold, driver and clamp nodes would slow the comparator's decision, and native clear devices would leak tens of nanoamperes into the bias and clamp nodes during a pulse at the fast corner. Holding the clear line until the next arrival would keep every node at 0 V there, but the hold and the window are emptied on the clear line's fall, so that needs another end-of-discharge signal. The release_residual rows stand in the pending list.

@@ -115,7 +115,7 @@ no analysis time in spec/ota_loop/fast/run.log
 no analysis time in spec/ota_loop/slow/run.log
 no analysis time in spec/ota_loop/tt/run.log
 
-The staircase and record benches carry about two thirds of the total, because every corner, amplitude and mismatch sample needs a whole 400-cycle pulse. The wakeup deck, cut to a 224-cycle pulse and a 48-cycle second pulse, costs about 300 CPU seconds a corner against a whole pulse before.
+The staircase and record benches carry about two thirds of the total, because every corner, amplitude and mismatch sample needs a whole 400-cycle pulse. The wakeup deck, cut to a 224-cycle pulse and a 48-cycle second pulse, costs about 300 CPU seconds a corner, where it held 449 cycles before.
 
 ## Pulse time
 
