@@ -524,14 +524,13 @@ def startup_max(data, name, arrival, period, cycles=STARTUP_CYCLES):
 # Each is a share of what that input gained over the carrier cycle before the
 # latch set, so a share under 1 means one cycle less of charge would have moved
 # the release by a cycle.
-def decision_margins(data, arrival):
+def decision_margins(data, arrival, period):
     time = data["time"]
     release = crossings(time, logic_level(data, "res_por_release"), True)
     release = release[release > arrival]
     if not release.size:
         raise MeasureError(f"the release latch does not set after the arrival at {arrival:.3e} s")
     set_time = float(release[0])
-    period = 1 / CARRIER_HZ
     margins = {}
     for name, column, level, share in (("trip", "vrect", "res_por_above", 0.5),
                                        ("enable", "res_por_enable", "res_por_enable", ENABLE_SHARE)):
@@ -602,7 +601,7 @@ def restart(data, arrivals, period, cycles):
     if missing:
         raise MeasureError(f"missing column(s) {' '.join(missing)} for the start-up figures")
     for k, arrival in enumerate(arrivals, start=1):
-        for name, value in decision_margins(data, arrival).items():
+        for name, value in decision_margins(data, arrival, period).items():
             figures[f"decision_margin_{name}_{k}"] = value
     figures["low_gate_cycles"] = sum(low_gate_cycles(data, arrival, period) for arrival in arrivals)
     figures["discharge_gate_max_v"] = max(startup_max(data, "dgate", arrival, period)
