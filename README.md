@@ -140,8 +140,8 @@ These targets run the recorded sweeps, which are not part of the sign-off. Their
 | `rtl/` | The sequencer in SystemVerilog |
 | `benches/` | ngspice testbenches, one per figure group |
 | `measure/` | Envelope and rectifier measurements from transient runs, and the envelope plot |
-| `design/` | The gm/ID table generator and the crossed-corner configuration |
+| `design/` | The gm/ID table generator, the crossed-corner and amplitude-phase configurations, and the CPU table of a sign-off run |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `tests/` | Unit tests and test inputs (`tests/cases/`), planted faults among them |
 | `layout/` | The drawing script of the core and the script that plots it |
-| `doc/` | The design review, the design failures met so far, and the simulation settings and their cost |
+| `doc/` | The design of each block, the design review, the design failures met so far, and the simulation settings and their cost |
