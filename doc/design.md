@@ -65,4 +65,4 @@ The modulator's devices stand in rows that face three routing channels. Every de
 
 ![Comparator layout](comparator_layout.png)
 
-The comparator is drawn in the modulator's style, with one channel between an nmos row and a pmos row, all of it under one thick-oxide marker. The common-gate pair stands as A B B A between dummies, each unit two fingers of W 4 um about a shared drain, in one nwell with the bias and logic pmos. The nmos row holds the long sinks with the steered sink and the reference each split in halves about the devices of the decision node, so that their ratio holds against gradients and the decision node's track stays short. The arm node's MIM stands beside the rows with its own plate lead. The decision node still carries about 23 fF of wiring against the 3 fF of the first estimate, which lengthens the turn-off delay (see `doc/failures.md`).
+The comparator is drawn in the modulator's style, with one channel between an nmos row and a pmos row, all of it under one thick-oxide marker. The common-gate pair stands as A B B A between dummies, each unit two fingers of W 4 um about a shared drain, in one nwell with the bias and logic pmos. The nmos row holds the long sinks with the steered sink and the reference each split in halves about the devices of the decision node, so that their ratio holds against gradients and the decision node's track stays short. The arm node's MIM stands beside the rows with its own plate lead. The hold-off and the thirteen clear devices stand in the nmos rows next to the nodes they serve. The channel places the steered-sink, decision and first-inverter nodes on its lowest tracks and the hold-off, ground and clear nodes on its highest, so the hold-off track does not run beside pz's. The decision node still carries about 25.5 fF of wiring against the 3 fF of the first estimate, which lengthens the turn-off delay (see `doc/failures.md`).
