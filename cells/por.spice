@@ -61,22 +61,85 @@ xlop1 lp1 gnd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42
 xlop2 lp2 gnd lp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlop3 lowb gnd lp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ok = nor(validb, lowb), charged only while pzn is high
-* While VDD is low, xvin2 holds ok down against the weak charging path.
-* ok rises slowly, so the ratio comparator settles before the latch can set.
-* The packets put the latch decision in the pzn half cycle, clear of the
-* pzp window that samples rel below.
+* ok = nor(validb, lowb), sampled and counted over three carrier cycles
+* ok rises three cycles after VDD is first sampled valid, so the ratio
+* comparator settles before the latch can set, and it rises in a pzn half
+* cycle, clear of the pzp window that samples rel below.
+* Counting whole cycles leaves no analog level to decide the release cycle.
+* The enable that this replaces charged a capacitor in packets, one in each
+* pzn half cycle, and the latch set where it crossed about 0.4 VDD: at tt and
+* 3.2 V peak the third plateau stood within 6 mV of that threshold, and a
+* second pulse after a 20 us gap released a cycle early (restart bench with a
+* 20 us gap). Whole packets by charge sharing still put a plateau within 5 mV
+* of the threshold at tt, because the plateaus moved by about 7% from corner
+* to corner (restart bench, tt, slow and fast).
 xnzn nzb pzn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
 xnzp nzb pzn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=1.44 ps=1.44
-* L 8 keeps the mean ramp of the former continuous charge at 40 % duty
-xvip okq validb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.25 as=0.25 pd=1.44 ps=1.44
-xvip3 ok nzb okq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* okq carries a capacitor so that its clear device cannot kick it below
-* ground at the window's end, about 50 mV on the bare node
-xcokq okq gnd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcok ok gnd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xvin ok validb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=2.6 ps=2.6
-xvin2 ok lowb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnz1 nz nzb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnz2 nz nzb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* VDD valid, sampled as pzn rises
+* validq = nor(validb, lowb) in the VDD domain; the gate passes it while pzn
+* is low and the weak feedback inverter regenerates vl once the gate has
+* opened, so a level caught mid-rail resolves within the half cycle.
+* W 1 pull-ups, so that the feedback cannot hold vl at mid-rail: with W 0.42
+* and feedback at L 4, vl sat near 0.6 V for twelve cycles (slow, 4.5 V).
+xsv1 vq1 validb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xsv1b validq lowb vq1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xsv2 validq validb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xsv2b validq lowb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xsv3 vl nzb validq gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xsv4 vl pzn validq vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xsv5 vlb vl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xsv6 vlb vl gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+* L 20, so that the pass gate overrides it while it is open
+xsv7 vl vlb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=2 ps=2
+xsv8 vl vlb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=2 ps=2
+* seven-stage dynamic shift register, one stage a half cycle: a pass gate and
+* an inverter, the value held on the inverter's gate while the pass gate is
+* shut (half a cycle, 0.28 us); the first stage passes while pzn is high
+xc1n sr1 nz vlb gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc1p sr1 nzb vlb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1n q1 sr1 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1p q1 sr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xc2n sr2 nzb q1 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc2p sr2 nz q1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2n q2 sr2 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2p q2 sr2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xc3n sr3 nz q2 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc3p sr3 nzb q2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi3n q3 sr3 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi3p q3 sr3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xc4n sr4 nzb q3 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc4p sr4 nz q3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi4n q4 sr4 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi4p q4 sr4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xc5n sr5 nz q4 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc5p sr5 nzb q4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi5n q5 sr5 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi5p q5 sr5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xc6n sr6 nzb q5 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc6p sr6 nz q5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi6n q6 sr6 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi6p q6 sr6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xc7n sr7 nz q6 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc7p sr7 nzb q6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* held in the invalid state while the sampled valid is low, so that the count
+* starts from the first valid sample; without the reset the stages kept what
+* they caught while VDD rose, and ok rose with the first valid sample
+* (restart bench, tt, 3.2 V)
+xr1 sr1 vl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr2 sr2 vlb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr3 sr3 vl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr4 sr4 vlb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr5 sr5 vl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr6 sr6 vlb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr7 sr7 vl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ok = nor(sr7, vlb): valid three cycles ago and valid now, so that an invalid
+* sample drops ok at once; it rises at a pzn edge
+xok1 okp sr7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xok2 ok vlb okp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xok3 ok sr7 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xok4 ok vlb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * validb carries a capacitor so that the hold's fall, coupled through the
 * discharge gate's input device, cannot kick it below ground (80 mV bare)
 xcvb validb gnd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -214,6 +277,13 @@ xrcl dgate clear gnd sky130_fd_pr__res_high_po w=0.35 l=1000
 xccl clear gnd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * held at 0 V while the carrier is present, and pulled down at an arrival
 xcls clear stop gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+* hold both piezo terminals at ground with the logic
+* The falling rails kick both terminals below ground, and the floating piezo
+* kept its common mode through the gap. Once the clear line had fallen, the
+* comparators' gates followed it through the pass devices' overlap, to 50 mV
+* below ground at the next arrival (restart bench, tt, 4.5 V).
+xpzc1 pzp clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xpzc2 pzn clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
 * clear por_n last, once the clear line has fallen, so that its assert marks
 * the end of the whole discharge
 xqp pclr clear empty empty sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=2.6 ps=2.6
@@ -237,11 +307,24 @@ xclr10 a clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25
 xclr11 bb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xclr12 por_n pclr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xclr13 lowb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-xclr14 okq clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xclr15 nzb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 * the low detector's stack nodes, which otherwise leak back into lowb
 xclr16 lp1 clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xclr17 lp2 clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+* the shift register and the enable gate
+xclrs1 sr1 clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclrs2 sr2 clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclrs3 sr3 clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclrs4 sr4 clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclrs5 sr5 clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclrs6 sr6 clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclrs7 sr7 clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclrs8 okp clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+* the sampled valid
+xclr18 validq clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclr21 vq1 clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclr19 vl clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclr20 vlb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 
 * wire loads
 cw1 tap gnd 5f
@@ -254,8 +337,20 @@ cw7 above gnd 3f
 cw8 validb gnd 2f
 cw9 ok gnd 2f
 cw20 lowb gnd 2f
-cw31 okq gnd 1f
 cw32 nzb gnd 2f
+cw40 validq gnd 1f
+cw43 vq1 gnd 1f
+cws1 sr1 gnd 1f
+cws2 sr2 gnd 1f
+cws3 sr3 gnd 1f
+cws4 sr4 gnd 1f
+cws5 sr5 gnd 1f
+cws6 sr6 gnd 1f
+cws7 sr7 gnd 1f
+cws8 okp gnd 1f
+cws9 nz gnd 2f
+cw41 vl gnd 1f
+cw42 vlb gnd 1f
 cw22 lp1 gnd 1f
 cw23 lp2 gnd 1f
 cw10 qb gnd 2f

@@ -624,7 +624,7 @@ def comparator():
     # sinks from nb: steered sink and reference in halves about the decision node's devices
     decision = [clear("na"), clear("ns"),
                 nmos(1.5, 8, "nb", "gnd", "no", **hv), nmos(1, 0.5, "hold", "ns", "no", **hv),
-                nmos(0.42, 1, "no", "mc", "no", **hv), nmos(0.42, 1, "mc", "gnd", "mc", **hv), clear("mc"),
+                nmos(0.42, 1, "no", "mc", "no", **hv), nmos(0.42, 1, "mc", "mc", "gnd", **hv), clear("mc"),
                 nmos(0.42, 0.5, "unbiased", "gnd", "no", **hv), nmos(2, 0.5, "no", "gnd", "n1", **hv),
                 nmos(1, 0.5, "holdb", "ns", "na", **hv), clear("no")]
     sinks = ([nmos(1.5, 4, "nb", "gnd", "ma", **hv), nmos(2, 8, "nb", "gnd", "nb", **hv),
@@ -632,12 +632,17 @@ def comparator():
               nmos(3.05, 8, "nb", "gnd", "ns", **hv), nmos(3, 8, "nb", "gnd", "na", **hv)] + decision +
              [nmos(3, 8, "nb", "gnd", "na", **hv), nmos(3.05, 8, "nb", "gnd", "ns", **hv),
               nmos(1, 8, "gnd", "gnd", "gnd", **hv)])
-    logic_n = [clear("n1"), nmos(0.42, 0.5, "n1", "gnd", "drv", **hv), clear("drv"),
-               nmos(6, 0.5, "drv", "gnd", "gate", **hv), clear("gate"),
-               nmos(0.42, 1, "hold", "gnd", "holdb", **hv), clear("holdb"),
-               nmos(0.42, 1, "armed", "gnd", "hold", **hv), clear("hold"),
-               nmos(0.42, 0.5, "drv", "ma", "armed", **hv), clear("armed"), clear("ma"),
-               nmos(1, 8, "nb", "gnd", "unbiased", **hv), clear("unbiased"), clear("nb")]
+    # Each clear device's gate riser stands beside the last strip of the device before it, so
+    # the device that drives a cleared node is drawn with that node on its first strip and
+    # ground on its last (the diode of the clamp, the inverters, the driver and the hold-off
+    # sink). Beside the driven node's strip, the falling clear line kicked the hold-off, clamp
+    # and hold nodes 40 to 62 mV below ground after a discharge (restart bench, slow, 4.5 V).
+    logic_n = [clear("n1"), nmos(0.42, 0.5, "n1", "drv", "gnd", **hv), clear("drv"),
+               nmos(6, 0.5, "drv", "gate", "gnd", **hv), clear("gate"),
+               nmos(0.42, 1, "hold", "holdb", "gnd", **hv), clear("holdb"),
+               nmos(0.42, 1, "armed", "hold", "gnd", **hv), clear("hold"),
+               nmos(0.42, 0.5, "drv", "ma", "armed", **hv), clear("armed"), clear("ma"), clear("nb"),
+               nmos(1, 8, "nb", "unbiased", "gnd", **hv), clear("unbiased")]
     row_n = [group(sinks, "gnd"), group(logic_n, "gnd")]
 
     # common-gate pair as A B B A between dummies, two fingers of W 4 about a shared drain each
@@ -652,12 +657,15 @@ def comparator():
                pmos(0.42, 4, "ib", "vrect", "unbiased")]
     row_p = [dict(type="gap", width=PAIR_OFFSET), group(bias + pair + logic_p, "vrect", well=True)]
 
-    # The steered sink, decision and first inverter nodes take the lowest tracks, where their
-    # many lower pins rise least, so that the clear devices leave the turn-off delay as it was.
-    # The hold-off and clear nets take the highest, away from pz.
+    # The clear track is the lowest, so that its thirteen risers cross no other track, and
+    # the ground track shields it from the rest; on the highest track the risers crossing the
+    # hold-off node's track coupled 2.65 fF into it. The steered sink, decision and first
+    # inverter nodes take the next tracks, where their many lower pins rise least, so that the
+    # clear devices leave the turn-off delay as it was. The hold-off net takes the highest,
+    # away from pz.
     ports = ["pz", "vrect", "gate", "ib", "clear", "gnd"]
     top = assemble(cell, [(row_n, row_p)], ports, [], [(2.0, 3.5, ("armed", "gnd"))], local=["armed"],
-                   first=("ns", "no", "n1"), last=("unbiased", "gnd", "clear"))
+                   first=("clear", "gnd", "ns", "no", "n1"), last=("unbiased",))
 
     # thick-oxide marker over every device
     (x0, y0), (x1, y1) = cell.bounding_box()

@@ -23,9 +23,8 @@ GAP_AFTER_PULSE = 20e-6
 STARTUP_CYCLES = 20
 GATE_COLUMNS = ("gatep", "gaten")
 GATE_VRECT_MIN = 0.8
-# The release latch's set stack switches with its enable near 0.4 VDD.
-ENABLE_SHARE = 0.4
-RESTART_COLUMNS = ("gaten", "dgate", "clear", "res_por_above", "res_por_enable", "res_por_release")
+RESTART_COLUMNS = ("gaten", "dgate", "clear", "res_por_above", "res_por_valid_level", "res_por_packet",
+                   "res_por_release")
 
 # A chop node counts as high only once the rail is up, so that noise on a
 # dead rail is not read as a phase.
@@ -520,10 +519,15 @@ def startup_max(data, name, arrival, period, cycles=STARTUP_CYCLES):
     return float(window_range(data, name, arrival, arrival + cycles * period).max())
 
 
-# How far each input of the release latch was past its threshold
-# Each is a share of what that input gained over the carrier cycle before the
-# latch set, so a share under 1 means one cycle less of charge would have moved
-# the release by a cycle.
+# How far each input of the release latch was from deciding another cycle
+# VRECT's margin is how far it had risen past the trip by the time the latch
+# set, as a share of its gain over the carrier cycle before; a share over 1
+# means the trip did not decide the cycle. The enable counts whole cycles from
+# the first sample of a valid VDD, taken where the packet node falls at each
+# rise of pzn, so its margin is how far the valid level's last rise before
+# the release lay from the nearer of the two samples around it, as a share of
+# the carrier period: at 0 the valid level rose on a sampling edge, and a
+# slightly later or earlier rise would move the release by a cycle.
 def decision_margins(data, arrival, period):
     time = data["time"]
     release = crossings(time, logic_level(data, "res_por_release"), True)
@@ -532,16 +536,26 @@ def decision_margins(data, arrival, period):
         raise MeasureError(f"the release latch does not set after the arrival at {arrival:.3e} s")
     set_time = float(release[0])
     margins = {}
-    for name, column, level, share in (("trip", "vrect", "res_por_above", 0.5),
-                                       ("enable", "res_por_enable", "res_por_enable", ENABLE_SHARE)):
-        rises = crossings(time, logic_level(data, level, share), True)
-        rises = rises[(rises > arrival) & (rises <= set_time)]
-        if not rises.size:
-            raise MeasureError(f"res_por_{name} does not rise before the release latch sets")
-        step = sample(data, column, set_time) - sample(data, column, set_time - period)
-        if step <= 0:
-            raise MeasureError(f"{column} does not rise in the cycle before the release latch sets")
-        margins[name] = (sample(data, column, set_time) - sample(data, column, float(rises[-1]))) / step
+
+    rises = crossings(time, logic_level(data, "res_por_above"), True)
+    rises = rises[(rises > arrival) & (rises <= set_time)]
+    if not rises.size:
+        raise MeasureError("res_por_above does not rise before the release latch sets")
+    step = sample(data, "vrect", set_time) - sample(data, "vrect", set_time - period)
+    if step <= 0:
+        raise MeasureError("vrect does not rise in the cycle before the release latch sets")
+    margins["trip"] = (sample(data, "vrect", set_time) - sample(data, "vrect", float(rises[-1]))) / step
+
+    rises = crossings(time, logic_level(data, "res_por_valid_level"), True)
+    rises = rises[(rises > arrival) & (rises <= set_time)]
+    if not rises.size:
+        raise MeasureError("res_por_valid_level does not rise before the release latch sets")
+    valid = float(rises[-1])
+    samples = crossings(time, logic_level(data, "res_por_packet"), False)
+    before, after = samples[samples <= valid], samples[samples > valid]
+    if not before.size or not after.size:
+        raise MeasureError(f"no sampling edge on both sides of the valid level's rise at {valid:.3e} s")
+    margins["valid"] = min(after[0] - valid, valid - before[-1]) / period
     return margins
 
 

@@ -69,7 +69,8 @@ def chop_schedule(pulse):
 
 
 # Write a synthetic wrdata file
-RESTART_COLUMNS = ("gaten", "dgate", "clear", "res_por_above", "res_por_enable", "res_por_release")
+RESTART_COLUMNS = ("gaten", "dgate", "clear", "res_por_above", "res_por_valid_level", "res_por_packet",
+                   "res_por_release")
 ALL_COLUMNS = envelope.COLUMNS + ("res_node",) + RESTART_COLUMNS
 
 
@@ -132,10 +133,11 @@ def synthesize(path, pulses, stop=None, columns=ALL_COLUMNS, drop=None,
         data["dgate"] = np.where(bump, pulse.discharge_gate, data["dgate"])
         data["clear"] = np.where(bump, 0.5 * pulse.discharge_gate, data["clear"])
 
-        # Release latch inputs: trip past VDD / 2 and enable past 0.4 VDD, the latch half a cycle after
+        # Release latch inputs: trip past VDD / 2 and the valid level, sampled where the packet node
+        # falls at half of each cycle; the latch half a cycle after the later of the two
         data["res_por_above"] = np.where(inside, (cycle >= pulse.trip) * vdd, data["res_por_above"])
-        enable_level = np.clip(0.4 + 0.25 * (cycle - pulse.enable), 0, 1) * vdd
-        data["res_por_enable"] = np.where(inside, enable_level, data["res_por_enable"])
+        data["res_por_valid_level"] = np.where(inside, (cycle >= pulse.enable) * vdd, data["res_por_valid_level"])
+        data["res_por_packet"] = np.where(inside, (cycle - np.floor(cycle) < 0.5) * vdd, data["res_por_packet"])
         latch = (cycle >= max(pulse.trip, pulse.enable) + 0.5) & (cycle < pulse.reset)
         data["res_por_release"] = np.where(inside, latch * vdd, data["res_por_release"])
         data["clk"] = np.where(inside, conducting * vdd, data["clk"])
@@ -148,7 +150,7 @@ def synthesize(path, pulses, stop=None, columns=ALL_COLUMNS, drop=None,
     names = [name for name in columns if name != drop]
     header = header_names or names
     with open(path, "w") as handle:
-        handle.write(" " + "".join(f"{name:<16s}" for name in header) + "\n")
+        handle.write(" " + "".join(f"{name:<16s} " for name in header) + "\n")
         for row in np.column_stack([data[name] for name in names]):
             handle.write(" " + "".join(f"{value: .8e} " for value in row) + "\n")
     return path
@@ -517,13 +519,14 @@ def test_restart_discharge_gate(tmp_path, order):
     assert figures["clear_max_v"] == pytest.approx(0.35, abs=1e-6)
 
 
+# The valid margin is the distance of the valid level's rise from the nearer sampling edge.
 def test_restart_decision_margins(tmp_path):
-    pulses, stop = restart_pulses({"trip": 7.3, "enable": 6.8}, {"trip": 7.05, "enable": 7.3})
+    pulses, stop = restart_pulses({"trip": 7.3, "enable": 6.8}, {"trip": 7.05, "enable": 7.45})
     figures = measured(tmp_path, "restart", pulses, stop=stop)
     assert figures["decision_margin_trip_1"] == pytest.approx(0.5, abs=0.02)
-    assert figures["decision_margin_enable_1"] == pytest.approx(1.0, abs=0.02)
-    assert figures["decision_margin_trip_2"] == pytest.approx(0.75, abs=0.02)
-    assert figures["decision_margin_enable_2"] == pytest.approx(0.5, abs=0.02)
+    assert figures["decision_margin_valid_1"] == pytest.approx(0.3, abs=0.02)
+    assert figures["decision_margin_trip_2"] == pytest.approx(0.9, abs=0.02)
+    assert figures["decision_margin_valid_2"] == pytest.approx(0.05, abs=0.02)
 
 
 def test_restart_needs_startup_columns(tmp_path):

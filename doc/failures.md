@@ -263,4 +263,28 @@ With these, every cleared node, VRECT and VDD is under 35 mV at the next arrival
 
 ## Comparator nodes below ground at the next arrival
 
-With the comparators' clears and the rebuilt discharge together, both pulses of the restart bench release on the same cycle at the three corners and both amplitudes, but the largest residual is 46 to 62 mV, always a comparator node below ground, most often the hold-off node (restart bench at the shortest gap, signoff sim, three corners, 3.2 and 4.5 V peak). The nodes stay at 0 V while the clear line is high and go negative as it falls from about 0.9 to 0.1 V, when the clear devices are already under their threshold and only their gate overlap couples the falling line into nodes of a few femtofarads (-62 mV on the hold-off node, -56 mV on the clamp node at slow and 4.5 V peak, nodes saved every 0.2 us through the gap). The floating piezo's negative common mode adds to it: with the piezo's float resistor at 1 MOhm in place of the bench's 100 MOhm, the worst node at fast and 4.5 V went from 58 to 44 mV (the same deck rerun by hand). After a 20 us gap the same nodes stand at -43 to -70 mV (wakeup bench). A forcing test separated the two causes: the restart deck of the sign-off run on b17e0a3, rerun by hand with two NMOS holding pzp and pzn at ground while the clear line is high, left the pass-gate node at -10 mV instead of -55 mV at tt and 3.2 V peak, but the hold-off node still at -57 mV, and gave 61.6 mV at slow and 4.5 V peak as before. The small nodes follow the clear line itself: between 0.7 and 0.05 V of clear the hold-off node moves by 8.6% of its fall, the hold node by 6% and the driver node by 4.5% (nodes saved every 0.1 us), which is the gate overlap of a minimum clear device on a node of a few femtofarads. This is not mended. A slower clear edge does not help once the devices are off, capacitance on the hold, driver and clamp nodes would slow the comparator's decision, and native clear devices would leak tens of nanoamperes into the bias and clamp nodes during a pulse at the fast corner. Holding the clear line until the next arrival would keep every node at 0 V there, but the hold and the window are emptied on the clear line's fall, so that needs another end-of-discharge signal. The release_residual rows stand in the pending list.
+With the comparators' clears and the rebuilt discharge together, both pulses of the restart bench release on the same cycle at the three corners and both amplitudes, but the largest residual is 46 to 62 mV, always a comparator node below ground, most often the hold-off node (restart bench at the shortest gap, signoff sim, three corners, 3.2 and 4.5 V peak). The nodes stay at 0 V while the clear line is high and go negative as it falls from about 0.9 to 0.1 V, when the clear devices are already under their threshold and only their gate overlap couples the falling line into nodes of a few femtofarads (-62 mV on the hold-off node, -56 mV on the clamp node at slow and 4.5 V peak, nodes saved every 0.2 us through the gap). The floating piezo's negative common mode adds to it: with the piezo's float resistor at 1 MOhm in place of the bench's 100 MOhm, the worst node at fast and 4.5 V went from 58 to 44 mV (the same deck rerun by hand). After a 20 us gap the same nodes stand at -43 to -70 mV (wakeup bench). A forcing test separated the two causes: the restart deck of the sign-off run on b17e0a3, rerun by hand with two NMOS holding pzp and pzn at ground while the clear line is high, left the pass-gate node at -10 mV instead of -55 mV at tt and 3.2 V peak, but the hold-off node still at -57 mV, and gave 61.6 mV at slow and 4.5 V peak as before. The small nodes follow the clear line itself: between 0.7 and 0.05 V of clear the hold-off node moves by 8.6% of its fall, the hold node by 6% and the driver node by 4.5% (nodes saved every 0.1 us), which was then read as the gate overlap of a minimum clear device; the extracted netlist later showed it to be mostly the drawing's own wiring (see "Clear line coupled into the comparator nodes through its wiring" below). This was not mended here. A slower clear edge does not help once the devices are off, capacitance on the hold, driver and clamp nodes would slow the comparator's decision, and native clear devices would leak tens of nanoamperes into the bias and clamp nodes during a pulse at the fast corner. Holding the clear line until the next arrival would keep every node at 0 V there, but the hold and the window are emptied on the clear line's fall, so that needs another end-of-discharge signal. The release_residual rows stand in the pending list.
+
+## Clear line held until the next arrival moved the release
+
+The first attempt on the residuals above held the clear line high through the gap on its capacitor (no bleed resistor, the native diode at L 4) and pulled it down at the arrival through two NMOS gated by pzp and pzn, with the hold and window emptied from the discharge gate's fall instead. Every residual fell to 3 mV at the arrival, but the second pulse released a cycle late at slow and 4.5 V peak (12.561 against 11.562, restart bench at the shortest gap). The first node to differ was the pass gate: held at 0 V by the clear line for the first 0.2 cycle of the second pulse, it let the pass device conduct forward where the first pulse's comparator had already pulled its gate towards VRECT, so VRECT stood 30 mV higher at cycle 0.5 and the enable's first packet came out smaller (0.173 against 0.235 V). Forcing the comparators' and the LDO's gate clears to VRECT instead of ground, in a copy of the run folder, left the release a cycle late: in the first pulse the comparators' small nodes charge to 0.1 to 0.4 V by coupling within the first quarter cycle, and nodes held at 0 V until the clear line falls cannot follow that. The change was taken back.
+
+## Clear line coupled into the comparator nodes through its wiring
+
+In the extracted comparator the clear net coupled 2.65 fF into the hold-off node (of 27.6 fF of its wiring), 1.34 fF into the hold node, 1.12 fF into its inverse and 0.84 fF into the clamp node, against about 0.2 fF of gate overlap in a minimum clear device (cgdo of the 5 V NMOS, 0.43 fF/um). The clear track lay on top of the channel, so its thirteen risers crossed every other track, and each clear device's gate riser stood beside the strip of the node it clears. The drawing now puts the clear track lowest with the ground track above it as a shield, and draws each driving device with the cleared node on its first strip and ground on its last, so that the clear riser beside it faces ground. The clear net's coupling fell to 0.22 fF on the hold-off node, 0.41 fF on the hold node, 0.29 fF on its inverse and 0.37 fF on the clamp node; the comparator's wiring fell from 487.6 to 440.2 fF, and its own configuration still passes (turn-off current -454 to -207 uA, comparator bench, extracted). The largest residual at slow and 4.5 V peak went from 61.6 to 36.8 mV (restart bench at the shortest gap).
+
+The pass gate then stood 50 mV below ground at tt and 4.5 V peak, with all the small nodes 30 to 45 mV below ground, moving together as the clear line fell from 0.33 to 0.05 V: the floating piezo's common mode, held nowhere, carried them through the pass devices' overlap and the common-gate pair. Two NMOS in the POR now hold pzp and pzn at ground while the clear line is high; the largest residual at tt and 4.5 V fell from 49.6 to 33.8 mV, with the pass gate no longer among the largest (restart bench).
+
+## Release a cycle early after a 20 us gap at tt
+
+With the two fixes above, every residual stood under 42 mV at the three corners and both gaps, but the wakeup bench at tt released its second pulse a cycle early (9.580 against 10.579). VDD stood 13.8 mV above ground at the second arrival: the OTA's outputs (0.38 V), the modulator's filter nodes (0.45 V) and other VDD-domain nodes that no clear reaches drain into VDD through their PMOS drain junctions over the gap (13.8 mV at tt, 36.8 mV at fast and 6.8 mV at slow in the wakeup bench; the nodes were read in a 20 us copy of the restart deck with them saved). The same deck with `.ic v(xchip.vdd)=0.0138` before the first pulse released that pulse a cycle early too. The cause lay in the enable, though: it charged in packets, one in each pzn half cycle, its first packet cut short by where in the cycle VDD became valid, and its third plateau stood within 6 mV of the latch's threshold (0.715 V in the first pulse, 0.721 V in the second), so any few-millivolt difference in start-up picked the cycle. Holding VDD at ground through the gap by force did not help in a 20 us copy of the restart deck: the plateau still crossed.
+
+Attempts on the enable, each in the restart bench at tt, slow and fast or a 20 us copy of it:
+
+- Sampling validb at each rise of pzn made the packets whole except the first, which lowb, the VDD-low detector, still falling, cut short through its own pull-down on the enable.
+- Sampling nor(validb, lowb) made every packet whole, but the sampled node sat near 0.6 V for twelve cycles at slow and 4.5 V: the feedback inverter (L 4) held it against the W 0.42 pull-ups. Pull-ups at W 1 and feedback at L 20 mend it.
+- Whole packets by charge sharing still put a plateau within 5 mV of the threshold at tt, because the plateaus moved by about 7% between corners.
+- The enable now counts: a seven-stage dynamic shift register, clocked by pzp and pzn, carries the sampled valid through three carrier cycles, and the enable is the register's output and the present sample. Without a reset the stages kept what they caught while VDD rose and the enable rose with the first valid sample; the register is now held in the invalid state while the sampled valid is low.
+
+The restart bench now prints the valid margin: how far the valid level's rise lay from the nearer sampling edge, as a share of the carrier period.
+
