@@ -277,8 +277,8 @@ model.
      - A hold-off compares a copy of the current at ib with a copy of the
        bias diode's current and holds the decision low until the comparator
        has its bias; a clear input grounds thirteen comparator nodes during
-       the rail discharge. Both pulses of the restart bench release on the
-       same cycle at the three corners and both amplitudes.
+       the rail discharge. No start-up cycle keeps a pass gate low at any
+       corner.
      - startup_gate row, comparator_stall fault, chopper_phase and
        short_gap_phase rows
    * - D2
@@ -307,10 +307,15 @@ model.
        residual on the store of 0.1 V is worth a third of a cycle near the
        trip.
      - minor
-     - The restart bench prints the trip and enable margins of each release
-       as shares of that cycle's step, and holds the store and VDD to the
-       50 mV of the other cleared nodes.
-     - release_residual rows; decision_margin figures of the restart bench
+     - The enable counts three carrier cycles from a VDD-valid level
+       sampled at each rise of pzn, so no analog plateau decides the cycle;
+       the restart bench prints the trip margin and the valid margin (the
+       valid level's distance from the nearer sampling edge), and holds the
+       store and VDD to the 50 mV of the other cleared nodes. At slow and
+       4.5 V the second pulse's valid level still rises half a cycle earlier,
+       across a sampling edge (pending).
+     - release_residual rows; decision_margin figures of the restart bench;
+       short_gap_phase row
    * - D5
      - The comparators' offset moves the turn-off, the reverse charge and the
        rectifier's output resistance, so the gain spreads with a sigma of

@@ -86,7 +86,7 @@ Every row that is not met yet, and every part that is not built yet, stands in `
 | Item | State |
 |---|---|
 | release_residual, release_residual_long_gap | Every pulse now starts from the same state: both pulses of the restart bench release on the same carrier cycle at the three corners and both amplitudes, and the chopper_phase, short_gap_phase, capture_margin, startup_gate and discharge_gate rows are met. The largest residual at the next arrival is still 46 to 62 mV after the shortest gap and 43 to 70 mV after 20 us, against 50 mV, always a comparator node kicked below ground by the falling clear line (see `doc/failures.md`). |
-| Amplitude phase | Between a 3.2 and a 4.5 V pulse the chopper phase moves by 0.009 cycle at tt and by 2 cycles at slow and fast (`make amplitude-phase`), because a larger pulse reaches the release level in fewer cycles. This follows from counting the release from the POR's trip, as the architecture's analysis explains. |
+| Amplitude phase | Between a 3.2 and a 4.5 V pulse the chopper phase moves by about one cycle at tt, slow and fast (`make amplitude-phase`), because a larger pulse turns VDD valid in a different number of cycles, and the release is counted from that. This follows from counting the release from the POR, as the architecture's analysis explains. |
 | Crossed corners | Every block bench met its bar at the six crossed corners of `design/crossed.toml`. The restart bench released the second pulse one cycle early with fast NMOS, slow PMOS and 4.5 V peak, and missed the residual at three crossed corners (`doc/simulation.md`). |
 | Simulation accuracy and cost | The channel's settings (xtrtol=7, device bypass, 5 ns step) moved the staircase by 0.13 dB and 0.31 points against the reference on an earlier drawn core (0.05 and 0.05 allowed), and the reference still runs at the 5 ns step. A pulse costs 8.4 CPU minutes at the slow corner against 8 (`make pulse-time`). |
 | Triode device | The triode pair is pfet_01v8_lvt, where the specification names pfet_01v8, because a pfet_01v8 pair left the gate at 0.068 V at the fast corner. |

@@ -127,11 +127,23 @@ Every channel and block deck now ends with `rusage time accept totiter`, so each
 
 The wakeup deck's first pulse is 224 cycles, long enough for the final envelope (its last four chop phases) to lie past cycle 160, and its second pulse ends at cycle 48, after its first chop phase, which is all that the phase and residual figures need. Wake-up is judged on the first pulse. The restart deck runs a 64-cycle pulse, the shortest gap (2.0 us after the end of the last carrier cycle, 2.42 us after the last pzp peak) and a 48-cycle pulse.
 
+## Amplitude phase
+
+`make amplitude-phase` runs pulses of 3.2, 4.5 and 3.2 V peak, 20 us apart, at tt, slow and fast, and prints the chopper phase of each against the first (amplitude bench, the circuit of the final sign-off run, three runs at a time):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| release cycle of the 3.2, 4.5 and 3.2 V pulses | 11.580, 12.559, 11.579 | 14.584, 13.562, 14.582 | 9.576, 10.556, 8.576 |
+| largest phase shift against the first pulse (cycles) | 1.012 | 0.991 | 1.009 |
+| largest residual at a later arrival (mV) | 33.5 | 41.3 | 41.5 |
+
+The 4.5 V pulse releases on another cycle at every corner, because the release is counted from VDD turning valid, which a larger pulse reaches in a different number of cycles; the row stays in the pending list with that analysis. At fast the third pulse, of the same amplitude as the first, also released a cycle earlier than the first: after a 4.5 V pulse the valid level rose on the other side of a sampling edge (valid margins 0.12 and 0.05).
+
 ## Crossed corners
 
 `make crossed` runs each block's shortest bench, and the restart bench for the POR and the comparators, at the corners of `design/crossed.toml`, which cross the locked ones: slow transistors cold at the top of supply and amplitude, fast transistors hot at the bottom, each process against the opposite passives, and both skewed processes. The configuration takes the bridge, the modulator and the comparator from their extracted layout with the fingers merged by `make reduce`, as the sign-off does.
 
-The run below is `make crossed` on the circuit of the final sign-off run, two runs at a time, no mismatch.
+The run below is the command of `make crossed` (`signoff sim design/crossed.toml` with its seven benches, five runs at a time, no mismatch) on the circuit of the final sign-off run.
 
 | Bench, figure | slow_cold_high | fast_hot_low | slow_passives_low | fast_passives_high | slow_n_fast_p | fast_n_slow_p |
 |---|---|---|---|---|---|---|
@@ -141,15 +153,15 @@ The run below is `make crossed` on the circuit of the final sign-off run, two ru
 | ssf_loop, phase margin (deg) | 51.6 | 70.4 | 68.3 | 68.9 | 62.2 | 72.5 |
 | noise, input-referred (nV/rtHz, estimate from .noise) | 49.0 | 54.4 | 48.0 | 55.4 | 48.2 | 55.8 |
 | modulator, triode gate (V) | 0.432 | 0.221 | 0.368 | 0.307 | 0.439 | 0.226 |
-| rectifier, turn-off current (uA) | -410.6 | -237.3 | -267.9 | -400.5 | -252.3 | -420.7 |
-| rectifier, mean VRECT (V) | 3.114 | 2.167 | 2.145 | 3.107 | 2.150 | 3.104 |
+| rectifier, turn-off current (uA) | -428.7 | -248.5 | -276.0 | -422.9 | -264.6 | -430.1 |
+| rectifier, mean VRECT (V) | 3.097 | 2.159 | 2.137 | 3.086 | 2.140 | 3.087 |
 | rectifier, edge-peak cycles | 0 | 0 | 0 | 0 | 0 | 0 |
-| restart, phase shift after the shortest gap (cycles) | 0.0001 | 0.0008 | 0.0006 | 0.0003 | 0.0005 | 1.0001 |
-| restart, capture margin (cycles) | 0.416 | 0.441 | 0.436 | 0.416 | 0.427 | 0.421 |
-| restart, largest residual (mV) | 61.6 | 45.7 | 73.1 | 40.9 | 43.4 | 57.5 |
+| restart, phase shift after the shortest gap (cycles) | 0.9997 | 0.0007 | 0.0001 | 0.0003 | 0.0006 | 0.0005 |
+| restart, capture margin (cycles) | 0.414 | 0.428 | 0.430 | 0.414 | 0.423 | 0.420 |
+| restart, largest residual (mV) | 37.0 | 24.6 | 42.4 | 19.0 | 27.3 | 32.6 |
 | restart, start-up cycles with a gate low throughout | 0 | 0 | 0 | 0 | 0 | 0 |
-| restart, highest discharge gate (V) | 0.111 | 0.119 | 0.128 | 0.071 | 0.318 | 0.197 |
+| restart, highest discharge gate (V) | 0.079 | 0.053 | 0.079 | 0.049 | 0.321 | 0.157 |
 
-Every block bench met its bar at every crossed corner. The restart bench missed two of its rows. After the shortest gap the second pulse released one carrier cycle early with fast NMOS and slow PMOS at 4.5 V peak (cycle 12.566 against 13.566), where every locked corner and the other crossed ones give under 0.001 cycle. The release latch of the first pulse set 0.33 of a packet past the enable threshold against 0.17 for the second, so the first pulse needed one more enable packet; the node behind it was not traced, and the case stands in the pending list. The largest residual missed 50 mV at three crossed corners, on the comparators' hold-off node, as at the locked corners (see the pending list). The highest discharge gate, 0.318 V with slow NMOS and fast PMOS, stays under the 0.45 V bar.
+Every block bench met its bar at every crossed corner, and the restart bench met every row at five of the six. At slow transistors, 0 C, high passives and 4.5 V peak, which is the locked slow corner at 4.5 V, the second pulse released a cycle early after the shortest gap (12.562 against 13.562), for the cause given in the pending list under short_gap_phase. The residual rows are met at every crossed corner (at most 42.4 mV, slow transistors with low passives), and the case of fast NMOS and slow PMOS that released a cycle early before the enable counted cycles now releases on the same cycle (14.566). The highest discharge gate, 0.321 V with slow NMOS and fast PMOS, stays under the 0.45 V bar.
 
 An earlier run on commit f9726f0 (Magic's extraction, before the merge of fingers, the comparator's pair at L 2 and the rebuilt discharge) met every bar of the block benches, and so did one on commit 868f095 with every block from its schematic. k/R_tri moves with the resistor corner against the transistors, as the replica intends: about +17% with slow transistors and low passives and -13% with fast transistors and high passives, about 1.4 dB of envelope gain each way.
