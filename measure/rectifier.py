@@ -154,20 +154,29 @@ def measure(data, settle=SETTLE_CYCLES):
     figures["edge_peak_cycles"] = sum(p.edge or n.edge for p, n in zip(*settled))
 
     # Overdrive share of the VRECT modulation, worse terminal
+    # Where VRECT does not fall with load the share has no meaning, and its
+    # figures are left out with a message, so that a row that reads them finds
+    # no value; the figures below still describe the rectifier.
     shares = {}
+    parts = {}
     for side in sides:
         windows = load_windows(sides[side], loads, settle)
         signs = [sign for sign, _, _ in windows]
         overdrive = modulation([value for _, value, _ in windows], signs)
         vrect = modulation([value for _, _, value in windows], signs)
         if vrect <= 0:
-            raise MeasureError(f"VRECT does not fall with load ({vrect * 1e3:.3f} mV)")
+            print(f"rectifier: overdrive share left out: VRECT does not fall with load on pz{side} "
+                  f"({vrect * 1e3:.3f} mV)", file=sys.stderr)
+            shares = None
+            break
         shares[side] = 100 * overdrive / vrect
-        figures[f"vrect_modulation_{side}_mv"] = 1e3 * vrect
-        figures[f"overdrive_modulation_{side}_mv"] = 1e3 * overdrive
-    worst = max(shares, key=lambda side: abs(shares[side]))
-    figures["overdrive_share_pct"] = abs(shares[worst])
-    figures["overdrive_share_signed_pct"] = shares[worst]
+        parts[f"vrect_modulation_{side}_mv"] = 1e3 * vrect
+        parts[f"overdrive_modulation_{side}_mv"] = 1e3 * overdrive
+    if shares is not None:
+        figures.update(parts)
+        worst = max(shares, key=lambda side: abs(shares[side]))
+        figures["overdrive_share_pct"] = abs(shares[worst])
+        figures["overdrive_share_signed_pct"] = shares[worst]
 
     halves = [half for halves in settled for half in halves if not math.isnan(half.turn_off_current)]
     if not halves:

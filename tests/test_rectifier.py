@@ -116,3 +116,19 @@ def test_short_run(tmp_path):
     write(path, {name: values[keep] for name, values in columns.items()})
     with pytest.raises(rectifier.MeasureError, match="carrier cycles"):
         rectifier.measure(rectifier.read_wrdata(path))
+
+
+# Leave the overdrive share out, and keep the other figures, where VRECT does not fall with load
+def test_vrect_without_load_modulation(tmp_path):
+    print("test: VRECT flat over the load levels")
+    path = tmp_path / "rectifier.txt"
+    columns = synthetic()
+    columns["vrect"] = np.full_like(columns["time"], 1.25)
+    write(path, columns)
+    script = Path(rectifier.__file__)
+    done = subprocess.run([sys.executable, str(script), str(path)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "overdrive share left out" in done.stderr
+    assert "overdrive_share_pct" not in done.stdout
+    assert "vrect_modulation_p_mv" not in done.stdout
+    assert "vrect_mean_v = 1.25" in done.stdout

@@ -75,7 +75,7 @@ Three of the four planted faults were caught in that run: short_sense_sink by re
 |---|---|---|---|---|---|---|---|
 | bridge | 1,038 um2 | clean, 4 devices and 6 ports | 177.5 fF | forward drop at 0.5 mA, at most 100 mV | 54.7 | 74.8 | 38.6 |
 | modulator | 25,385 um2 | clean, 112 devices and 7 ports | 1,813 fF | k/R_tri, 95 to 125 uA/V | 110.9 | 104.4 | 121.4 |
-| comparator | 6,918 um2 | clean, 42 devices and 6 ports | 487.6 fF | turn-off current on a held VRECT, at most 0 uA | -286.5 | -262.3 | -545.6 |
+| comparator | 6,918 um2 | clean, 42 devices and 6 ports | 440.2 fF | turn-off current on a held VRECT, at most 0 uA | -304.3 | -206.7 | -454.4 |
 
 The shortest gap between pulses is 2.36 us after the last pzp peak, the time by which por_n has fallen under 50 mV at the slow corner and 3.2 V peak (wakeup bench, first pulse, same circuit). At 4.5 V peak it falls sooner, and at every corner it is under 50 mV at the restart bench's second arrival, 2.42 us after the last peak of the first pulse.
 
@@ -85,9 +85,9 @@ Every row that is not met yet, and every part that is not built yet, stands in `
 
 | Item | State |
 |---|---|
-| release_residual, release_residual_long_gap | Every pulse now starts from the same state: both pulses of the restart bench release on the same carrier cycle at the three corners and both amplitudes, and the chopper_phase, short_gap_phase, capture_margin, startup_gate and discharge_gate rows are met. The largest residual at the next arrival is still 46 to 62 mV after the shortest gap and 43 to 70 mV after 20 us, against 50 mV, always a comparator node kicked below ground by the falling clear line (see `doc/failures.md`). |
+| short_gap_phase | Every pulse now starts from the same state to within 42 mV on every node that times the release, so the residual rows are met at every locked and crossed corner, and both pulses of the restart and wakeup benches release on the same carrier cycle at every locked point but one: at slow and 4.5 V peak the second pulse after the shortest gap releases a cycle early, because its VDD runs 16 to 18 mV ahead of the first pulse's from the regulator's first conduction on and its valid level rises half a cycle earlier, across a sampling edge (see `signoff/pending`). |
 | Amplitude phase | Between a 3.2 and a 4.5 V pulse the chopper phase moves by about one cycle at tt, slow and fast (`make amplitude-phase`), because a larger pulse turns VDD valid in a different number of cycles, and the release is counted from that. This follows from counting the release from the POR, as the architecture's analysis explains. |
-| Crossed corners | Every block bench met its bar at the six crossed corners of `design/crossed.toml`. The restart bench released the second pulse one cycle early with fast NMOS, slow PMOS and 4.5 V peak, and missed the residual at three crossed corners (`doc/simulation.md`). |
+| Crossed corners | Every block bench met its bar at the six crossed corners of `design/crossed.toml`, and the restart bench met every row at five of them; the sixth is the locked slow corner at 4.5 V peak, with the same early release (`doc/simulation.md`). |
 | Simulation accuracy and cost | The channel's settings (xtrtol=7, device bypass, 5 ns step) moved the staircase by 0.13 dB and 0.31 points against the reference on an earlier drawn core (0.05 and 0.05 allowed), and the reference still runs at the 5 ns step. A pulse costs 8.4 CPU minutes at the slow corner against 8 (`make pulse-time`). |
 | Triode device | The triode pair is pfet_01v8_lvt, where the specification names pfet_01v8, because a pfet_01v8 pair left the gate at 0.068 V at the fast corner. |
 | Planted faults | mirror_into_vdd is not caught, because the LDO passes the signal current on to VRECT. |

@@ -33,7 +33,7 @@ The OTA and super source follower benches break their loops with a Tian probe, a
 |---|---|---|---|---|---|---|---|---|
 | bridge | 1,038 um2 | clean | 4 devices, 6 ports | 177.5 fF | forward drop at 0.5 mA, at most 100 mV | 54.7 | 74.8 | 38.6 |
 | modulator | 25,385 um2 | clean | 112 devices, 7 ports | 1,813 fF | k/R_tri, 95 to 125 uA/V | 110.9 | 104.4 | 121.4 |
-| comparator | 6,918 um2 | clean | 42 devices, 6 ports | 487.6 fF | turn-off current with one pass device on a held VRECT, at most 0 uA | -286.5 | -262.3 | -545.6 |
+| comparator | 6,918 um2 | clean | 42 devices, 6 ports | 440.2 fF | turn-off current with one pass device on a held VRECT, at most 0 uA | -304.3 | -206.7 | -454.4 |
 
 The figures come from `signoff run` of each configuration on the extracted layout, with capacitance only, in the run of `.ci/run` on a clean clone of commit b17e0a3, with the reduced netlists of `make reduce`. The schematic gives 54.2, 74.0 and 38.5 mV for the bridge and 109.8, 105.2 and 118.3 uA/V for the modulator at the same corners (`signoff sim --schematic`, before the replica loop's new compensation, which leaves k/R_tri unchanged). The forward drop is the pass device's drop from pzp to VRECT with its gate at ground plus the ground device's drop, both at 0.5 mA. Its limit of 100 mV is 5% of the 4 kOhm source at that current. The k/R_tri limit is the 110 uA/V of the gain budget, widened by the reference resistor's corners of about 13%. The comparator's turn-off is taken where its gate has risen through a tenth of VRECT, with the terminal driven 0.8 V above a held VRECT through 2 kOhm (`benches/comparator.sp`).
 
