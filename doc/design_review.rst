@@ -321,8 +321,8 @@ model.
        rectifier's output resistance, so the gain spreads with a sigma of
        0.58 dB at the slow corner and 4.5 V peak.
      - serious
-     - Open. The hold-off and clears leave the turn-off within 20 uA of
-       before; the staircase at slow and 4.5 V gives 18.17 dB.
+     - Open. The staircase at slow and 4.5 V gives 17.99 dB with the
+       redrawn comparator (sign-off run on a8482f0).
      - gain and gain_mismatch rows; a mismatch run at slow and 4.5 V is not
        built yet
    * - D6
@@ -360,6 +360,6 @@ model.
    * - D11
      - The gain depends on the 23 fF of wiring on the drawn decision node.
      - serious
-     - Open. The redrawn comparator keeps the decision node at 25.5 fF.
+     - Open. The redrawn comparator keeps the decision node at 25.9 fF.
      - staircase at slow and 4.5 V with and without the extracted
        comparator, not rerun

@@ -18,58 +18,58 @@ The design of each block, the measurements and the drawn core are described in [
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run` wrote in the run of `.ci/run` on a clean clone of commit b17e0a3, with an empty HOME, at the tt, slow and fast corners of the locked limits and with five fixed-seed mismatch samples at tt. The bridge, the modulator and the comparator were simulated from their extracted layouts (capacitance only), with their fingers merged by `make reduce`, and every other block from its schematic. signoff words a row "met on the schematic" wherever any block of its bench is not drawn, and "met" where every block is drawn (the modulator's own benches). The channel's transients ran with xtrtol=7 and device bypass, whose error against a tight reference is given under Open items. The noise figure is an estimate from `.noise` in one chop phase, because ngspice has no periodic noise analysis. The channel's verdict was SIGNOFF OPEN, with every failing item in `signoff/pending`, and the three drawn blocks' own configurations gave SIGNOFF PASS.
+The table is the `spec/table.md` that `signoff run` wrote in the run of `.ci/run` on a clean clone of commit a8482f0, with an empty HOME, at the tt, slow and fast corners of the locked limits and with five fixed-seed mismatch samples at tt. The bridge, the modulator and the comparator were simulated from their extracted layouts (capacitance only), with their fingers merged by `make reduce`, and every other block from its schematic. signoff words a row "met on the schematic" wherever any block of its bench is not drawn, and "met" where every block is drawn (the modulator's own benches). The channel's transients ran with xtrtol=7 and device bypass, whose error against a tight reference is given under Open items. The noise figure is an estimate from `.noise` in one chop phase, because ngspice has no periodic noise analysis. The channel's verdict was SIGNOFF OPEN, with every failing item in `signoff/pending`, and the three drawn blocks' own configurations gave SIGNOFF PASS.
 
-The whole run took 30 minutes on 8 cores (1,811 s) and 195 CPU minutes of ngspice analysis in its 67 bench runs, as the runs' own logs give it (`design/cpu_table.py`, table in `doc/simulation.md`); the tests, the drawing, the extraction and the block configurations add a few CPU minutes more. Its longest bench run was the record at tt and 4.5 V peak, 588 CPU seconds.
+The whole run took 30 minutes on 8 cores (1,771 s) and 182 CPU minutes of ngspice analysis in its 67 bench runs, as the runs' own logs give it (`design/cpu_table.py`, table in `doc/simulation.md`); the process time of the whole `.ci/run`, tests, drawing, extraction and block configurations included, was 185 CPU minutes. Its longest bench run was the staircase at fast and 4.5 V peak, 468 CPU seconds.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 5 kHz sine carried end to end, typical corner | at least 17, at most 23 | 19.588 | dB | tt vpk=3.2 | 19.588 | 19.588 | met on the schematic |
-| 5 kHz sine carried end to end | at least 17, at most 23 | 18.179 | dB | slow vpk=4.5 | 18.179 | 19.702 | met on the schematic |
-| envelope gain, demodulated at the subcarrier | at least 17, at most 23 | 18.177 | dB | slow vpk=4.5 | 18.177 | 19.649 | met on the schematic |
-| static nonlinearity, share of full scale from the best-fit line | at most 2.5 | 1.0469 | % | fast vpk=3.2 | 0.16791 | 1.0469 | met on the schematic |
-| pulse arrival to subcarrier envelope within 2% of final | at most 160 | 66 | cycles | slow vpk=3.2 | 44 | 66 | met on the schematic |
-| chopper phase shift between two consecutive pulses | at most 0.1 | 0.0012703 | cycles | tt vpk=3.2 | 0.00015342 | 0.0012703 | met on the schematic |
-| regulated supply after wake-up, lowest, under full-scale modulation | at least 1.71 | 1.7909 | V | fast vpk=4.5 | 1.7909 | 1.7935 | met on the schematic |
-| regulated supply after wake-up, highest, under full-scale modulation | at most 1.89 | 1.8121 | V | fast vpk=4.5 | 1.8079 | 1.8121 | met on the schematic |
+| 5 kHz sine carried end to end, typical corner | at least 17, at most 23 | 19.514 | dB | tt vpk=3.2 | 19.514 | 19.514 | met on the schematic |
+| 5 kHz sine carried end to end | at least 17, at most 23 | 18.014 | dB | slow vpk=4.5 | 18.014 | 19.597 | met on the schematic |
+| envelope gain, demodulated at the subcarrier | at least 17, at most 23 | 17.986 | dB | slow vpk=4.5 | 17.986 | 19.567 | met on the schematic |
+| static nonlinearity, share of full scale from the best-fit line | at most 2.5 | 1.2153 | % | slow vpk=3.2 | 0.32522 | 1.2153 | met on the schematic |
+| pulse arrival to subcarrier envelope within 2% of final | at most 160 | 67 | cycles | slow vpk=3.2 | 46 | 67 | met on the schematic |
+| chopper phase shift between two consecutive pulses | at most 0.1 | 0.00098315 | cycles | fast vpk=3.2 | 0.00022984 | 0.00098315 | met on the schematic |
+| regulated supply after wake-up, lowest, under full-scale modulation | at least 1.71 | 1.7902 | V | fast vpk=4.5 | 1.7902 | 1.7933 | met on the schematic |
+| regulated supply after wake-up, highest, under full-scale modulation | at most 1.89 | 1.8127 | V | fast vpk=4.5 | 1.8081 | 1.8127 | met on the schematic |
 | input-referred noise over the subcarrier +-5 kHz, schematic, estimate from .noise | at most 120 | 54.331 | nV/rtHz | fast | 49.013 | 54.331 | met on the schematic |
 | THD at 20 mVpp and 300 Hz, model with slow-corner parameters | at most -30 |  | dBc |  |  |  | not measured |
-| average power drawn from the piezo at 3.2 V peak | at most 300 | 145.04 | uW | tt vpk=3.2 | 145.04 | 145.04 | met on the schematic |
+| average power drawn from the piezo at 3.2 V peak | at most 300 | 144.32 | uW | tt vpk=3.2 | 144.32 | 144.32 | met on the schematic |
 | model against transistors on envelope gain | at most 0.5 |  | dB |  |  |  | not measured |
-| nonlinearity_stretch | at most 1.2 | 1.0469 | % | fast vpk=3.2 | 0.16791 | 1.0469 | met on the schematic (stretch) |
+| nonlinearity_stretch | at most 1.2 | 1.2153 | % | slow vpk=3.2 | 0.32522 | 1.2153 | missed on the schematic (stretch) |
 | thd_stretch | at most -40 |  | dBc |  |  |  | not measured (stretch) |
-| gain_mismatch | at least 17, at most 23 | 19.428 | dB | tt vpk=3.2 sample 3 | 19.428 | 19.801 | met on the schematic |
-| nonlinearity_mismatch | at most 2.5 | 0.28309 | % | tt vpk=3.2 sample 1 | 0.17734 | 0.28309 | met on the schematic |
-| supply_min_mismatch | at least 1.71 | 1.775 | V | tt vpk=3.2 sample 2 | 1.775 | 1.7984 | met on the schematic |
+| gain_mismatch | at least 17, at most 23 | 19.358 | dB | tt vpk=3.2 sample 3 | 19.358 | 19.853 | met on the schematic |
+| nonlinearity_mismatch | at most 2.5 | 0.48002 | % | tt vpk=3.2 sample 4 | 0.15372 | 0.48002 | met on the schematic |
+| supply_min_mismatch | at least 1.71 | 1.7744 | V | tt vpk=3.2 sample 2 | 1.7744 | 1.7984 | met on the schematic |
 | LDO loop phase margin, worst of least and greatest load | at least 45 | 80.115 | deg | fast vrect=4.5 | 80.115 | 89.089 | met on the schematic |
 | OTA differential loop phase margin with its feedback and load | at least 45 | 107.1 | deg | tt | 107.1 | 107.91 | met on the schematic |
 | OTA common-mode loop phase margin | at least 45 | 64.752 | deg | fast | 64.752 | 68.508 | met on the schematic |
 | super source follower local loop phase margin | at least 45 | 52.756 | deg | slow | 52.756 | 70.077 | met |
-| envelope gain at the end of a pulse whose amplitude ramps up over 200 cycles | at least 17, at most 23 | 18.94 | dB | slow | 18.94 | 19.641 | met on the schematic |
-| regulated supply over the last 100 cycles of the ramped pulse | at least 1.71 | 1.7909 | V | fast | 1.7909 | 1.7935 | met on the schematic |
+| envelope gain at the end of a pulse whose amplitude ramps up over 200 cycles | at least 17, at most 23 | 18.778 | dB | slow | 18.778 | 19.581 | met on the schematic |
+| regulated supply over the last 100 cycles of the ramped pulse | at least 1.71 | 1.7903 | V | fast | 1.7903 | 1.7933 | met on the schematic |
 | self-checking sequencer bench around the model | at most 0 |  | errors |  |  |  | not measured |
 | outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing DRC and antenna violations after the stock flow | at most 0 |  | violations |  |  |  | not measured |
-| highest VDD from pulse arrival on, including the start-up of the regulator | at most 1.95 | 1.8591 | V | fast vpk=3.2 | 1.8223 | 1.8591 | met on the schematic |
+| highest VDD from pulse arrival on, including the start-up of the regulator | at most 1.95 | 1.8604 | V | fast vpk=3.2 | 1.8227 | 1.8604 | met on the schematic |
 | chop edges in a pulse that are not 16 carrier cycles apart, as a double-fired comparator makes | at most 0 | 0 | edges | tt vpk=3.2 | 0 | 0 | met on the schematic |
 | carrier cycles from 160 on whose piezo peak lies outside the conduction plateau | at most 0 | 0 | cycles | tt vpk=3.2 | 0 | 0 | met on the schematic |
-| share of the demodulated envelope carried by the peak's excess over VRECT | at most 5 | 4.2651 | % | tt vpk=3.2 sample 2 | 3.4065 | 4.2651 | met on the schematic |
-| pass current at turn-off, highest of the settled half cycles (negative is reverse) | at most 0 | -252.43 | uA | tt | -392.95 | -252.43 | met on the schematic |
-| pass current at turn-off over mismatch (negative is reverse) | at most 0 | -185.21 | uA | tt sample 5 | -265.02 | -185.21 | met on the schematic |
-| mean VRECT under the bench's 49 uA mean load, headroom above the regulator's 1.9 V | at least 2.1 | 2.127 | V | slow | 2.127 | 3.1316 | met on the schematic |
+| share of the demodulated envelope carried by the peak's excess over VRECT | at most 5 | 4.0147 | % | tt vpk=3.2 sample 2 | 3.1939 | 4.0147 | met on the schematic |
+| pass current at turn-off, highest of the settled half cycles (negative is reverse) | at most 0 | -261.79 | uA | tt | -415.85 | -261.79 | met on the schematic |
+| pass current at turn-off over mismatch (negative is reverse) | at most 0 | -196.87 | uA | tt sample 5 | -274.13 | -196.87 | met on the schematic |
+| mean VRECT under the bench's 49 uA mean load, headroom above the regulator's 1.9 V | at least 2.1 | 2.1205 | V | slow | 2.1205 | 3.1118 | met on the schematic |
 | pass-gate pulses in one half cycle, most of the settled cycles, over mismatch | at most 1 | 1 | pulses | tt sample 1 | 1 | 1 | met on the schematic |
 | lowest triode gate voltage over the input range, clear of ground | at least 0.05 | 0.22115 | V | fast | 0.22115 | 0.43176 | met |
 | lowest triode gate voltage over mismatch | at least 0.05 | 0.34308 | V | tt sample 2 | 0.34308 | 0.35425 | met |
-| chopper phase shift after the shortest gap that asserts the reset, against a pulse from 0 V | at most 0.1 | 0.00081453 | cycles | tt vpk=3.2 | 7.0091e-05 | 0.00081453 | met on the schematic |
-| distance of the por_n release from the nearest clk rising edge | at least 0.25 | 0.41431 | cycles | tt vpk=4.5 | 0.41431 | 0.44127 | met on the schematic |
-| largest node that times the release, at the arrival after the shortest gap | at most 50 | 61.616 | mV | slow vpk=4.5 | 45.651 | 61.616 | missed on the schematic |
-| largest node that times the release, at the arrival after a 20 us gap | at most 50 | 70.086 | mV | slow vpk=3.2 | 42.758 | 70.086 | missed on the schematic |
+| chopper phase shift after the shortest gap that asserts the reset, against a pulse from 0 V | at most 0.1 | 0.99968 | cycles | slow vpk=4.5 | 5.3491e-06 | 0.99968 | missed on the schematic |
+| distance of the por_n release from the nearest clk rising edge | at least 0.25 | 0.41075 | cycles | tt vpk=4.5 | 0.41075 | 0.43248 | met on the schematic |
+| largest node that times the release, at the arrival after the shortest gap | at most 50 | 37.028 | mV | slow vpk=4.5 | 24.625 | 37.028 | met on the schematic |
+| largest node that times the release, at the arrival after a 20 us gap | at most 50 | 42.027 | mV | fast vpk=3.2 | 33.145 | 42.027 | met on the schematic |
 | start-up cycles with a pass gate under half of VRECT throughout, first 20 cycles of each pulse | at most 0 | 0 | cycles | tt vpk=3.2 | 0 | 0 | met on the schematic |
-| highest discharge gate over the first 20 cycles of each pulse | at most 0.45 | 0.11898 | V | fast vpk=3.2 | 0.076734 | 0.11898 | met on the schematic |
+| highest discharge gate over the first 20 cycles of each pulse | at most 0.45 | 0.078972 | V | slow vpk=4.5 | 0.051082 | 0.078972 | met on the schematic |
 
-Three of the four planted faults were caught in that run: short_sense_sink by rectifier_vrect (VRECT 1.19 to 1.36 V), wide_sense_sink by rectifier_turnoff (186 to 278 uA of forward current at turn-off) and comparator_stall, which leaves out the comparator's hold-off, by startup_gate (2 to 6 cycles with a pass gate low throughout). mirror_into_vdd stays a listed miss. The layout fault open_cross_gate is caught by LVS in the bridge's configuration.
+Three of the four planted faults were caught in that run: short_sense_sink by rectifier_vrect (VRECT 1.19 to 1.29 V), wide_sense_sink by rectifier_turnoff (188 to 270 uA of forward current at turn-off) and comparator_stall, which leaves out the comparator's hold-off, by startup_gate (2 to 6 cycles with a pass gate low throughout). mirror_into_vdd stays a listed miss. The layout fault open_cross_gate is caught by LVS in the bridge's configuration.
 
 | Drawn block | Area | DRC, LVS | Wiring | Row on the extracted layout | tt | slow | fast |
 |---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Three of the four planted faults were caught in that run: short_sense_sink by re
 | modulator | 25,385 um2 | clean, 112 devices and 7 ports | 1,813 fF | k/R_tri, 95 to 125 uA/V | 110.9 | 104.4 | 121.4 |
 | comparator | 6,918 um2 | clean, 42 devices and 6 ports | 440.2 fF | turn-off current on a held VRECT, at most 0 uA | -304.3 | -206.7 | -454.4 |
 
-The shortest gap between pulses is 2.36 us after the last pzp peak, the time by which por_n has fallen under 50 mV at the slow corner and 3.2 V peak (wakeup bench, first pulse, same circuit). At 4.5 V peak it falls sooner, and at every corner it is under 50 mV at the restart bench's second arrival, 2.42 us after the last peak of the first pulse.
+The shortest gap between pulses is 2.36 us after the last pzp peak, the time by which por_n has fallen under 50 mV at the slow corner and 3.2 V peak (wakeup bench, first pulse, on the circuit of commit b17e0a3; the discharge and the path that clears por_n have not changed since). At 4.5 V peak it falls sooner, and in the run above every node that times the release, por_n among them, is under 50 mV at the restart bench's second arrival, 2.42 us after the last peak of the first pulse, at every corner.
 
 ## Open items
 
@@ -85,10 +85,11 @@ Every row that is not met yet, and every part that is not built yet, stands in `
 
 | Item | State |
 |---|---|
-| short_gap_phase | Every pulse now starts from the same state to within 42 mV on every node that times the release, so the residual rows are met at every locked and crossed corner, and both pulses of the restart and wakeup benches release on the same carrier cycle at every locked point but one: at slow and 4.5 V peak the second pulse after the shortest gap releases a cycle early, because its VDD runs 16 to 18 mV ahead of the first pulse's from the regulator's first conduction on and its valid level rises half a cycle earlier, across a sampling edge (see `signoff/pending`). |
+| short_gap_phase | Every pulse now starts from the same state to within 42 mV on every node that times the release (the run above and `make crossed`), so the residual rows are met at every locked and crossed corner, and both pulses of the restart and wakeup benches release on the same carrier cycle at every locked point but one: at slow and 4.5 V peak the second pulse after the shortest gap releases a cycle early, because its VDD runs 16 to 18 mV ahead of the first pulse's from the regulator's first conduction on and its valid level rises half a cycle earlier, across a sampling edge (see `signoff/pending`). |
 | Amplitude phase | Between a 3.2 and a 4.5 V pulse the chopper phase moves by about one cycle at tt, slow and fast (`make amplitude-phase`), because a larger pulse turns VDD valid in a different number of cycles, and the release is counted from that. This follows from counting the release from the POR, as the architecture's analysis explains. |
 | Crossed corners | Every block bench met its bar at the six crossed corners of `design/crossed.toml`, and the restart bench met every row at five of them; the sixth is the locked slow corner at 4.5 V peak, with the same early release (`doc/simulation.md`). |
-| Simulation accuracy and cost | The channel's settings (xtrtol=7, device bypass, 5 ns step) moved the staircase by 0.13 dB and 0.31 points against the reference on an earlier drawn core (0.05 and 0.05 allowed), and the reference still runs at the 5 ns step. A pulse costs 8.4 CPU minutes at the slow corner against 8 (`make pulse-time`). |
+| Simulation accuracy and cost | The channel's settings (xtrtol=7, device bypass, 5 ns step) moved the staircase by 0.13 dB and 0.31 points against the reference on an earlier drawn core (0.05 and 0.05 allowed), and the reference still runs at the 5 ns step. In the sign-off run a pulse at the slow corner took at most 455 CPU seconds (7.6 minutes) against 8 minutes; `make pulse-time` was not rerun on this circuit. |
+| Stretch nonlinearity | 1.215 % at slow and 3.2 V peak against the stretch goal of 1.2 % (the run above); the nonlinearity row's 2.5 % is met at every corner. |
 | Triode device | The triode pair is pfet_01v8_lvt, where the specification names pfet_01v8, because a pfet_01v8 pair left the gate at 0.068 V at the fast corner. |
 | Planted faults | mirror_into_vdd is not caught, because the LDO passes the signal current on to VRECT. |
 | Model, agreement, sequencer bench, flow, and the model and logic faults | Not built yet |

@@ -88,25 +88,25 @@ The kit's mismatch term divides by sqrt(l w mult), and `m` does not set `mult`, 
 
 ## CPU time of the sign-off
 
-The table gives ngspice's analysis time of every bench run of the channel's configuration in the run of `.ci/run` on a clean clone of commit b17e0a3, summed by bench and corner, with eight runs sharing the eight cores. `python3 design/cpu_table.py build/signoff/backscatter` made it from the runs' logs. Fault runs stand under `faults/`. The OTA loop bench printed no analysis time in that run, and the follower loop bench is a Python command; both take under 10 s a corner (block bench timings, one at a time). The whole `.ci/run` took 1,811 s, about 30 minutes.
+The table gives ngspice's analysis time of every bench run of the channel's configuration in the run of `.ci/run` on a clean clone of commit a8482f0, summed by bench and corner, with eight runs sharing the eight cores. `python3 design/cpu_table.py build/signoff/backscatter` made it from the runs' logs. Fault runs stand under `faults/`. The OTA loop bench printed no analysis time in that run, and the follower loop bench is a Python command; both take under 10 s a corner (block bench timings, one at a time). The whole `.ci/run` took 1,771 s, about 30 minutes, and 185 CPU minutes of process time.
 
 | Bench | Runs | tt (s) | slow (s) | fast (s) | Longest run (s) |
 |---|---|---|---|---|---|
-| faults/comparator_stall/run/spec/restart | 6 | 186 | 177 | 205 | 114 (fast_vpk_4.5) |
-| faults/mirror_into_vdd/run/spec/record | 1 | 314 |  |  | 314 (tt_vpk_3.2) |
-| faults/short_sense_sink/run/spec/rectifier | 3 | 15 | 15 | 18 | 18 (fast) |
-| faults/wide_sense_sink/run/spec/rectifier | 3 | 37 | 30 | 46 | 46 (fast) |
+| faults/comparator_stall/run/spec/restart | 6 | 229 | 264 | 228 | 139 (slow_vpk_4.5) |
+| faults/mirror_into_vdd/run/spec/record | 1 | 386 |  |  | 386 (tt_vpk_3.2) |
+| faults/short_sense_sink/run/spec/rectifier | 3 | 14 | 15 | 17 | 17 (fast) |
+| faults/wide_sense_sink/run/spec/rectifier | 3 | 36 | 28 | 45 | 45 (fast) |
 | ldo_loop | 6 | 0 | 0 | 0 | 0 (fast_vrect_2.0) |
-| modulator | 8 | 90 | 14 | 8 | 17 (tt_sample_5) |
-| noise | 3 | 1 | 1 | 1 | 1 (fast) |
-| ramp | 3 | 293 | 252 | 337 | 337 (fast) |
-| record | 6 | 1065 | 1036 | 1075 | 588 (tt_vpk_4.5) |
-| rectifier | 8 | 143 | 28 | 30 | 30 (fast) |
-| restart | 6 | 234 | 215 | 226 | 125 (tt_vpk_4.5) |
-| staircase | 11 | 2931 | 875 | 913 | 559 (tt_vpk_4.5) |
-| wakeup | 3 | 298 | 279 | 301 | 301 (fast_vpk_3.2) |
+| modulator | 8 | 75 | 12 | 7 | 13 (tt_sample_3) |
+| noise | 3 | 0 | 1 | 1 | 1 (slow) |
+| ramp | 3 | 288 | 278 | 365 | 365 (fast) |
+| record | 6 | 807 | 807 | 800 | 440 (slow_vpk_4.5) |
+| rectifier | 8 | 124 | 20 | 26 | 26 (fast) |
+| restart | 6 | 258 | 263 | 250 | 140 (slow_vpk_4.5) |
+| staircase | 11 | 2801 | 816 | 830 | 468 (fast_vpk_4.5) |
+| wakeup | 3 | 275 | 263 | 269 | 275 (tt_vpk_3.2) |
 
-All runs: 67, 11687 CPU seconds (194.8 CPU minutes) of ngspice analysis.
+All runs: 67, 10897 CPU seconds (181.6 CPU minutes) of ngspice analysis.
 no analysis time in faults/comparator_stall/run.log
 no analysis time in faults/mirror_into_vdd/run.log
 no analysis time in faults/short_sense_sink/run.log
@@ -119,9 +119,9 @@ The staircase and record benches carry about two thirds of the total, because ev
 
 ## Pulse time
 
-`make pulse-time` prints the CPU time of the staircase and the wakeup deck at the slow corner. The budget is 8 CPU minutes a 400-cycle pulse at the slowest corner. On the circuit of the final sign-off run (the comparator with its hold-off and clears, the rebuilt rail discharge, reduced netlists of the drawn core), with five other runs on the eight cores, the staircase took 506.6 CPU seconds, 8.4 CPU minutes, and the wakeup deck, now 272 carrier cycles and a 20 us gap, 319.6 CPU seconds. A pulse therefore still costs slightly more than the budget. On commit 8e1c706 the two took 692.6 and 689.3 CPU seconds, the wakeup deck then holding 449 cycles.
+`make pulse-time` prints the CPU time of the staircase and the wakeup deck at the slow corner. The budget is 8 CPU minutes a 400-cycle pulse at the slowest corner. In the sign-off run on a clean clone of a8482f0, with eight runs sharing the eight cores, the slow corner's pulses took 361 and 455 CPU seconds as a staircase and 367 and 440 as a record at 3.2 and 4.5 V peak, at most 7.6 CPU minutes (the runs' own logs). `make pulse-time` itself was not rerun on this circuit; on the circuit of commit b17e0a3, with five other runs on the eight cores, it gave 506.6 CPU seconds for the staircase, over the budget, and 319.6 for the wakeup deck of 272 carrier cycles and a 20 us gap. On commit 8e1c706 the two took 692.6 and 689.3 CPU seconds, the wakeup deck then holding 449 cycles.
 
-Every channel and block deck now ends with `rusage time accept totiter`, so each run's log carries ngspice's analysis time, its accepted time points and its iterations. `design/cpu_table.py` sums them by bench and corner from a sign-off run's folder. A profile of the first 60 cycles of the typical staircase (the circuit of the final sign-off run, tt, alone on the machine) gave 12,305 accepted and 3,827 rejected time points, 205 a cycle, 5.4 Newton iterations a point, 1,722 circuit equations and 65.6 CPU seconds, 64% of it in device evaluation and 19% in matrix factorization.
+Every channel and block deck now ends with `rusage time accept totiter`, so each run's log carries ngspice's analysis time, its accepted time points and its iterations. `design/cpu_table.py` sums them by bench and corner from a sign-off run's folder. A profile of the first 60 cycles of the typical staircase (the circuit of commit b17e0a3, tt, alone on the machine) gave 12,305 accepted and 3,827 rejected time points, 205 a cycle, 5.4 Newton iterations a point, 1,722 circuit equations and 65.6 CPU seconds, 64% of it in device evaluation and 19% in matrix factorization.
 
 ## Wakeup and restart decks
 
@@ -129,7 +129,7 @@ The wakeup deck's first pulse is 224 cycles, long enough for the final envelope 
 
 ## Amplitude phase
 
-`make amplitude-phase` runs pulses of 3.2, 4.5 and 3.2 V peak, 20 us apart, at tt, slow and fast, and prints the chopper phase of each against the first (amplitude bench, the circuit of the final sign-off run, three runs at a time):
+`make amplitude-phase` runs pulses of 3.2, 4.5 and 3.2 V peak, 20 us apart, at tt, slow and fast, and prints the chopper phase of each against the first (amplitude bench, the circuit of commit a8482f0, three runs at a time):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -143,7 +143,7 @@ The 4.5 V pulse releases on another cycle at every corner, because the release i
 
 `make crossed` runs each block's shortest bench, and the restart bench for the POR and the comparators, at the corners of `design/crossed.toml`, which cross the locked ones: slow transistors cold at the top of supply and amplitude, fast transistors hot at the bottom, each process against the opposite passives, and both skewed processes. The configuration takes the bridge, the modulator and the comparator from their extracted layout with the fingers merged by `make reduce`, as the sign-off does.
 
-The run below is the command of `make crossed` (`signoff sim design/crossed.toml` with its seven benches, five runs at a time, no mismatch) on the circuit of the final sign-off run.
+The run below is the command of `make crossed` (`signoff sim design/crossed.toml` with its seven benches, five runs at a time, no mismatch) on the circuit of commit a8482f0.
 
 | Bench, figure | slow_cold_high | fast_hot_low | slow_passives_low | fast_passives_high | slow_n_fast_p | fast_n_slow_p |
 |---|---|---|---|---|---|---|
