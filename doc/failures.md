@@ -288,3 +288,7 @@ Attempts on the enable, each in the restart bench at tt, slow and fast or a 20 u
 
 The restart bench now prints the valid margin: how far the valid level's rise lay from the nearer sampling edge, as a share of the carrier period.
 
+## Second pulse a cycle early at slow and 4.5 V after the shortest gap
+
+With the counted enable, every locked point but one released both pulses on the same cycle. At slow and 4.5 V peak the second pulse's VDD stood 16 to 18 mV higher from the regulator's first conduction (cycle 2.5) on, and its valid level rose half a cycle earlier, across a sampling edge (restart bench, sign-off run on a8482f0). Forcing tests in copies of that run folder, each holding nodes at ground through 1 kOhm for the microsecond before the second arrival: VDD alone, no change; the drivers' outputs and clk, no change; the OTA's outputs and inputs and mod_en, no change; the modulator's capacitor nodes xp, xn, cz and td, both pulses at 13.562. Those nodes keep 0.2 to 0.5 V through the gap, because no clear reaches them, and drain into VDD through the PMOS drain junctions once the next pulse starts. The mend is a clear input on the drawn modulator; it is not made here. Holding the clear line itself at ground from a microsecond before the arrival, where it still stood at 0.1 V at that corner, also removed the shift, by a path not traced.
+
