@@ -77,18 +77,30 @@ xnzn nzb pzn gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6
 xnzp nzb pzn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=1.44 ps=1.44
 xnz1 nz nzb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnz2 nz nzb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* VDD valid, sampled as pzn rises
-* validq = nor(validb, lowb) in the VDD domain; the gate passes it while pzn
-* is low and the weak feedback inverter regenerates vl once the gate has
-* opened, so a level caught mid-rail resolves within the half cycle.
+* the same from pzp, for the stages that pass while pzp is high
+* pzp and pzn are never high together: one terminal is held near ground while
+* the other swings, so stages clocked by the two never pass at once. With every
+* stage on nz and nzb, an odd stage opened while the even one before it was
+* still shutting, in the inverter delay between nzb and nz, and a rising
+* sample raced through two stages at one edge in some pulses and not in others
+* (the enable rose a cycle apart in two pulses whose every analog node had been
+* forced to the same state; restart bench, fast, 3.2 V).
+xpzn1 pb pzp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xpzp1 pb pzp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=1.44 ps=1.44
+xpb1 p pb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpb2 p pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* VDD valid, sampled as pzp falls
+* validq = nor(validb, lowb) in the VDD domain; the gate passes it while pzp
+* is high and the weak feedback inverter regenerates vl once the gate has
+* shut, so a level caught mid-rail resolves within the half cycle.
 * W 1 pull-ups, so that the feedback cannot hold vl at mid-rail: with W 0.42
 * and feedback at L 4, vl sat near 0.6 V for twelve cycles (slow, 4.5 V).
 xsv1 vq1 validb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
 xsv1b validq lowb vq1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
 xsv2 validq validb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xsv2b validq lowb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-xsv3 vl nzb validq gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
-xsv4 vl pzn validq vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xsv3 vl p validq gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+xsv4 vl pb validq vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
 xsv5 vlb vl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xsv6 vlb vl gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 * L 20, so that the pass gate overrides it while it is open
@@ -96,29 +108,30 @@ xsv7 vl vlb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=
 xsv8 vl vlb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.25 as=0.25 pd=2 ps=2
 * seven-stage dynamic shift register, one stage a half cycle: a pass gate and
 * an inverter, the value held on the inverter's gate while the pass gate is
-* shut (half a cycle, 0.28 us); the first stage passes while pzn is high
+* shut (half a cycle, 0.28 us); odd stages pass while pzn is high, even
+* stages while pzp is high
 xc1n sr1 nz vlb gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xc1p sr1 nzb vlb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi1n q1 sr1 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi1p q1 sr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xc2n sr2 nzb q1 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xc2p sr2 nz q1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc2n sr2 p q1 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc2p sr2 pb q1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi2n q2 sr2 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi2p q2 sr2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xc3n sr3 nz q2 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xc3p sr3 nzb q2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi3n q3 sr3 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi3p q3 sr3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xc4n sr4 nzb q3 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xc4p sr4 nz q3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc4n sr4 p q3 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc4p sr4 pb q3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi4n q4 sr4 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi4p q4 sr4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xc5n sr5 nz q4 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xc5p sr5 nzb q4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi5n q5 sr5 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi5p q5 sr5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xc6n sr6 nzb q5 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xc6p sr6 nz q5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc6n sr6 p q5 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc6p sr6 pb q5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi6n q6 sr6 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi6p q6 sr6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xc7n sr7 nz q6 gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -242,6 +255,17 @@ xre2 e2 empty gnd sky130_fd_pr__res_high_po w=0.35 l=1000
 xce empty gnd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xen1 empty vrect e3 gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
 xen2 e3 vdd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=2.6 ps=2.6
+* the arrival ends the discharge's end state, as it ends idle
+* empty and pclr keep about 1.07 V through a gap, because their pull-downs
+* need VRECT and VDD up, and pclr then held the hold and the window at ground
+* through the first cycles of the next pulse, where a pulse from 0 V charges
+* them; VDD ran ahead of the first pulse's and the second pulse released a
+* cycle early (restart bench, slow, 4.5 V, shortest gap). Either half cycle of
+* a carrier now pulls both to the low terminal.
+xea1 empty pzp pzn gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xea2 empty pzn pzp gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xpa1 pclr pzp pzn gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xpa2 pclr pzn pzp gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 
 * discharge gate, nor(stop, empty, validb) from the hold
 * validb keeps it shut through the start-up, until VDD is valid.
@@ -308,6 +332,7 @@ xclr11 bb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.2
 xclr12 por_n pclr gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xclr13 lowb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xclr15 nzb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+xclr22 pb clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 * the low detector's stack nodes, which otherwise leak back into lowb
 xclr16 lp1 clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 xclr17 lp2 clear gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
@@ -349,6 +374,8 @@ cws6 sr6 gnd 1f
 cws7 sr7 gnd 1f
 cws8 okp gnd 1f
 cws9 nz gnd 2f
+cws10 pb gnd 2f
+cws11 p gnd 2f
 cw41 vl gnd 1f
 cw42 vlb gnd 1f
 cw22 lp1 gnd 1f

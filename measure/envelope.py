@@ -23,7 +23,7 @@ GAP_AFTER_PULSE = 20e-6
 STARTUP_CYCLES = 20
 GATE_COLUMNS = ("gatep", "gaten")
 GATE_VRECT_MIN = 0.8
-RESTART_COLUMNS = ("gaten", "dgate", "clear", "res_por_above", "res_por_valid_level", "res_por_packet",
+RESTART_COLUMNS = ("gaten", "dgate", "clear", "res_por_above", "res_por_valid_level", "res_por_pzp_clock",
                    "res_por_release")
 
 # A chop node counts as high only once the rail is up, so that noise on a
@@ -523,8 +523,8 @@ def startup_max(data, name, arrival, period, cycles=STARTUP_CYCLES):
 # VRECT's margin is how far it had risen past the trip by the time the latch
 # set, as a share of its gain over the carrier cycle before; a share over 1
 # means the trip did not decide the cycle. The enable counts whole cycles from
-# the first sample of a valid VDD, taken where the packet node falls at each
-# rise of pzn, so its margin is how far the valid level's last rise before
+# the first sample of a valid VDD, taken where the inverse of pzp rises at the
+# end of each pzp half cycle, so its margin is how far the valid level's last rise before
 # the release lay from the nearer of the two samples around it, as a share of
 # the carrier period: at 0 the valid level rose on a sampling edge, and a
 # slightly later or earlier rise would move the release by a cycle.
@@ -537,21 +537,21 @@ def decision_margins(data, arrival, period):
     set_time = float(release[0])
     margins = {}
 
-    rises = crossings(time, logic_level(data, "res_por_above"), True)
-    rises = rises[(rises > arrival) & (rises <= set_time)]
-    if not rises.size:
-        raise MeasureError("res_por_above does not rise before the release latch sets")
+    def last_rise(name):
+        rises = crossings(time, logic_level(data, name), True)
+        rises = rises[(rises > arrival) & (rises <= set_time)]
+        if not rises.size:
+            raise MeasureError(f"{name} does not rise before the release latch sets")
+        return float(rises[-1])
+
+    trip = last_rise("res_por_above")
     step = sample(data, "vrect", set_time) - sample(data, "vrect", set_time - period)
     if step <= 0:
         raise MeasureError("vrect does not rise in the cycle before the release latch sets")
-    margins["trip"] = (sample(data, "vrect", set_time) - sample(data, "vrect", float(rises[-1]))) / step
+    margins["trip"] = (sample(data, "vrect", set_time) - sample(data, "vrect", trip)) / step
 
-    rises = crossings(time, logic_level(data, "res_por_valid_level"), True)
-    rises = rises[(rises > arrival) & (rises <= set_time)]
-    if not rises.size:
-        raise MeasureError("res_por_valid_level does not rise before the release latch sets")
-    valid = float(rises[-1])
-    samples = crossings(time, logic_level(data, "res_por_packet"), False)
+    valid = last_rise("res_por_valid_level")
+    samples = crossings(time, logic_level(data, "res_por_pzp_clock"), True)
     before, after = samples[samples <= valid], samples[samples > valid]
     if not before.size or not after.size:
         raise MeasureError(f"no sampling edge on both sides of the valid level's rise at {valid:.3e} s")

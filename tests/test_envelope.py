@@ -69,7 +69,7 @@ def chop_schedule(pulse):
 
 
 # Write a synthetic wrdata file
-RESTART_COLUMNS = ("gaten", "dgate", "clear", "res_por_above", "res_por_valid_level", "res_por_packet",
+RESTART_COLUMNS = ("gaten", "dgate", "clear", "res_por_above", "res_por_valid_level", "res_por_pzp_clock",
                    "res_por_release")
 ALL_COLUMNS = envelope.COLUMNS + ("res_node",) + RESTART_COLUMNS
 
@@ -133,11 +133,11 @@ def synthesize(path, pulses, stop=None, columns=ALL_COLUMNS, drop=None,
         data["dgate"] = np.where(bump, pulse.discharge_gate, data["dgate"])
         data["clear"] = np.where(bump, 0.5 * pulse.discharge_gate, data["clear"])
 
-        # Release latch inputs: trip past VDD / 2 and the valid level, sampled where the packet node
-        # falls at half of each cycle; the latch half a cycle after the later of the two
+        # Release latch inputs: trip past VDD / 2 and the valid level, sampled where the inverse of
+        # pzp rises at half of each cycle; the latch half a cycle after the later of the two
         data["res_por_above"] = np.where(inside, (cycle >= pulse.trip) * vdd, data["res_por_above"])
         data["res_por_valid_level"] = np.where(inside, (cycle >= pulse.enable) * vdd, data["res_por_valid_level"])
-        data["res_por_packet"] = np.where(inside, (cycle - np.floor(cycle) < 0.5) * vdd, data["res_por_packet"])
+        data["res_por_pzp_clock"] = np.where(inside, (cycle - np.floor(cycle) >= 0.5) * vdd, data["res_por_pzp_clock"])
         latch = (cycle >= max(pulse.trip, pulse.enable) + 0.5) & (cycle < pulse.reset)
         data["res_por_release"] = np.where(inside, latch * vdd, data["res_por_release"])
         data["clk"] = np.where(inside, conducting * vdd, data["clk"])
