@@ -290,5 +290,12 @@ The restart bench now prints the valid margin: how far the valid level's rise la
 
 ## Second pulse a cycle early at slow and 4.5 V after the shortest gap
 
-With the counted enable, every locked point but one released both pulses on the same cycle. At slow and 4.5 V peak the second pulse's VDD stood 16 to 18 mV higher from the regulator's first conduction (cycle 2.5) on, and its valid level rose half a cycle earlier, across a sampling edge (restart bench, sign-off run on a8482f0). Forcing tests in copies of that run folder, each holding nodes at ground through 1 kOhm for the microsecond before the second arrival: VDD alone, no change; the drivers' outputs and clk, no change; the OTA's outputs and inputs and mod_en, no change; the modulator's capacitor nodes xp, xn, cz and td, both pulses at 13.562. Those nodes keep 0.2 to 0.5 V through the gap, because no clear reaches them, and drain into VDD through the PMOS drain junctions once the next pulse starts. The mend is a clear input on the drawn modulator; it is not made here. Holding the clear line itself at ground from a microsecond before the arrival, where it still stood at 0.1 V at that corner, also removed the shift, by a path not traced.
+With the counted enable, every locked point but one released both pulses on the same cycle. At slow and 4.5 V peak the second pulse's VDD stood 16 to 18 mV higher from the regulator's first conduction (cycle 2.5) on, and its valid level rose half a cycle earlier, across a sampling edge (restart bench, sign-off run on a8482f0). Forcing tests in copies of that run folder, each holding nodes at ground through 1 kOhm for the microsecond before the second arrival, left the shift with VDD alone, with the drivers' outputs and clk, and with the OTA's outputs and inputs and mod_en, and removed it with the modulator's capacitor nodes xp, xn, cz and td. That record read the cause as those nodes, which no clear reaches. It did not hold:
 
+- Attempt 1, a clear input on the drawn modulator: six thick-oxide NMOS on xp, xn, cz, td, a1 and dt, drawn and extracted (the modulator's DRC, LVS and extraction passed). The nodes stood within 57 mV of ground at the arrival, and the second pulse still released a cycle early (1.0001 cycles; restart bench, slow, 4.5 V). The change was taken back. In copies of that run folder, holding every node of the modulator and the OTA (110 nodes) at ground for the 0.5 us before the arrival left the shift (0.9997), and so did the OTA's and the modulator's bias inputs pulled to VDD while por_n was low (1.0005) and every node of the clock shifter, the drivers, the chopper and the LDO (0.9997). Every node of the POR removed it (0.00007), and so did its five end-of-discharge nodes alone: empty, pclr, the two taps of empty's delay resistor and the node between its two pull-downs (0.0007). A dump of every node at the arrival showed empty at 1.07 V and pclr at 1.08 V: their pull-downs need VRECT and VDD up, so pclr kept the hold and the window at ground through the first cycles of the second pulse, where a pulse from 0 V charges them from the start. The earlier result on the modulator's nodes was not reproduced with the modulator's clears in place (those runs), and its path was not traced.
+- Fix: four NMOS that sense pzp - pzn, as the arrival detector does, pull empty and pclr to the low terminal within half a cycle of the arrival. At slow and 4.5 V the second pulse's valid level then rose 0.01 cycle from the first's, against 0.6 before, and both released at 13.562 (restart bench). At four of the other five points, though, the two pulses now released a cycle apart, each way.
+- A continuous measure replaced the release cycle for the diagnosis: the time at which the second pulse's valid level and VDD cross fixed levels, less the first pulse's, in carrier cycles. At every point the second pulse was 0.02 to 0.06 cycle ahead. At slow and 3.2 V, holding the POR's hold and window at ground before the arrival removed the lead (0.006 cycle): there the hold was still emptying at the arrival (0.53 V), because pclr rises only once the clear line has fallen under about 0.2 V. At fast and 3.2 V, holding the OTA's and the modulator's bias inputs at ground, which stood 0.26 to 0.4 V below ground at the arrival, matched the release cycle. Attempt 2, thick-oxide clears on those two nodes, left them within 15 mV of ground but the lead as it was (0.041 cycle against 0.044), and moved the release of both pulses by a cycle; it was taken back.
+- Holding every node of the channel at ground before the arrival (268 nodes) made the two pulses' VDD and valid level agree within 0.002 cycle, and the enable still rose a cycle apart (6.543 against 7.544; restart bench, fast, 3.2 V). The third stage of the shift register had changed at the same edge as the second in the first pulse (5.968), and half a cycle later in the second (6.539): with every stage clocked by nzb and its inverse nz, a stage opened while the one before it was still shutting, in the inverter delay between the two, and a rising sample raced through two stages in some pulses and not in others. The valid margin did not show it, because the race lay after the sampling latch.
+- Fix: the even stages and the sampling gate pass while pzp is high and the odd stages while pzn is high. One terminal is held near ground while the other swings, so no two stages pass at once. All six locked points then released both pulses on the same cycle (at most 0.0007 cycle of shift, valid margins 0.008 to 0.46; restart bench at each point, signoff sim, drawn blocks extracted).
+
+At slow and 3.2 V peak the hold still stands near 0.5 V at the arrival after the shortest gap, and the valid margin there is 0.008 to 0.011 cycle, so that point rests on the two pulses' near-equal start more than any other.
