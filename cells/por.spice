@@ -198,11 +198,16 @@ xop por_n bb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 * its state while VRECT dips below the trip level and while pzp and pzn couple
 * into the set stacks. Without them the level-timed latch flipped within one
 * time step of the channel's transient (device bypass on), with no input moving.
-xhq qb gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* The nodes that are high in reset take theirs to VDD, so that they rise with
+* VDD at start-up. With all of them to ground, qb stayed near ground while VDD
+* rose through 1 V, rel followed VDD through its inverter to 1.19 V, and the
+* sampling stage set for a quarter cycle before the latch caught up (restart
+* bench, slow NMOS with fast PMOS, 0 C).
+xhq qb vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xhr rel gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xhab ab gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xhab ab vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xha a gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xhbb bb gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xhbb bb vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xhp por_n gnd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * hold supply for the discharge logic, from VRECT through a native diode

@@ -528,13 +528,25 @@ def startup_max(data, name, arrival, period, cycles=STARTUP_CYCLES):
 # the release lay from the nearer of the two samples around it, as a share of
 # the carrier period: at 0 the valid level rose on a sampling edge, and a
 # slightly later or earlier rise would move the release by a cycle.
+# The latch set that counts is the last one before por_n rises: a set that the
+# latch drops again before the output stage passes it on releases nothing, and
+# latch_early_sets counts those.
+def latch_sets(data, arrival):
+    time = data["time"]
+    output = crossings(time, logic_level(data, "porn"), True)
+    output = output[output > arrival]
+    if not output.size:
+        raise MeasureError(f"por_n does not rise after the arrival at {arrival:.3e} s")
+    release = crossings(time, logic_level(data, "res_por_release"), True)
+    release = release[(release > arrival) & (release < output[0])]
+    if not release.size:
+        raise MeasureError(f"the release latch does not set between the arrival at {arrival:.3e} s and por_n")
+    return release
+
+
 def decision_margins(data, arrival, period):
     time = data["time"]
-    release = crossings(time, logic_level(data, "res_por_release"), True)
-    release = release[release > arrival]
-    if not release.size:
-        raise MeasureError(f"the release latch does not set after the arrival at {arrival:.3e} s")
-    set_time = float(release[0])
+    set_time = float(latch_sets(data, arrival)[-1])
     margins = {}
 
     def last_rise(name):
@@ -617,6 +629,7 @@ def restart(data, arrivals, period, cycles):
     for k, arrival in enumerate(arrivals, start=1):
         for name, value in decision_margins(data, arrival, period).items():
             figures[f"decision_margin_{name}_{k}"] = value
+    figures["latch_early_sets"] = sum(len(latch_sets(data, arrival)) - 1 for arrival in arrivals)
     figures["low_gate_cycles"] = sum(low_gate_cycles(data, arrival, period) for arrival in arrivals)
     figures["discharge_gate_max_v"] = max(startup_max(data, "dgate", arrival, period)
                                           for arrival in arrivals)

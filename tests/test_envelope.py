@@ -48,6 +48,7 @@ class Pulse:
     discharge_gate: float = 0.0
     trip: float = 7.3
     enable: float = 6.8
+    latch_glitch: object = None
 
 
 def value_at(spec, cycle, time):
@@ -139,6 +140,8 @@ def synthesize(path, pulses, stop=None, columns=ALL_COLUMNS, drop=None,
         data["res_por_valid_level"] = np.where(inside, (cycle >= pulse.enable) * vdd, data["res_por_valid_level"])
         data["res_por_pzp_clock"] = np.where(inside, (cycle - np.floor(cycle) >= 0.5) * vdd, data["res_por_pzp_clock"])
         latch = (cycle >= max(pulse.trip, pulse.enable) + 0.5) & (cycle < pulse.reset)
+        if pulse.latch_glitch is not None:
+            latch |= (cycle >= pulse.latch_glitch) & (cycle < pulse.latch_glitch + 0.25)
         data["res_por_release"] = np.where(inside, latch * vdd, data["res_por_release"])
         data["clk"] = np.where(inside, conducting * vdd, data["clk"])
         data["chopa"] = np.where(inside, chopa * vdd, data["chopa"])
@@ -492,6 +495,7 @@ def test_restart_clean_start(tmp_path):
     pulses, stop = restart_pulses()
     figures = measured(tmp_path, "restart", pulses, stop=stop)
     assert figures["low_gate_cycles"] == 0
+    assert figures["latch_early_sets"] == 0
     assert figures["discharge_gate_max_v"] == pytest.approx(0, abs=1e-9)
     assert figures["clear_max_v"] == pytest.approx(0, abs=1e-9)
 
@@ -525,6 +529,16 @@ def test_restart_decision_margins(tmp_path):
     figures = measured(tmp_path, "restart", pulses, stop=stop)
     assert figures["decision_margin_trip_1"] == pytest.approx(0.5, abs=0.02)
     assert figures["decision_margin_valid_1"] == pytest.approx(0.3, abs=0.02)
+    assert figures["decision_margin_trip_2"] == pytest.approx(0.9, abs=0.02)
+    assert figures["decision_margin_valid_2"] == pytest.approx(0.05, abs=0.02)
+
+
+# A set that the latch drops before por_n rises is counted and does not decide the margins.
+def test_restart_latch_early_set(tmp_path):
+    pulses, stop = restart_pulses({"trip": 7.3, "enable": 6.8},
+                                  {"trip": 7.05, "enable": 7.45, "latch_glitch": 5.0})
+    figures = measured(tmp_path, "restart", pulses, stop=stop)
+    assert figures["latch_early_sets"] == 1
     assert figures["decision_margin_trip_2"] == pytest.approx(0.9, abs=0.02)
     assert figures["decision_margin_valid_2"] == pytest.approx(0.05, abs=0.02)
 
