@@ -308,12 +308,16 @@ model.
        trip.
      - minor
      - The enable counts three carrier cycles from a VDD-valid level
-       sampled at each rise of pzn, so no analog plateau decides the cycle;
-       the restart bench prints the trip margin and the valid margin (the
-       valid level's distance from the nearer sampling edge), and holds the
-       store and VDD to the 50 mV of the other cleared nodes. At slow and
-       4.5 V the second pulse's valid level still rises half a cycle earlier,
-       across a sampling edge (pending).
+       sampled at the end of each pzp half cycle, so no analog plateau
+       decides the cycle; its odd stages pass while pzn is high and its even
+       stages while pzp is high, so a sample cannot race through two stages
+       at one edge; the arrival pulls the end-of-discharge nodes low, so a
+       second pulse charges the hold and window from the start. The restart
+       bench prints the trip margin and the valid margin (the valid level's
+       distance from the nearer sampling edge), and holds the store and VDD
+       to the 50 mV of the other cleared nodes. Both pulses release on the
+       same cycle at the six locked points (restart bench at each point); the
+       valid margin at slow and 3.2 V is about 0.01 cycle.
      - release_residual rows; decision_margin figures of the restart bench;
        short_gap_phase row
    * - D5

@@ -85,9 +85,9 @@ Every row that is not met yet, and every part that is not built yet, stands in `
 
 | Item | State |
 |---|---|
-| short_gap_phase | Every pulse now starts from the same state to within 42 mV on every node that times the release (the run above and `make crossed`), so the residual rows are met at every locked and crossed corner, and both pulses of the restart and wakeup benches release on the same carrier cycle at every locked point but one: at slow and 4.5 V peak the second pulse after the shortest gap releases a cycle early, because its VDD runs 16 to 18 mV ahead of the first pulse's from the regulator's first conduction on and its valid level rises half a cycle earlier, across a sampling edge. A forcing test traced the extra charge to the modulator's capacitor nodes, which no clear reaches and which drain into VDD at the next start; a clear input on the drawn modulator is the mend (see `signoff/pending`). |
-| Amplitude phase | Between a 3.2 and a 4.5 V pulse the chopper phase moves by about one cycle at tt, slow and fast (`make amplitude-phase`), because a larger pulse turns VDD valid in a different number of cycles, and the release is counted from that. This follows from counting the release from the POR, as the architecture's analysis explains. |
-| Crossed corners | Every block bench met its bar at the six crossed corners of `design/crossed.toml`, and the restart bench met every row at five of them; the sixth is the locked slow corner at 4.5 V peak, with the same early release (`doc/simulation.md`). |
+| Restart | Every pulse starts from the same state to within 43 mV on every node that times the release, and both pulses of the restart and wakeup benches release on the same carrier cycle at the six locked points and at five of the six crossed corners. At slow and 3.2 V peak the valid level rises about 0.01 cycle from a sampling edge, and the POR's hold is still emptying at the arrival after the shortest gap, so that point rests most on the two pulses' equal start. |
+| Amplitude phase | Between a 3.2 and a 4.5 V pulse the chopper phase moves by about one cycle at tt and slow and two at fast (`make amplitude-phase`), because a larger pulse turns VDD valid in a different number of cycles, and the release is counted from that; a later 3.2 V pulse releases on the first one's cycle. This follows from counting the release from the POR, as the architecture's analysis explains. |
+| Crossed corners | Every block bench met its bar at the six crossed corners of `design/crossed.toml`, and the restart bench met every row at five of them. With slow NMOS and fast PMOS the release latch sets for a quarter cycle during start-up and por_n rises to about 1 V for 35 ns before the real release, in both pulses; the measurement stops there (`doc/simulation.md`, `signoff/pending`). |
 | Simulation accuracy and cost | The channel's settings (xtrtol=7, device bypass, 5 ns step) moved the staircase by 0.13 dB and 0.31 points against the reference on an earlier drawn core (0.05 and 0.05 allowed), and the reference still runs at the 5 ns step. In the sign-off run a pulse at the slow corner took at most 455 CPU seconds (7.6 minutes) against 8 minutes; `make pulse-time` was not rerun on this circuit. |
 | Stretch nonlinearity | 1.215 % at slow and 3.2 V peak against the stretch goal of 1.2 % (the run above); the nonlinearity row's 2.5 % is met at every corner. |
 | Triode device | The triode pair is pfet_01v8_lvt, where the specification names pfet_01v8, because a pfet_01v8 pair left the gate at 0.068 V at the fast corner. |

@@ -299,3 +299,12 @@ With the counted enable, every locked point but one released both pulses on the 
 - Fix: the even stages and the sampling gate pass while pzp is high and the odd stages while pzn is high. One terminal is held near ground while the other swings, so no two stages pass at once. All six locked points then released both pulses on the same cycle (at most 0.0007 cycle of shift, valid margins 0.008 to 0.46; restart bench at each point, signoff sim, drawn blocks extracted).
 
 At slow and 3.2 V peak the hold still stands near 0.5 V at the arrival after the shortest gap, and the valid margin there is 0.008 to 0.011 cycle, so that point rests on the two pulses' near-equal start more than any other.
+
+## Release latch set during start-up with slow NMOS and fast PMOS
+
+At the crossed corner of slow NMOS and fast PMOS (0 C, `make crossed`), the restart bench's measurement stopped: in both pulses the release latch set for about a quarter cycle at cycle 5.4, while VDD stood near 1.15 V, the sampling stage caught it, and por_n rose to 1.01 to 1.06 V for about 35 ns before the latch reset and cleared both stages; the real release followed at cycle 11.57 in both pulses. The same glitch is in the run of that corner on the circuit before the changes above, where the measurement happened to read it as the latch's set without stopping (trip margin -0.53).
+
+- First mechanism: qb, which is high in reset, was cleared to ground and held there by its 50 fF capacitor to ground while VDD rose through 1 V, so rel followed VDD through its inverter. Pulling qb to VDD through 10 kOhm in the second pulse of a copy of the run folder kept rel at ground there. Attempt: the capacitors of the nodes that are high in reset (qb, ab, bb) now go to VDD, so those nodes rise with VDD. qb then followed VDD (0.76 to 1.03 V), and the six locked points still released both pulses on the same cycle, but the latch still set at that corner.
+- Second mechanism, not mended: the enable, nor(sr7, vlb), floated up to 0.92 V at that moment, because the sampled valid and its inverse (vl, vlb, thick-oxide devices) sat at 0.4 to 0.55 V while VDD rose through 1.0 to 1.2 V, so the shift register's reset did not hold. The valid detector's output, which should hold the release low through xkill while VDD is low, stood at 0.34 V: its pull-up (W 0.42, L 20, gate at VDD) has too little overdrive while VRECT is less than a volt above VDD. A stronger pull-up moves the valid threshold and adds a standing current from VRECT; it is not made here, and the case stands in the pending list.
+
+The restart measurement now reads the latch set that por_n passed on, the last before por_n rises, and counts the sets that the latch dropped before (`latch_early_sets`); at that corner the first rise of por_n is the glitch itself, so the measurement still stops there.

@@ -129,21 +129,21 @@ The wakeup deck's first pulse is 224 cycles, long enough for the final envelope 
 
 ## Amplitude phase
 
-`make amplitude-phase` runs pulses of 3.2, 4.5 and 3.2 V peak, 20 us apart, at tt, slow and fast, and prints the chopper phase of each against the first (amplitude bench, the circuit of commit a8482f0, three runs at a time):
+`make amplitude-phase` runs pulses of 3.2, 4.5 and 3.2 V peak, 20 us apart, at tt, slow and fast, and prints the chopper phase of each against the first (amplitude bench, the circuit of commit 5115e74, three runs at a time, 271 s):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| release cycle of the 3.2, 4.5 and 3.2 V pulses | 11.580, 12.559, 11.579 | 14.584, 13.562, 14.582 | 9.576, 10.556, 8.576 |
-| largest phase shift against the first pulse (cycles) | 1.012 | 0.991 | 1.009 |
-| largest residual at a later arrival (mV) | 33.5 | 41.3 | 41.5 |
+| release cycle of the 3.2, 4.5 and 3.2 V pulses | 11.580, 12.559, 11.580 | 14.583, 13.562, 14.584 | 9.576, 11.556, 9.576 |
+| largest phase shift against the first pulse (cycles) | 1.011 | 0.991 | 2.008 |
+| largest residual at a later arrival (mV) | 33.5 | 41.0 | 41.1 |
 
-The 4.5 V pulse releases on another cycle at every corner, because the release is counted from VDD turning valid, which a larger pulse reaches in a different number of cycles; the row stays in the pending list with that analysis. At fast the third pulse, of the same amplitude as the first, also released a cycle earlier than the first: after a 4.5 V pulse the valid level rose on the other side of a sampling edge (valid margins 0.12 and 0.05).
+The 4.5 V pulse releases on another cycle at every corner, because the release is counted from VDD turning valid, which a larger pulse reaches in a different number of cycles; the row stays in the pending list with that analysis. The third pulse, of the same amplitude as the first, now releases on the first pulse's cycle at all three corners; on a8482f0 it released a cycle early at fast, after a 4.5 V pulse, with valid margins of 0.12 and 0.05. At fast the 4.5 V pulse releases a cycle later than on a8482f0 (11.556 against 10.556), two cycles after the 3.2 V pulses; the count's stages now pass on alternate terminals, and whether the earlier run's 4.5 V pulse gained its cycle through the race in the count was not traced.
 
 ## Crossed corners
 
 `make crossed` runs each block's shortest bench, and the restart bench for the POR and the comparators, at the corners of `design/crossed.toml`, which cross the locked ones: slow transistors cold at the top of supply and amplitude, fast transistors hot at the bottom, each process against the opposite passives, and both skewed processes. The configuration takes the bridge, the modulator and the comparator from their extracted layout with the fingers merged by `make reduce`, as the sign-off does.
 
-The run below is the command of `make crossed` (`signoff sim design/crossed.toml` with its seven benches, five runs at a time, no mismatch) on the circuit of commit a8482f0.
+The run below is the command of `make crossed` (`signoff sim design/crossed.toml` with its seven benches, two runs at a time, no mismatch) on the circuit of commit 5115e74; it took 713 s and exited with 2, because the restart bench's measurement stopped at one corner (below).
 
 | Bench, figure | slow_cold_high | fast_hot_low | slow_passives_low | fast_passives_high | slow_n_fast_p | fast_n_slow_p |
 |---|---|---|---|---|---|---|
@@ -156,12 +156,12 @@ The run below is the command of `make crossed` (`signoff sim design/crossed.toml
 | rectifier, turn-off current (uA) | -428.7 | -248.5 | -276.0 | -422.9 | -264.6 | -430.1 |
 | rectifier, mean VRECT (V) | 3.097 | 2.159 | 2.137 | 3.086 | 2.140 | 3.087 |
 | rectifier, edge-peak cycles | 0 | 0 | 0 | 0 | 0 | 0 |
-| restart, phase shift after the shortest gap (cycles) | 0.9997 | 0.0007 | 0.0001 | 0.0003 | 0.0006 | 0.0005 |
-| restart, capture margin (cycles) | 0.414 | 0.428 | 0.430 | 0.414 | 0.423 | 0.420 |
-| restart, largest residual (mV) | 37.0 | 24.6 | 42.4 | 19.0 | 27.3 | 32.6 |
-| restart, start-up cycles with a gate low throughout | 0 | 0 | 0 | 0 | 0 | 0 |
-| restart, highest discharge gate (V) | 0.079 | 0.053 | 0.079 | 0.049 | 0.321 | 0.157 |
+| restart, phase shift after the shortest gap (cycles) | 0.0001 | 0.0003 | 0.0003 | 0.0001 | stopped | 0.0006 |
+| restart, capture margin (cycles) | 0.414 | 0.431 | 0.430 | 0.414 | stopped | 0.420 |
+| restart, largest residual (mV) | 36.9 | 24.7 | 42.7 | 19.0 | stopped | 32.5 |
+| restart, start-up cycles with a gate low throughout | 0 | 0 | 0 | 0 | stopped | 0 |
+| restart, highest discharge gate (V) | 0.152 | 0.083 | 0.093 | 0.116 | stopped | 0.147 |
 
-Every block bench met its bar at every crossed corner, and the restart bench met every row at five of the six. At slow transistors, 0 C, high passives and 4.5 V peak, which is the locked slow corner at 4.5 V, the second pulse released a cycle early after the shortest gap (12.562 against 13.562), for the cause given in the pending list under short_gap_phase. The residual rows are met at every crossed corner (at most 42.4 mV, slow transistors with low passives), and the case of fast NMOS and slow PMOS that released a cycle early before the enable counted cycles now releases on the same cycle (14.566). The highest discharge gate, 0.321 V with slow NMOS and fast PMOS, stays under the 0.45 V bar.
+Every block bench met its bar at every crossed corner; their figures equal those of the run on a8482f0, whose blocks they share. The restart bench met every row at five of the six corners, among them slow transistors, 0 C, high passives and 4.5 V peak, the locked slow corner at 4.5 V, where the second pulse had released a cycle early on a8482f0 (13.562 in both pulses now). With slow NMOS and fast PMOS its measurement stopped: in both pulses the release latch set for about a quarter cycle while VDD passed 1.15 V, and por_n rose to about 1 V for 35 ns at cycle 5.6 before the real release at cycle 11.57, so the measurement took that glitch as por_n's rise and found no valid level before it. Both pulses' traces agree, but the corner's rows are not judged; the case stands in `signoff/pending` (crossed-por-startup-glitch) with its causes in `doc/failures.md`. The same glitch is in that corner's run on a8482f0, where the measurement read it as the latch's set without stopping. The residual rows are met at the five judged corners (at most 42.7 mV, slow transistors with low passives), and the highest discharge gate, 0.152 V, stays under the 0.45 V bar.
 
 An earlier run on commit f9726f0 (Magic's extraction, before the merge of fingers, the comparator's pair at L 2 and the rebuilt discharge) met every bar of the block benches, and so did one on commit 868f095 with every block from its schematic. k/R_tri moves with the resistor corner against the transistors, as the replica intends: about +17% with slow transistors and low passives and -13% with fast transistors and high passives, about 1.4 dB of envelope gain each way.
