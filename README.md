@@ -18,56 +18,56 @@ The design of each block, the measurements and the drawn core are described in [
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run` wrote in the run of `.ci/run` on a clean clone of commit a8482f0, with an empty HOME, at the tt, slow and fast corners of the locked limits and with five fixed-seed mismatch samples at tt. The bridge, the modulator and the comparator were simulated from their extracted layouts (capacitance only), with their fingers merged by `make reduce`, and every other block from its schematic. signoff words a row "met on the schematic" wherever any block of its bench is not drawn, and "met" where every block is drawn (the modulator's own benches). The channel's transients ran with xtrtol=7 and device bypass, whose error against a tight reference is given under Open items. The noise figure is an estimate from `.noise` in one chop phase, because ngspice has no periodic noise analysis. The channel's verdict was SIGNOFF OPEN, with every failing item in `signoff/pending`, and the three drawn blocks' own configurations gave SIGNOFF PASS.
+The table is the `spec/table.md` that `signoff run` wrote in the run of `.ci/run` on a clean clone of commit 37b0b2e, with an empty HOME, at the tt, slow and fast corners of the locked limits and with five fixed-seed mismatch samples at tt. The bridge, the modulator and the comparator were simulated from their extracted layouts (capacitance only), with their fingers merged by `make reduce`, and every other block from its schematic. signoff words a row "met on the schematic" wherever any block of its bench is not drawn, and "met" where every block is drawn (the modulator's own benches). The channel's transients ran with xtrtol=7 and device bypass, whose error against a tight reference is given under Open items. The noise figure is an estimate from `.noise` in one chop phase, because ngspice has no periodic noise analysis. The channel's verdict was SIGNOFF OPEN, with every failing item in `signoff/pending`, and the three drawn blocks' own configurations gave SIGNOFF PASS.
 
-The whole run took 30 minutes on 8 cores (1,771 s) and 182 CPU minutes of ngspice analysis in its 67 bench runs, as the runs' own logs give it (`design/cpu_table.py`, table in `doc/simulation.md`); the process time of the whole `.ci/run`, tests, drawing, extraction and block configurations included, was 185 CPU minutes. Its longest bench run was the staircase at fast and 4.5 V peak, 468 CPU seconds.
+The whole run took 41 minutes on 8 cores (2,462 s) and 260 CPU minutes of process time, tests, drawing, extraction and block configurations included, over the budget of 250 CPU minutes; its 67 bench runs took 254 CPU minutes of ngspice analysis, as the runs' own logs give it (`design/cpu_table.py`, table in `doc/simulation.md`). Benches whose circuits did not change since the run on a8482f0 (the rectifier and modulator benches and the rectifier faults) took 15 to 50% more CPU than there, while the restart bench's time points grew by about 2% with the changes to the POR (slow, 4.5 V, runs made during that work), and the same staircase run three at a time on both circuits took 495 and 481 CPU seconds, so the rise is the machine's speed, which moved by about a quarter from hour to hour, not the circuit's; the budget stands in `signoff/pending`. Its longest bench run was the staircase at tt and 4.5 V peak, 679 CPU seconds.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 5 kHz sine carried end to end, typical corner | at least 17, at most 23 | 19.514 | dB | tt vpk=3.2 | 19.514 | 19.514 | met on the schematic |
-| 5 kHz sine carried end to end | at least 17, at most 23 | 18.014 | dB | slow vpk=4.5 | 18.014 | 19.597 | met on the schematic |
-| envelope gain, demodulated at the subcarrier | at least 17, at most 23 | 17.986 | dB | slow vpk=4.5 | 17.986 | 19.567 | met on the schematic |
-| static nonlinearity, share of full scale from the best-fit line | at most 2.5 | 1.2153 | % | slow vpk=3.2 | 0.32522 | 1.2153 | met on the schematic |
+| 5 kHz sine carried end to end, typical corner | at least 17, at most 23 | 19.564 | dB | tt vpk=3.2 | 19.564 | 19.564 | met on the schematic |
+| 5 kHz sine carried end to end | at least 17, at most 23 | 18.03 | dB | slow vpk=4.5 | 18.03 | 19.641 | met on the schematic |
+| envelope gain, demodulated at the subcarrier | at least 17, at most 23 | 17.973 | dB | slow vpk=4.5 | 17.973 | 19.546 | met on the schematic |
+| static nonlinearity, share of full scale from the best-fit line | at most 2.5 | 1.2556 | % | slow vpk=3.2 | 0.31213 | 1.2556 | met on the schematic |
 | pulse arrival to subcarrier envelope within 2% of final | at most 160 | 67 | cycles | slow vpk=3.2 | 46 | 67 | met on the schematic |
-| chopper phase shift between two consecutive pulses | at most 0.1 | 0.00098315 | cycles | fast vpk=3.2 | 0.00022984 | 0.00098315 | met on the schematic |
-| regulated supply after wake-up, lowest, under full-scale modulation | at least 1.71 | 1.7902 | V | fast vpk=4.5 | 1.7902 | 1.7933 | met on the schematic |
-| regulated supply after wake-up, highest, under full-scale modulation | at most 1.89 | 1.8127 | V | fast vpk=4.5 | 1.8081 | 1.8127 | met on the schematic |
+| chopper phase shift between two consecutive pulses | at most 0.1 | 0.00069224 | cycles | fast vpk=3.2 | 1.023e-05 | 0.00069224 | met on the schematic |
+| regulated supply after wake-up, lowest, under full-scale modulation | at least 1.71 | 1.7901 | V | fast vpk=4.5 | 1.7901 | 1.7932 | met on the schematic |
+| regulated supply after wake-up, highest, under full-scale modulation | at most 1.89 | 1.8132 | V | fast vpk=4.5 | 1.8081 | 1.8132 | met on the schematic |
 | input-referred noise over the subcarrier +-5 kHz, schematic, estimate from .noise | at most 120 | 54.331 | nV/rtHz | fast | 49.013 | 54.331 | met on the schematic |
 | THD at 20 mVpp and 300 Hz, model with slow-corner parameters | at most -30 |  | dBc |  |  |  | not measured |
-| average power drawn from the piezo at 3.2 V peak | at most 300 | 144.32 | uW | tt vpk=3.2 | 144.32 | 144.32 | met on the schematic |
+| average power drawn from the piezo at 3.2 V peak | at most 300 | 144.13 | uW | tt vpk=3.2 | 144.13 | 144.13 | met on the schematic |
 | model against transistors on envelope gain | at most 0.5 |  | dB |  |  |  | not measured |
-| nonlinearity_stretch | at most 1.2 | 1.2153 | % | slow vpk=3.2 | 0.32522 | 1.2153 | missed on the schematic (stretch) |
+| nonlinearity_stretch | at most 1.2 | 1.2556 | % | slow vpk=3.2 | 0.31213 | 1.2556 | missed on the schematic (stretch) |
 | thd_stretch | at most -40 |  | dBc |  |  |  | not measured (stretch) |
-| gain_mismatch | at least 17, at most 23 | 19.358 | dB | tt vpk=3.2 sample 3 | 19.358 | 19.853 | met on the schematic |
-| nonlinearity_mismatch | at most 2.5 | 0.48002 | % | tt vpk=3.2 sample 4 | 0.15372 | 0.48002 | met on the schematic |
-| supply_min_mismatch | at least 1.71 | 1.7744 | V | tt vpk=3.2 sample 2 | 1.7744 | 1.7984 | met on the schematic |
+| gain_mismatch | at least 17, at most 23 | 19.303 | dB | tt vpk=3.2 sample 3 | 19.303 | 19.781 | met on the schematic |
+| nonlinearity_mismatch | at most 2.5 | 0.44339 | % | tt vpk=3.2 sample 2 | 0.20313 | 0.44339 | met on the schematic |
+| supply_min_mismatch | at least 1.71 | 1.7748 | V | tt vpk=3.2 sample 2 | 1.7748 | 1.7981 | met on the schematic |
 | LDO loop phase margin, worst of least and greatest load | at least 45 | 80.115 | deg | fast vrect=4.5 | 80.115 | 89.089 | met on the schematic |
 | OTA differential loop phase margin with its feedback and load | at least 45 | 107.1 | deg | tt | 107.1 | 107.91 | met on the schematic |
 | OTA common-mode loop phase margin | at least 45 | 64.752 | deg | fast | 64.752 | 68.508 | met on the schematic |
 | super source follower local loop phase margin | at least 45 | 52.756 | deg | slow | 52.756 | 70.077 | met |
-| envelope gain at the end of a pulse whose amplitude ramps up over 200 cycles | at least 17, at most 23 | 18.778 | dB | slow | 18.778 | 19.581 | met on the schematic |
-| regulated supply over the last 100 cycles of the ramped pulse | at least 1.71 | 1.7903 | V | fast | 1.7903 | 1.7933 | met on the schematic |
+| envelope gain at the end of a pulse whose amplitude ramps up over 200 cycles | at least 17, at most 23 | 18.936 | dB | slow | 18.936 | 19.582 | met on the schematic |
+| regulated supply over the last 100 cycles of the ramped pulse | at least 1.71 | 1.7901 | V | fast | 1.7901 | 1.7933 | met on the schematic |
 | self-checking sequencer bench around the model | at most 0 |  | errors |  |  |  | not measured |
 | outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing DRC and antenna violations after the stock flow | at most 0 |  | violations |  |  |  | not measured |
-| highest VDD from pulse arrival on, including the start-up of the regulator | at most 1.95 | 1.8604 | V | fast vpk=3.2 | 1.8227 | 1.8604 | met on the schematic |
+| highest VDD from pulse arrival on, including the start-up of the regulator | at most 1.95 | 1.8607 | V | fast vpk=3.2 | 1.8229 | 1.8607 | met on the schematic |
 | chop edges in a pulse that are not 16 carrier cycles apart, as a double-fired comparator makes | at most 0 | 0 | edges | tt vpk=3.2 | 0 | 0 | met on the schematic |
 | carrier cycles from 160 on whose piezo peak lies outside the conduction plateau | at most 0 | 0 | cycles | tt vpk=3.2 | 0 | 0 | met on the schematic |
-| share of the demodulated envelope carried by the peak's excess over VRECT | at most 5 | 4.0147 | % | tt vpk=3.2 sample 2 | 3.1939 | 4.0147 | met on the schematic |
+| share of the demodulated envelope carried by the peak's excess over VRECT | at most 5 | 3.7998 | % | tt vpk=3.2 sample 3 | 3.1239 | 3.7998 | met on the schematic |
 | pass current at turn-off, highest of the settled half cycles (negative is reverse) | at most 0 | -261.79 | uA | tt | -415.85 | -261.79 | met on the schematic |
 | pass current at turn-off over mismatch (negative is reverse) | at most 0 | -196.87 | uA | tt sample 5 | -274.13 | -196.87 | met on the schematic |
 | mean VRECT under the bench's 49 uA mean load, headroom above the regulator's 1.9 V | at least 2.1 | 2.1205 | V | slow | 2.1205 | 3.1118 | met on the schematic |
 | pass-gate pulses in one half cycle, most of the settled cycles, over mismatch | at most 1 | 1 | pulses | tt sample 1 | 1 | 1 | met on the schematic |
 | lowest triode gate voltage over the input range, clear of ground | at least 0.05 | 0.22115 | V | fast | 0.22115 | 0.43176 | met |
 | lowest triode gate voltage over mismatch | at least 0.05 | 0.34308 | V | tt sample 2 | 0.34308 | 0.35425 | met |
-| chopper phase shift after the shortest gap that asserts the reset, against a pulse from 0 V | at most 0.1 | 0.99968 | cycles | slow vpk=4.5 | 5.3491e-06 | 0.99968 | missed on the schematic |
-| distance of the por_n release from the nearest clk rising edge | at least 0.25 | 0.41075 | cycles | tt vpk=4.5 | 0.41075 | 0.43248 | met on the schematic |
-| largest node that times the release, at the arrival after the shortest gap | at most 50 | 37.028 | mV | slow vpk=4.5 | 24.625 | 37.028 | met on the schematic |
-| largest node that times the release, at the arrival after a 20 us gap | at most 50 | 42.027 | mV | fast vpk=3.2 | 33.145 | 42.027 | met on the schematic |
+| chopper phase shift after the shortest gap that asserts the reset, against a pulse from 0 V | at most 0.1 | 0.00060595 | cycles | tt vpk=4.5 | 0.00014352 | 0.00060595 | met on the schematic |
+| distance of the por_n release from the nearest clk rising edge | at least 0.25 | 0.41021 | cycles | fast vpk=4.5 | 0.41021 | 0.43252 | met on the schematic |
+| largest node that times the release, at the arrival after the shortest gap | at most 50 | 36.891 | mV | slow vpk=4.5 | 24.738 | 36.891 | met on the schematic |
+| largest node that times the release, at the arrival after a 20 us gap | at most 50 | 42.13 | mV | fast vpk=3.2 | 33.341 | 42.13 | met on the schematic |
 | start-up cycles with a pass gate under half of VRECT throughout, first 20 cycles of each pulse | at most 0 | 0 | cycles | tt vpk=3.2 | 0 | 0 | met on the schematic |
-| highest discharge gate over the first 20 cycles of each pulse | at most 0.45 | 0.078972 | V | slow vpk=4.5 | 0.051082 | 0.078972 | met on the schematic |
+| highest discharge gate over the first 20 cycles of each pulse | at most 0.45 | 0.16352 | V | slow vpk=3.2 | 0.053114 | 0.16352 | met on the schematic |
 
 Three of the four planted faults were caught in that run: short_sense_sink by rectifier_vrect (VRECT 1.19 to 1.29 V), wide_sense_sink by rectifier_turnoff (188 to 270 uA of forward current at turn-off) and comparator_stall, which leaves out the comparator's hold-off, by startup_gate (2 to 6 cycles with a pass gate low throughout). mirror_into_vdd stays a listed miss. The layout fault open_cross_gate is caught by LVS in the bridge's configuration.
 
@@ -88,7 +88,7 @@ Every row that is not met yet, and every part that is not built yet, stands in `
 | Restart | Every pulse starts from the same state to within 43 mV on every node that times the release, and both pulses of the restart and wakeup benches release on the same carrier cycle at the six locked points and at five of the six crossed corners. At slow and 3.2 V peak the valid level rises about 0.01 cycle from a sampling edge, and the POR's hold is still emptying at the arrival after the shortest gap, so that point rests most on the two pulses' equal start. |
 | Amplitude phase | Between a 3.2 and a 4.5 V pulse the chopper phase moves by about one cycle at tt and slow and two at fast (`make amplitude-phase`), because a larger pulse turns VDD valid in a different number of cycles, and the release is counted from that; a later 3.2 V pulse releases on the first one's cycle. This follows from counting the release from the POR, as the architecture's analysis explains. |
 | Crossed corners | Every block bench met its bar at the six crossed corners of `design/crossed.toml`, and the restart bench met every row at five of them. With slow NMOS and fast PMOS the release latch sets for a quarter cycle during start-up and por_n rises to about 1 V for 35 ns before the real release, in both pulses; the measurement stops there (`doc/simulation.md`, `signoff/pending`). |
-| Simulation accuracy and cost | The channel's settings (xtrtol=7, device bypass, 5 ns step) moved the staircase by 0.13 dB and 0.31 points against the reference on an earlier drawn core (0.05 and 0.05 allowed), and the reference still runs at the 5 ns step. In the sign-off run a pulse at the slow corner took at most 455 CPU seconds (7.6 minutes) against 8 minutes; `make pulse-time` was not rerun on this circuit. |
+| Simulation accuracy and cost | The channel's settings (xtrtol=7, device bypass, 5 ns step) moved the staircase by 0.13 dB and 0.31 points against the reference on an earlier drawn core (0.05 and 0.05 allowed), and the reference still runs at the 5 ns step. `make pulse-time` gave 532 CPU seconds for a staircase pulse at the slow corner against 8 minutes, and the whole run above took 260 CPU minutes against 250; the machine's speed moved by about a quarter between runs of the same deck (`doc/simulation.md`). |
 | Stretch nonlinearity | 1.215 % at slow and 3.2 V peak against the stretch goal of 1.2 % (the run above); the nonlinearity row's 2.5 % is met at every corner. |
 | Triode device | The triode pair is pfet_01v8_lvt, where the specification names pfet_01v8, because a pfet_01v8 pair left the gate at 0.068 V at the fast corner. |
 | Planted faults | mirror_into_vdd is not caught, because the LDO passes the signal current on to VRECT. |

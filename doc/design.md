@@ -35,7 +35,7 @@ The OTA and super source follower benches break their loops with a Tian probe, a
 | modulator | 25,385 um2 | clean | 112 devices, 7 ports | 1,813 fF | k/R_tri, 95 to 125 uA/V | 110.9 | 104.4 | 121.4 |
 | comparator | 6,918 um2 | clean | 42 devices, 6 ports | 440.2 fF | turn-off current with one pass device on a held VRECT, at most 0 uA | -304.3 | -206.7 | -454.4 |
 
-The figures come from `signoff run` of each configuration on the extracted layout, with capacitance only, in the run of `.ci/run` on a clean clone of commit a8482f0, with the reduced netlists of `make reduce`. The schematic gives 54.2, 74.0 and 38.5 mV for the bridge and 109.8, 105.2 and 118.3 uA/V for the modulator at the same corners (`signoff sim --schematic`, before the replica loop's new compensation, which leaves k/R_tri unchanged). The forward drop is the pass device's drop from pzp to VRECT with its gate at ground plus the ground device's drop, both at 0.5 mA. Its limit of 100 mV is 5% of the 4 kOhm source at that current. The k/R_tri limit is the 110 uA/V of the gain budget, widened by the reference resistor's corners of about 13%. The comparator's turn-off is taken where its gate has risen through a tenth of VRECT, with the terminal driven 0.8 V above a held VRECT through 2 kOhm (`benches/comparator.sp`).
+The figures come from `signoff run` of each configuration on the extracted layout, with capacitance only, in the runs of `.ci/run` on clean clones of commits a8482f0 and 37b0b2e, which gave the same figures, with the reduced netlists of `make reduce`. The schematic gives 54.2, 74.0 and 38.5 mV for the bridge and 109.8, 105.2 and 118.3 uA/V for the modulator at the same corners (`signoff sim --schematic`, before the replica loop's new compensation, which leaves k/R_tri unchanged). The forward drop is the pass device's drop from pzp to VRECT with its gate at ground plus the ground device's drop, both at 0.5 mA. Its limit of 100 mV is 5% of the 4 kOhm source at that current. The k/R_tri limit is the 110 uA/V of the gain budget, widened by the reference resistor's corners of about 13%. The comparator's turn-off is taken where its gate has risen through a tenth of VRECT, with the terminal driven 0.8 V above a held VRECT through 2 kOhm (`benches/comparator.sp`).
 
 Magic extracts every finger of a multi-finger device as a device of its own and keeps the shorted dummies, so the three blocks hold 178 transistors in their extraction against 99 in their schematics. `make reduce` extracts them with `signoff extract` and writes `build/reduced/CELL.spice` with `layout/reduce.py`. Fingers with the same model, gate, bulk, w, l and drain and source pair become one instance with `m` and `mult` (the kit's mismatch divides by the square root of `mult`), and their ad, as, pd and ps are averaged after each finger is turned to one drain and source orientation, so the junction totals are kept. A device whose four terminals lie on one net is dropped. Every capacitor and every other element is kept as extracted. Each [[cell]] of a drawn block points `extracted` at this netlist, so signoff checks it against the schematic and simulates it in place of Magic's.
 

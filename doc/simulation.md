@@ -88,25 +88,25 @@ The kit's mismatch term divides by sqrt(l w mult), and `m` does not set `mult`, 
 
 ## CPU time of the sign-off
 
-The table gives ngspice's analysis time of every bench run of the channel's configuration in the run of `.ci/run` on a clean clone of commit a8482f0, summed by bench and corner, with eight runs sharing the eight cores. `python3 design/cpu_table.py build/signoff/backscatter` made it from the runs' logs. Fault runs stand under `faults/`. The OTA loop bench printed no analysis time in that run, and the follower loop bench is a Python command; both take under 10 s a corner (block bench timings, one at a time). The whole `.ci/run` took 1,771 s, about 30 minutes, and 185 CPU minutes of process time.
+The table gives ngspice's analysis time of every bench run of the channel's configuration in the run of `.ci/run` on a clean clone of commit 37b0b2e, summed by bench and corner, with eight runs sharing the eight cores (the fault runs two at a time). `python3 design/cpu_table.py build/signoff/backscatter` made it from the runs' logs. Fault runs stand under `faults/`. The OTA loop bench printed no analysis time in that run, and the follower loop bench is a Python command; both take under 10 s a corner (block bench timings, one at a time). The whole `.ci/run` took 2,462 s, about 41 minutes, and 260 CPU minutes of process time, over the budget of 250.
 
 | Bench | Runs | tt (s) | slow (s) | fast (s) | Longest run (s) |
 |---|---|---|---|---|---|
-| faults/comparator_stall/run/spec/restart | 6 | 229 | 264 | 228 | 139 (slow_vpk_4.5) |
-| faults/mirror_into_vdd/run/spec/record | 1 | 386 |  |  | 386 (tt_vpk_3.2) |
-| faults/short_sense_sink/run/spec/rectifier | 3 | 14 | 15 | 17 | 17 (fast) |
-| faults/wide_sense_sink/run/spec/rectifier | 3 | 36 | 28 | 45 | 45 (fast) |
+| faults/comparator_stall/run/spec/restart | 6 | 355 | 309 | 368 | 206 (tt_vpk_4.5) |
+| faults/mirror_into_vdd/run/spec/record | 1 | 560 |  |  | 560 (tt_vpk_3.2) |
+| faults/short_sense_sink/run/spec/rectifier | 3 | 21 | 22 | 25 | 25 (fast) |
+| faults/wide_sense_sink/run/spec/rectifier | 3 | 44 | 36 | 54 | 54 (fast) |
 | ldo_loop | 6 | 0 | 0 | 0 | 0 (fast_vrect_2.0) |
-| modulator | 8 | 75 | 12 | 7 | 13 (tt_sample_3) |
-| noise | 3 | 0 | 1 | 1 | 1 (slow) |
-| ramp | 3 | 288 | 278 | 365 | 365 (fast) |
-| record | 6 | 807 | 807 | 800 | 440 (slow_vpk_4.5) |
-| rectifier | 8 | 124 | 20 | 26 | 26 (fast) |
-| restart | 6 | 258 | 263 | 250 | 140 (slow_vpk_4.5) |
-| staircase | 11 | 2801 | 816 | 830 | 468 (fast_vpk_4.5) |
-| wakeup | 3 | 275 | 263 | 269 | 275 (tt_vpk_3.2) |
+| modulator | 8 | 86 | 13 | 8 | 16 (tt_sample_2) |
+| noise | 3 | 1 | 1 | 1 | 1 (slow) |
+| ramp | 3 | 379 | 392 | 510 | 510 (fast) |
+| record | 6 | 1166 | 1206 | 1181 | 672 (slow_vpk_4.5) |
+| rectifier | 8 | 147 | 23 | 34 | 34 (fast) |
+| restart | 6 | 349 | 317 | 336 | 197 (tt_vpk_4.5) |
+| staircase | 11 | 3829 | 1192 | 1147 | 679 (tt_vpk_4.5) |
+| wakeup | 3 | 420 | 378 | 332 | 420 (tt_vpk_3.2) |
 
-All runs: 67, 10897 CPU seconds (181.6 CPU minutes) of ngspice analysis.
+All runs: 67, 15239 CPU seconds (254.0 CPU minutes) of ngspice analysis.
 no analysis time in faults/comparator_stall/run.log
 no analysis time in faults/mirror_into_vdd/run.log
 no analysis time in faults/short_sense_sink/run.log
@@ -115,11 +115,13 @@ no analysis time in spec/ota_loop/fast/run.log
 no analysis time in spec/ota_loop/slow/run.log
 no analysis time in spec/ota_loop/tt/run.log
 
-The staircase and record benches carry about two thirds of the total, because every corner, amplitude and mismatch sample needs a whole 400-cycle pulse. The wakeup deck, cut to a 224-cycle pulse and a 48-cycle second pulse, costs about 300 CPU seconds a corner, where it held 449 cycles before.
+Against the run on a8482f0 (181.6 CPU minutes of analysis, 185 of process time), benches whose circuits did not change took 15 to 50% more CPU: the rectifier bench 147 s against 124 s at tt, the modulator bench 86 s against 75 s, and the short_sense_sink fault's rectifier runs 21 s against 14 s at tt. The POR's changes added about 2% of time points to the restart bench (25,822 against 26,313 at slow and 4.5 V, runs made during that work), and its runs took 130 CPU s with two runs on the machine against 175 to 192 s with eight. The same deck on both circuits, run three at a time after the sign-off run, points the same way: the staircase at slow and 3.2 V took 495 CPU s on the circuit of a8482f0, 481 s on that of 37b0b2e and 469 s on 37b0b2e with the latch's capacitors taken back to ground, with 80,941, 83,287 and 83,286 time points; run alone at other hours the first two took 418 and 532 s. The machine's speed moved by about a quarter from hour to hour, and the circuit's changes added about 3% of time points. The budget row stands in `signoff/pending`.
+
+The staircase and record benches carry about two thirds of the total, because every corner, amplitude and mismatch sample needs a whole 400-cycle pulse. The wakeup deck, cut to a 224-cycle pulse and a 48-cycle second pulse, cost 332 to 420 CPU seconds a corner in this run, where it held 449 cycles before.
 
 ## Pulse time
 
-`make pulse-time` prints the CPU time of the staircase and the wakeup deck at the slow corner. The budget is 8 CPU minutes a 400-cycle pulse at the slowest corner. In the sign-off run on a clean clone of a8482f0, with eight runs sharing the eight cores, the slow corner's pulses took 361 and 455 CPU seconds as a staircase and 367 and 440 as a record at 3.2 and 4.5 V peak, at most 7.6 CPU minutes (the runs' own logs). `make pulse-time` itself was not rerun on this circuit; on the circuit of commit b17e0a3, with five other runs on the eight cores, it gave 506.6 CPU seconds for the staircase, over the budget, and 319.6 for the wakeup deck of 272 carrier cycles and a 20 us gap. On commit 8e1c706 the two took 692.6 and 689.3 CPU seconds, the wakeup deck then holding 449 cycles.
+`make pulse-time` prints the CPU time of the staircase and the wakeup deck at the slow corner. The budget is 8 CPU minutes a 400-cycle pulse at the slowest corner. On the circuit of commit 37b0b2e, with nothing else running for the staircase and one other run beside the wakeup deck, it gave 532 CPU seconds for the staircase, over the budget, and 349 for the wakeup deck (the target's own figures). In the sign-off run on a clean clone of 37b0b2e, with eight runs sharing the eight cores, the slow corner's pulses took 557 and 635 CPU seconds as a staircase and 534 and 672 as a record at 3.2 and 4.5 V peak (the runs' own logs). The same staircase took 418 to 495 CPU seconds on the circuit of a8482f0 at other hours (see above), and 361 in the sign-off run on a8482f0, so the figure depends on the machine's load about as much as on the circuit. On the circuit of commit b17e0a3 `make pulse-time` gave 506.6 CPU seconds for the staircase and 319.6 for the wakeup deck of 272 carrier cycles and a 20 us gap; on commit 8e1c706 the two took 692.6 and 689.3 CPU seconds, the wakeup deck then holding 449 cycles.
 
 Every channel and block deck now ends with `rusage time accept totiter`, so each run's log carries ngspice's analysis time, its accepted time points and its iterations. `design/cpu_table.py` sums them by bench and corner from a sign-off run's folder. A profile of the first 60 cycles of the typical staircase (the circuit of commit b17e0a3, tt, alone on the machine) gave 12,305 accepted and 3,827 rejected time points, 205 a cycle, 5.4 Newton iterations a point, 1,722 circuit equations and 65.6 CPU seconds, 64% of it in device evaluation and 19% in matrix factorization.
 
