@@ -277,8 +277,10 @@ model.
      - A hold-off compares a copy of the current at ib with a copy of the
        bias diode's current and holds the decision low until the comparator
        has its bias; a clear input grounds thirteen comparator nodes during
-       the rail discharge. No start-up cycle keeps a pass gate low at any
-       corner.
+       the rail discharge. On an abrupt arrival no start-up cycle keeps a
+       pass gate low at any corner. On a slowly rising pulse the hold-off can
+       let go first, and with fast NMOS and slow PMOS at room temperature and
+       below the channel does not release (pending list).
      - startup_gate row, comparator_stall fault, chopper_phase and
        short_gap_phase rows
    * - D2

@@ -69,6 +69,8 @@ The whole run took 41 minutes on 8 cores (2,462 s) and 260 CPU minutes of proces
 | start-up cycles with a pass gate under half of VRECT throughout, first 20 cycles of each pulse | at most 0 | 0 | cycles | tt vpk=3.2 | 0 | 0 | met on the schematic |
 | highest discharge gate over the first 20 cycles of each pulse | at most 0.45 | 0.16352 | V | slow vpk=3.2 | 0.053114 | 0.16352 | met on the schematic |
 
+The LDO loop margin is taken at 5 and 50 uA of load on VDD. Before the release the POR alone loads VDD, with about 1 uA (Design of the channel, Blocks), which lies below that range, so the table does not cover the margin at that load.
+
 Three of the four planted faults were caught in that run: short_sense_sink by rectifier_vrect (VRECT 1.19 to 1.29 V), wide_sense_sink by rectifier_turnoff (188 to 270 uA of forward current at turn-off) and comparator_stall, which leaves out the comparator's hold-off, by startup_gate (2 to 6 cycles with a pass gate low throughout). mirror_into_vdd stays a listed miss. The layout fault open_cross_gate is caught by LVS in the bridge's configuration.
 
 | Drawn block | Area | DRC, LVS | Wiring | Row on the extracted layout | tt | slow | fast |
@@ -87,7 +89,7 @@ Every row that is not met yet, and every part that is not built yet, stands in `
 |---|---|
 | Restart | Every pulse starts from the same state to within 43 mV on every node that times the release, and both pulses of the restart and wakeup benches release on the same carrier cycle at the six locked points and at five of the six crossed corners. At slow and 3.2 V peak the valid level rises about 0.01 cycle from a sampling edge, and the POR's hold is still emptying at the arrival after the shortest gap, so that point rests most on the two pulses' equal start. |
 | Amplitude phase | Between a 3.2 and a 4.5 V pulse the chopper phase moves by about one cycle at tt and slow and two at fast (`make amplitude-phase`), because a larger pulse turns VDD valid in a different number of cycles, and the release is counted from that; a later 3.2 V pulse releases on the first one's cycle. This follows from counting the release from the POR, as the architecture's analysis explains. |
-| Crossed corners | Every block bench met its bar at the six crossed corners of `design/crossed.toml`, and the restart bench met every row at five of them. With slow NMOS and fast PMOS the release latch sets for a quarter cycle during start-up and por_n rises to about 1 V for 35 ns before the real release, in both pulses; the measurement stops there (`doc/simulation.md`, `signoff/pending`). |
+| Crossed corners | Every block bench met its bar at the six crossed corners of `design/crossed.toml`, and the restart bench met every row at five of them. With slow NMOS and fast PMOS the release latch sets for a quarter cycle during start-up and por_n rises to about 1 V for 35 ns before the real release, in both pulses; the measurement stops there (`doc/simulation.md`, `signoff/pending`). On a pulse whose amplitude rises slowly, the comparators' hold-off can let go before they have their bias, so the pass gates stay low and VRECT stalls until the amplitude frees it. With fast NMOS and slow PMOS, at room temperature and below, the stall does not end and the channel does not release (`signoff/pending`). No requirement is missed, because the locked corners are typical, slow and fast and the specification names no rise time, but `make crossed` runs no slowly rising pulse and takes fast NMOS with slow PMOS only at 70 C. |
 | Simulation accuracy and cost | The channel's settings (xtrtol=7, device bypass, 5 ns step) moved the staircase by 0.13 dB and 0.31 points against the reference on an earlier drawn core (0.05 and 0.05 allowed), and the reference still runs at the 5 ns step. `make pulse-time` gave 532 CPU seconds for a staircase pulse at the slow corner against 8 minutes, and the whole run above took 260 CPU minutes against 250; the machine's speed moved by about a quarter between runs of the same deck (`doc/simulation.md`). |
 | Stretch nonlinearity | 1.215 % at slow and 3.2 V peak against the stretch goal of 1.2 % (the run above); the nonlinearity row's 2.5 % is met at every corner. |
 | Triode device | The triode pair is pfet_01v8_lvt, where the specification names pfet_01v8, because a pfet_01v8 pair left the gate at 0.068 V at the fast corner. |
