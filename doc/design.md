@@ -4,7 +4,7 @@ This document describes the circuit of each block, the measurements that the ben
 
 ## Blocks
 
-The rectifier is a cross-coupled pair of nfet_g5v0d10v5 devices to ground and two pfet_g5v0d10v5 pass devices to VRECT, each driven by a common-gate comparator of its terminal against VRECT. The comparator's pair is 16 um2 a side at L 1 um with long strong-inversion sinks, for about 4 mV of offset one sigma (the 2.6 mV of the earlier L 2 pair scaled by area). The short pair lets the sense current grow fast enough that the pass device opens on the conduction plateau. While an arm node is high, a steered sink adds to the reference current, so the turn-on threshold lies below VRECT and the sense device already carries about 6 uA as the terminal reaches VRECT. The decision and driver delay are then spent while the terminal is still rising, and the pass device closes within a few millivolts of VRECT. The per-cycle peak of the piezo voltage lies on the rectifier's conduction plateau (VRECT plus the pass and ground drops), not on a comparator spike. Once the pass device is on, the arm node ramps down at 1.5 uA, and after about 30 ns the hold inverter steers the sink to the sense side, which puts the threshold about 6 mV forward of the balance. A clamp holds the decision node near 2 V while the pass device is on, so the decision delay on the slowly falling current hardly depends on VRECT, and that delay opens the pass device on the reverse side of zero current. The terminal then steps down rather than up. The arm node is charged again only while the terminal is low, which allows one turn-on per carrier cycle. The comparator holds no latch, so no feedback loop inside it can flip within one time step of the solver. On an abrupt arrival a pass device conducts only on its comparator's decision. While the comparator lacks bias, a detector that compares a 0.2 uA copy of the current at ib with a 0.5 uA copy of the bias diode's current holds the decision node low through a minimum NMOS, so the driver keeps the pass gate at VRECT and the body diode rectifies. The detector lets go once the diode carries about 40% of its current (VRECT near 1.45 V at tt) and sits at 70 to 80 mV at any biased VRECT from 1.8 to 4.6 V. Without it the unbiased decision node had no pull-down, the pass gates stayed low through whole cycles at start-up, VRECT stalled near 1.06 V, and the length of that stall depended on the charge that the bias node kept through a gap. On a pulse whose amplitude rises slowly, the detector can let go before the comparator has its bias. While VRECT is low, a slow PMOS bias diode cannot carry the current that the bias block's NMOS mirror sinks, so ib falls to ground and turns every PMOS mirror of the comparator fully on. The decision node then follows pz up every cycle, the driver holds the pass gate low, and VRECT stalls until the rising amplitude frees it. The detector compares a PMOS copy of ib with an NMOS copy of the bias diode's current, and with both fully on a fast NMOS wins and releases the decision node. With fast NMOS and slow PMOS, at room temperature and below, the stall does not end and the channel does not release (`signoff/pending`). At the three locked corners the channel releases, and the ramp bench's pulse, which rises over 200 cycles, meets its rows. The comparator's clear input grounds its thirteen internal nodes during the rail discharge. The pzp comparator's gate drive also feeds `clockshift`, which makes the 1.8 V carrier clock.
+The rectifier is a cross-coupled pair of nfet_g5v0d10v5 devices to ground and two pfet_g5v0d10v5 pass devices to VRECT, each driven by a common-gate comparator of its terminal against VRECT. The comparator's pair is 16 um2 a side at L 1 um with long strong-inversion sinks, for about 4 mV of offset one sigma (the 2.6 mV of the earlier L 2 pair scaled by area). The short pair lets the sense current grow fast enough that the pass device opens on the conduction plateau. While an arm node is high, a steered sink adds to the reference current, so the turn-on threshold lies below VRECT and the sense device already carries about 6 uA as the terminal reaches VRECT. The decision and driver delay are then spent while the terminal is still rising, and the pass device closes within a few millivolts of VRECT. The per-cycle peak of the piezo voltage lies on the rectifier's conduction plateau (VRECT plus the pass and ground drops), not on a comparator spike. Once the pass device is on, the arm node ramps down at 1.5 uA, and after about 30 ns the hold inverter steers the sink to the sense side, which puts the threshold about 6 mV forward of the balance. A clamp holds the decision node near 2 V while the pass device is on, so the decision delay on the slowly falling current hardly depends on VRECT, and that delay opens the pass device on the reverse side of zero current. The terminal then steps down rather than up. The arm node is charged again only while the terminal is low, which allows one turn-on per carrier cycle. The comparator holds no latch, so no feedback loop inside it can flip within one time step of the solver. On an abrupt arrival a pass device conducts only on its comparator's decision. While the comparator lacks bias, a detector that compares a 0.2 uA copy of the current at ib with a 0.5 uA copy of the bias diode's current holds the decision node low through a minimum NMOS, so the driver keeps the pass gate at VRECT and the body diode rectifies. The detector lets go once the diode carries about 40% of its current (VRECT near 1.45 V at tt) and sits at 70 to 80 mV at any biased VRECT from 1.8 to 4.6 V. Without it the unbiased decision node had no pull-down, the pass gates stayed low through whole cycles at start-up, VRECT stalled near 1.06 V, and the length of that stall depended on the charge that the bias node kept through a gap. On a pulse whose amplitude rises slowly, the detector can let go before the comparator has its bias. While VRECT is low, a slow PMOS bias diode cannot carry the current that the bias block's NMOS mirror sinks, so ib falls to ground and turns every PMOS mirror of the comparator fully on. With both of its copies fully on, the detector's NMOS side wins at fast NMOS and releases the decision node, which then follows pz up every cycle, so the driver holds the pass gate low and VRECT stalls until the rising amplitude frees it. With fast NMOS and slow PMOS, at room temperature and below, the stall does not end and the channel does not release (`signoff/pending`). At the three locked corners the channel releases, and the ramp bench's pulse, which rises over 200 cycles, meets its rows (sign-off run on a clean clone of 37b0b2e, schematic with the drawn blocks extracted). The comparator's clear input grounds its thirteen internal nodes during the rail discharge. The pzp comparator's gate drive also feeds `clockshift`, which makes the 1.8 V carrier clock.
 
 The 130 pF store (72 MIM units) holds VRECT, and a two-stage LDO with a pfet_g5v0d10v5 pass device makes VDD = 1.5 VREF from it. A delayed PMOS holds the pass gate at VRECT for about 1 us after a fast VRECT edge, so VDD cannot overshoot at pulse arrival. The POR compares VRECT with VDD through two res_high_po dividers, so that its release level does not move with threshold voltages. The earlier POR drew 0.5 uA from VRECT at 2.0 V and 1.8 uA at 4.5 V, most of it in the dividers and the carrier detector, and 0.8 uA from VDD, against about 1 uA in the plan (block runs). The present POR draws 0.63 uA from VRECT and 1.01 uA from VDD at tt and 3.2 V peak, and 0.95 uA from each at 4.5 V peak (a copy of the restart bench's run with sense sources in the POR's supply pins, mean over cycles 41 to 62 of the first pulse, schematic POR). Its two dividers take about 0.33 uA each by their resistance (6.6 and 5.4 MOhm), and the ratio comparator's tail, the detectors and the logic the rest; the plan's 1 uA for the POR is not met, and the row stands in `signoff/pending`. Its ratio comparator trips at VRECT = 1.222 VDD, 2.2 V by design, and at 2.255 V at all three corners in block runs. The 55 mV above the divider's ratio has not been traced to a device. The latch then sets only after an enable that counts three carrier cycles, so that the comparator has settled first. The VDD-valid and VDD-low detectors are combined in the VDD domain and sampled at the end of each pzp half cycle by a latch whose weak feedback regenerates a level caught mid-rail; a seven-stage dynamic shift register, each stage a pass gate and an inverter, held invalid while the sample is invalid, carries the sample through three cycles, and the enable is its output and the present sample. Its odd stages pass while pzn is high and its even stages while pzp is high; the two terminals are never high together, so no two stages pass at once. With every stage clocked by pzn and its inverse, a rising sample raced through two stages within the inverter delay at some edges, and the enable of two pulses whose analog nodes had been forced to the same state rose a cycle apart (see `doc/failures.md`). No analog level decides the cycle: the enable that it replaces charged a capacitor in packets, and its plateau stood within 6 mV of the latch threshold at tt (see `doc/failures.md`). The restart bench prints the valid margin, how far the valid level's rise lay from the nearer sampling edge as a share of the carrier period. The enable rises at a pzn edge, the latch output is taken while pzp is high, and it is passed on as por_n while pzn is high. por_n therefore rises on the pzn edge, about 0.55 cycle into a carrier period and 0.38 to 0.41 cycle from the nearest clk edge, two to three cycles after VRECT passes the trip level. Both values are kept: a lower-current POR that released at 2.18 V (0.76 to 1.30 uA) was built with a carrier-timed release, and it was kept out of the channel because it still moved the release by one cycle between pulses and doubled the channel's transistor count (see `doc/failures.md`). The rail discharge empties VRECT and VDD after every pulse and clears every node that times the next release. A hold capacitor, charged from VRECT through a native diode (1.74 V at the slow corner and 3.2 V peak), supplies its logic. A carrier node and a window node are peak-detected from pzp and pzn through natives, with decays of about 0.2 and 2.6 us, and a native differential pair, whose tail current follows the window, compares the carrier with a third of the window. The discharge gate opens once the carrier has fallen under that level and drives two nfet_g5v0d10v5 devices (W 20) on VRECT and VDD from the hold. Two 5 V NMOS take their gate from one piezo terminal and their source from the other, so they sense pzp - pzn, which the clamped store cannot remove, and shut the gate and the clear line within half a cycle of the next arrival. A node that rises about 0.3 us after VRECT has fallen under a threshold ends the discharge and empties the hold and the window, and a path that does not decay with the hold keeps the gate at 0 V through any gap. That node and the hold's clear line keep about 1.1 V through a gap, and four more NMOS that sense pzp - pzn pull both to the low terminal within half a cycle of the next arrival; without them the hold and the window stayed at ground through the first cycles of a second pulse, which a pulse from 0 V charges from the start, and the second pulse's valid level rose 0.6 cycle earlier at the slow corner and 4.5 V peak. The clear line follows the gate and falls through 1 MOhm and an 8 x 8 um MIM in about 0.25 us. It drives small NMOS clears on the LDO's bias, cascode, tail, mirror, stage, gate and start-up hold nodes, on the POR's logic nodes, latches and shift register and on thirteen nodes of each comparator, and two NMOS that hold pzp and pzn at ground, so that the floating piezo's common mode, kicked below ground by the falling rails, does not carry the pass gates and the comparators' nodes below ground once the line has fallen. por_n is cleared last, once the clear line has fallen, so its assertion marks the end of the whole discharge. At the slow corner and 3.2 V peak it asserts 2.36 us after the last pzp peak, and that is the shortest gap between pulses (wakeup bench, first pulse, schematic POR and LDO with the drawn blocks extracted). Every node of the latch and of the two stages carries a 50 fF MIM capacitor, which holds its state while VRECT dips below the trip level under full-scale modulation; the nodes that are high in reset take theirs to VDD, so that they rise with VDD at start-up. With slow NMOS and fast PMOS (a crossed corner) the latch still sets for about a quarter cycle while VDD passes 1.15 V and por_n rises to about 1 V for 35 ns before the real release, because the enable floats up while the thick-oxide sampling latch has too little supply to hold its reset (see `doc/failures.md` and `signoff/pending`).
 
